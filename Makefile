@@ -14,12 +14,15 @@ all: netlists seq
 
 netlists: $(NETLISTS)
 
-# One xschem run a cell; the top of each leaf is written as a real .subckt (top_is_subckt).
-build/xschem/%.spice: xschem/%.sch
-	@mkdir -p build/xschem $(HOME)/.xschem
+# One xschem run a cell; the top of each leaf is written as a real .subckt (top_is_subckt). Its
+# netlist (build/xschem/sch/) then gets the estimated wiring capacitance of every net
+# (scripts/wirecap.py, the rule in doc/blocks.md), which is what the benches simulate.
+build/xschem/%.spice: xschem/%.sch scripts/wirecap.py
+	@mkdir -p build/xschem/sch $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
-	@test -s $@ || (echo "xschem wrote no netlist for $<"; cat build/xschem/$*.log; exit 1)
+	  -o $(CURDIR)/build/xschem/sch $< >build/xschem/sch/$*.log 2>&1 || (cat build/xschem/sch/$*.log; exit 1)
+	@test -s build/xschem/sch/$*.spice || (echo "xschem wrote no netlist for $<"; cat build/xschem/sch/$*.log; exit 1)
+	python3 scripts/wirecap.py build/xschem/sch/$*.spice $@
 
 # The sequencer: synthesis onto sg13g2_stdcell, its transistor netlist and its d_cosim wrapper.
 include rtl/seq.mk

@@ -1,16 +1,17 @@
 * chip: the whole circuit, the sequencer as transistors (figure chip.errors)
 *
-* VDDH comes up 5 us before VDDL; reset; a self-test with leaks of 0/20/5/0 uA on G0..G3; then PWM
-* at 10 MHz at each CODE 0..3 and one CODE change while PWM is high. Errors counted (each one 1):
-*   - DONE not high 64 TCLK cycles after TEST_EN rose;
+* VDDH comes up 1 us before VDDL; reset until 2 us; a self-test at TCLK 8 MHz with leaks of
+* 0/20/5/0 uA on G0..G3, FB at 0 V when FEN rises; then PWM at 10 MHz, two periods at each CODE 0..3,
+* and one CODE change while PWM is high. Errors counted (each one 1):
+*   - DONE not high 64 TCLK cycles (8 us) after TEST_EN rose;
 *   - each MASK bit that differs from 4'b0010 (only G1 flagged);
 *   - before TEST_EN rises (power-up and reset), each gate that exceeds 0.3 V;
 *   - during the test, each gate above 0.3 V for more than 10 ns in total while its test switch is
 *     off (a gate under test sits at VREF by design: that is the test);
 *   - in the last SENSE cycle of each segment's test (50 ns before CCLK rises), each gate under test
 *     that is not within 50 mV of VREF;
-*   - each (code, segment) whose gate does not swing below 10% and above 90% of VDDH over the last
-*     two PWM periods of its code window when it should, or exceeds 0.3 V when it should not;
+*   - each (code, segment) whose gate does not swing below 10% and above 90% of VDDH over the two
+*     PWM periods of its code window when it should, or exceeds 0.3 V when it should not;
 *   - each slice whose pull-up and pull-down are both on (|Vgs| > 0.3 V) at any time in the run.
 * A measure that fails voids the run (signoff), so every window measure here is a max/min/find.
 
@@ -21,33 +22,34 @@
 * The supplies as control-language vectors.
 .csparam vdd_c={vdd}
 .csparam vddl_c={vddl}
-* Supplies: VDDH ramps at 0.1-1.1 us, VDDL at 6.1-7.1 us (5 us later).
-vdh VDDH 0 pwl(0 0 0.1u 0 1.1u {vdd})
-vdl VDDL 0 pwl(0 0 6.1u 0 7.1u {vddl})
+* Supplies: VDDH ramps at 0.1-0.6 us, VDDL at 1.1-1.6 us (1 us later).
+vdh VDDH 0 pwl(0 0 0.1u 0 0.6u {vdd})
+vdl VDDL 0 pwl(0 0 1.1u 0 1.6u {vddl})
 vdrn VDRN 0 {vdd}
 
 * Bench currents: IBIAS 10 uA into the pin, ITREF 10 uA out of it, ramped with VDDH; ideal sources
 * with 100 Mohm of output resistance (a bare current source leaves the node undefined at 0 A).
-ibias VDDH IBIAS pwl(0 0 0.1u 0 1.1u 10u)
+ibias VDDH IBIAS pwl(0 0 0.1u 0 0.6u 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.1u 0 1.1u 10u)
+itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
 ritref ITREF 0 100meg
 
 * VDDL-level inputs, each through 500 ohm with 1 ns (clock, reset, test enable) or 0.3 ns (PWM)
-* edges. RST_N rises at 8 us, TCLK runs at 2 MHz from 8.5 us, TEST_EN is high 9-42 us, PWM runs at
-* 10 MHz from 43 us.
-vrst rst_s 0 pwl(0 0 8u 0 8.001u {vddl})
+* edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us, TEST_EN is high 2.1-10.15 us, PWM
+* runs at 10 MHz from 10.3 us.
+vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rrst rst_s RST_N 500
-vtclk tclk_s 0 pulse(0 {vddl} 8.5u 1n 1n 249n 500n)
+vtclk tclk_s 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n)
 rtclk tclk_s TCLK 500
-vten ten_s 0 pwl(0 0 9u 0 9.001u {vddl} 42u {vddl} 42.001u 0)
+vten ten_s 0 pwl(0 0 2.1u 0 2.101u {vddl} 10.15u {vddl} 10.151u 0)
 rten ten_s TEST_EN 500
-vpwm pwm_s 0 pulse(0 {vddl} 43u 0.3n 0.3n 49.7n 100n)
+vpwm pwm_s 0 pulse(0 {vddl} 10.3u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
-* CODE: 0 until 43.375 us, 1, 2 from 43.775, 3 from 44.175, then 1 at 44.625 us while PWM is high.
-vc0 c0_s 0 pwl(0 0 43.375u 0 43.376u {vddl} 43.775u {vddl} 43.776u 0 44.175u 0 44.176u {vddl})
+* CODE (changed 25 ns after a PWM fall): 0 until 10.475 us, 1, 2 from 10.675, 3 from 10.875, then 1
+* at 11.125 us while PWM is high (11.1-11.15 us).
+vc0 c0_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.675u {vddl} 10.676u 0 10.875u 0 10.876u {vddl})
 rc0 c0_s CODE0 500
-vc1 c1_s 0 pwl(0 0 43.775u 0 43.776u {vddl} 44.625u {vddl} 44.626u 0)
+vc1 c1_s 0 pwl(0 0 10.675u 0 10.676u {vddl} 11.125u {vddl} 11.126u 0)
 rc1 c1_s CODE1 500
 
 * Input pins: 20 fF each of pad, ESD and wiring (a pin with no capacitance of its own also stops
@@ -79,15 +81,15 @@ save v(xdut.xc.tst_h0) v(xdut.xc.tst_h1) v(xdut.xc.tst_h2) v(xdut.xc.tst_h3) v(x
 save v(xdut.xc.xfl.vref)
 save v(xdut.xc.xs0.gp) v(xdut.xc.xs1.gp) v(xdut.xc.xs2.gp) v(xdut.xc.xs3.gp)
 save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
-tran 0.1n 44.85u 0 5n
+tran 0.1n 11.35u 0 2n
 rusage time
 
 let vh = vdd_c
 let vl = vddl_c
 let errors = 0
 
-* DONE 64 TCLK cycles after TEST_EN rose (9 us + 32 us), and the mask then.
-meas tran m_done find v(DONE) at=41u
+* DONE 64 TCLK cycles after TEST_EN rose (2.1 us + 8 us), and the mask then.
+meas tran m_done find v(DONE) at=10.1u
 if m_done < vl/2
   let errors = errors + 1
   echo "chip: DONE low at 41 us"
@@ -95,7 +97,7 @@ end
 compose mask_exp values 0 1 0 0
 let k = 0
 foreach s 0 1 2 3
-  meas tran m_mask find v(MASK$s) at=42.5u
+  meas tran m_mask find v(MASK$s) at=10.25u
   let bit = m_mask gt vl/2
   if bit ne mask_exp[$&k]
     let errors = errors + 1
@@ -106,7 +108,7 @@ end
 
 * Power-up and reset: no gate above 0.3 V before TEST_EN rises.
 foreach s 0 1 2 3
-  meas tran m_pu max v(G$s) from=0 to=9u
+  meas tran m_pu max v(G$s) from=0 to=2.1u
   if m_pu > 0.3
     let errors = errors + 1
     echo "chip: G$s above 0.3 V during power-up"
@@ -116,7 +118,7 @@ end
 * During the test: gate above 0.3 V while its test switch is off.
 foreach s 0 1 2 3
   let ind = (v(G$s) gt 0.3) * (v(xdut.xc.tst_h$s) lt vh/2)
-  meas tran m_stray integ ind from=9u to=42u
+  meas tran m_stray integ ind from=2.1u to=10.15u
   if m_stray > 10n
     let errors = errors + 1
     echo "chip: G$s above 0.3 V outside its test"
@@ -141,10 +143,10 @@ foreach s 0 1 2 3
   let k = k + 1
 end
 
-* Drive: windows of the last two PWM periods of each code; one window after the change while high.
+* Drive: windows of the two PWM periods of each code; one window after the change while high.
 * Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, then code 1 {0,2}.
-compose wstart values 43.2u 43.6u 44.0u 44.4u 44.65u
-compose wstop  values 43.4u 43.8u 44.2u 44.6u 44.85u
+compose wstart values 10.28u 10.48u 10.68u 10.88u 11.15u
+compose wstop  values 10.48u 10.68u 10.88u 11.08u 11.35u
 compose en_all values 1 0 0 0  1 0 1 0  1 0 1 1  1 0 1 1  1 0 1 0
 let w = 0
 foreach win 0 1 2 3 4
@@ -175,7 +177,7 @@ end
 * Cross-conduction: both output devices of a slice on at any time in the run.
 foreach s 0 1 2 3
   let both = (v(VDDH) - v(xdut.xc.xs{$s}.gp) gt 0.3) * (v(xdut.xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=44.85u
+  meas tran m_both integ both from=0 to=11.35u
   let both_ns = m_both*1e9
   echo "overlap_ns_s$s = $&both_ns"
   if m_both > 0
@@ -187,7 +189,7 @@ end
 * Printed only when the transient reached its end: a run that ngspice stopped early gives no figure
 * (the counts above would be of a partial waveform).
 let tend = time[length(time)-1]
-if tend < 44.8u
+if tend < 11.34u
   echo "chip: the transient stopped at $&tend s; no figure"
 else
   echo "errors = $&errors"

@@ -1,8 +1,8 @@
 * modes: mode changes of the whole circuit (figure modes.errors)
 *
 * The analog blocks as transistors (osd_core); the sequencer's synthesised netlist in Icarus through
-* d_cosim, its output cells as transistors (seq_cosim). Leaks 0/20/5/0 uA on G0..G3. One run:
-*   A  VDDL up before VDDH; reset; a first test (TCLK 2 MHz): MASK 0010, DONE.
+* d_cosim, its output cells as transistors (seq_cosim). Leaks 0/20/5/0 uA on G0..G3. TCLK 8 MHz.
+*   A  VDDL up 1 us before VDDH; reset; a first test: MASK 0010, DONE.
 *   B  TCLK stopped after DONE with TEST_EN still high; TEST_EN lowered: drive resumes at once
 *      (CODE 3: G0, G2, G3); TEST_EN raised with TCLK stopped: drive stops at once and DONE reads 0;
 *      lowered again: drive resumes.
@@ -22,32 +22,33 @@
 .param vddl=1.2
 .csparam vdd_c={vdd}
 .csparam vddl_c={vddl}
-* VDDL ramps at 0.1-1.1 us, VDDH at 5.1-6.1 us.
-vdl VDDL 0 pwl(0 0 0.1u 0 1.1u {vddl})
-vdh VDDH 0 pwl(0 0 5.1u 0 6.1u {vdd})
+* VDDL ramps at 0.1-0.6 us, VDDH at 1.1-1.6 us.
+vdl VDDL 0 pwl(0 0 0.1u 0 0.6u {vddl})
+vdh VDDH 0 pwl(0 0 1.1u 0 1.6u {vdd})
 vdrn VDRN 0 {vdd}
 * Bench currents, ramped with VDDH; ideal sources with 100 Mohm of output resistance.
-ibias VDDH IBIAS pwl(0 0 5.1u 0 6.1u 10u)
+ibias VDDH IBIAS pwl(0 0 1.1u 0 1.6u 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 5.1u 0 6.1u 10u)
+itref ITREF 0 pwl(0 0 1.1u 0 1.6u 10u)
 ritref ITREF 0 100meg
 
-* TCLK (2 MHz, 1 ns edges, through 500 ohm): runs 7.5-41 us (67 cycles), stopped, runs again from
-* 45.2 us (62 cycles, to 76.2 us), stopped, runs from 76.5 us to 82 us (11 cycles) and stops in
-* the third test's first SENSE phase.
-vtk1 tk_a 0 pulse(0 {vddl} 7.5u 1n 1n 249n 500n 67)
-vtk2 tk_b tk_a pulse(0 {vddl} 45.2u 1n 1n 249n 500n 62)
-vtk3 tclk_s tk_b pulse(0 {vddl} 76.5u 1n 1n 249n 500n 11)
+* TCLK (8 MHz, 1 ns edges, through 500 ohm): runs 2.05-10.05 us (64 cycles; DONE at about 9.7 us),
+* stopped; runs again from 12.2 us (50 cycles, to 18.45 us; the second test tests G0, G2, G3 in
+* 47 cycles), stopped; runs from 18.75 us for 11 cycles and stops in the third test's first SENSE
+* phase (20.125 us).
+vtk1 tk_a 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n 64)
+vtk2 tk_b tk_a pulse(0 {vddl} 12.2u 1n 1n 61.5n 125n 50)
+vtk3 tclk_s tk_b pulse(0 {vddl} 18.75u 1n 1n 61.5n 125n 11)
 rtclk tclk_s TCLK 500
-vrst rst_s 0 pwl(0 0 7u 0 7.001u {vddl})
+vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rrst rst_s RST_N 500
-* TEST_EN: high 8-42 us, 43-43.5 us, 45-76 us, 76.3-82 us (the abort).
-vten ten_s 0 pwl(0 0 8u 0 8.001u {vddl} 42u {vddl} 42.001u 0 43u 0 43.001u {vddl} 43.5u {vddl}
-+ 43.501u 0 45u 0 45.001u {vddl} 76u {vddl} 76.001u 0 76.3u 0 76.301u {vddl} 82u {vddl} 82.001u 0)
+* TEST_EN: high 2.1-10.2 us, 10.7-11.2 us, 12.0-18.6 us, 18.7-20.2 us (the abort).
+vten ten_s 0 pwl(0 0 2.1u 0 2.101u {vddl} 10.2u {vddl} 10.201u 0 10.7u 0 10.701u {vddl} 11.2u {vddl}
++ 11.201u 0 12u 0 12.001u {vddl} 18.6u {vddl} 18.601u 0 18.7u 0 18.701u {vddl} 20.2u {vddl} 20.201u 0)
 rten ten_s TEST_EN 500
-* PWM at 10 MHz, 42-44 us and 82.2-83 us; CODE 3 throughout.
-vpw1 pw_a 0 pulse(0 {vddl} 42.05u 0.3n 0.3n 49.7n 100n 20)
-vpw2 pwm_s pw_a pulse(0 {vddl} 82.2u 0.3n 0.3n 49.7n 100n 8)
+* PWM at 10 MHz, 10.25-11.85 us and 20.3-21.1 us; CODE 3 throughout.
+vpw1 pw_a 0 pulse(0 {vddl} 10.25u 0.3n 0.3n 49.7n 100n 16)
+vpw2 pwm_s pw_a pulse(0 {vddl} 20.3u 0.3n 0.3n 49.7n 100n 8)
 rpwm pwm_s PWM 500
 vcode CODE 0 {vddl}
 
@@ -70,8 +71,8 @@ cdn DONE 0 10f
 xload G0 G1 G2 G3 VDRN 0 bench_load
 rleak1 G1 0 {vdd/2/20u}
 rleak2 G2 0 {vdd/2/5u}
-* The gate short on G3 appears at 44 us: a bench switch in series with 375 ohm.
-vsh sh 0 pwl(0 0 44u 0 44.01u 1)
+* The gate short on G3 appears at 11.9 us: a bench switch in series with 375 ohm.
+vsh sh 0 pwl(0 0 11.9u 0 11.91u 1)
 ssh G3 G3S sh 0 short
 rsh G3S 0 375
 .model short sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
@@ -82,16 +83,16 @@ save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(DONE) v(MASK0) v(MASK1) v(MASK2) v(MASK3)
 save v(xc.tst_h0) v(xc.tst_h1) v(xc.tst_h2) v(xc.tst_h3)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
-tran 0.1n 83u 0 5n
+tran 0.1n 21.1u 0 2n
 rusage time
 let vh = vdd_c
 let vl = vddl_c
 let errors = 0
 
-* Nothing may drive: power-up and reset (0-8 us), TEST_EN high with TCLK stopped (43.1-43.5 us),
-* after the abort (82.5-83 us, PWM running).
-compose q_from values 0 43.1u 82.5u
-compose q_to values 8u 43.5u 83u
+* Nothing may drive: power-up and reset (0-2.1 us), TEST_EN high with TCLK stopped (10.8-11.2 us),
+* after the abort (20.3-21.1 us, PWM running).
+compose q_from values 0 10.8u 20.3u
+compose q_to values 2.1u 11.2u 21.1u
 let w = 0
 foreach win 0 1 2
   let t0 = q_from[$&w]
@@ -110,24 +111,24 @@ end
 * not be forced in the second and third tests (its switch stays off, so this also covers that).
 foreach s 0 1 2 3
   let ind = (v(G$s) gt 0.3) * (v(xc.tst_h$s) lt vh/2)
-  meas tran m_stray integ ind from=8u to=42u
-  meas tran m_stray2 integ ind from=45u to=82.5u
+  meas tran m_stray integ ind from=2.1u to=10.2u
+  meas tran m_stray2 integ ind from=12u to=20.3u
   let stray = m_stray + m_stray2
   if stray > 10n
     let errors = errors + 1
     echo "modes: G$s above 0.3 V outside its test"
   end
 end
-meas tran m_g1 max v(G1) from=45u to=82.5u
+meas tran m_g1 max v(G1) from=12u to=20.3u
 if m_g1 > 0.3
   let errors = errors + 1
   echo "modes: G1 forced again in a retest"
 end
 
 * Drive windows (CODE 3 with MASK 0010: G0, G2, G3 swing, G1 not): after TEST_EN fell with TCLK
-* stopped (42.3-42.5 us) and after it fell again (43.7-43.9 us).
-compose d_from values 42.3u 43.7u
-compose d_to values 42.5u 43.9u
+* stopped (10.4-10.6 us) and after it fell again (11.4-11.6 us).
+compose d_from values 10.4u 11.4u
+compose d_to values 10.6u 11.6u
 compose d_en values 1 0 1 1
 let w = 0
 foreach win 0 1
@@ -153,10 +154,10 @@ foreach win 0 1
   let w = w + 1
 end
 
-* DONE and MASK at their check times: after the first test (41 us: 1, 0010), DONE right after each
-* TEST_EN rise (43.05 and 45.05 us: 0), after the second test (75.5 us: 1, 1010), after the abort
-* (82.5 us: DONE 0, MASK 1010).
-compose c_t values 41u 43.05u 45.05u 75.5u 82.5u
+* DONE and MASK at their check times: after the first test (10.1 us: 1, 0010), DONE right after each
+* TEST_EN rise (10.75 and 12.05 us: 0), after the second test (18.5 us: 1, 1010), after the abort
+* (21 us: DONE 0, MASK 1010).
+compose c_t values 10.1u 10.75u 12.05u 18.5u 21u
 compose c_done values 1 0 0 1 0
 compose c_mask values 0 1 0 0  0 1 0 0  0 1 0 0  0 1 0 1  0 1 0 1
 let w = 0
@@ -185,7 +186,7 @@ end
 * Cross-conduction at any time.
 foreach s 0 1 2 3
   let both = (v(VDDH) - v(xc.xs{$s}.gp) gt 0.3) * (v(xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=83u
+  meas tran m_both integ both from=0 to=21.1u
   if m_both > 0
     let errors = errors + 1
     echo "modes: slice $s cross-conducts"
@@ -195,7 +196,7 @@ end
 * Printed only when the transient reached its end: a run that ngspice stopped early gives no figure
 * (the counts above would be of a partial waveform).
 let tend = time[length(time)-1]
-if tend < 82.9u
+if tend < 21.09u
   echo "modes: the transient stopped at $&tend s; no figure"
 else
   echo "errors = $&errors"

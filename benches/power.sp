@@ -12,17 +12,17 @@
 * The supplies as control-language vectors.
 .csparam vdd_c={vdd}
 .csparam vddl_c={vddl}
-vdh VDDH 0 pwl(0 0 0.1u 0 1.1u {vdd})
-vdl VDDL 0 pwl(0 0 0.1u 0 1.1u {vddl})
+vdh VDDH 0 pwl(0 0 0.1u 0 0.6u {vdd})
+vdl VDDL 0 pwl(0 0 0.1u 0 0.6u {vddl})
 vdrn VDRN 0 {vdd}
-ibias VDDH IBIAS pwl(0 0 0.1u 0 1.1u 10u)
+ibias VDDH IBIAS pwl(0 0 0.1u 0 0.6u 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.1u 0 1.1u 10u)
+itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
 ritref ITREF 0 100meg
 
-vpwm pwm_s 0 pulse(0 {vddl} 2.5u 0.3n 0.3n 49.7n 100n)
+vpwm pwm_s 0 pulse(0 {vddl} 1u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
-ven en_s 0 pwl(0 0 2u 0 2.001u {vddl})
+ven en_s 0 pwl(0 0 0.8u 0 0.801u {vddl})
 xben0 EN0 en_s VDDL 0 sg13g2_buf_2
 xben1 EN1 en_s VDDL 0 sg13g2_buf_2
 xben2 EN2 en_s VDDL 0 sg13g2_buf_2
@@ -39,16 +39,22 @@ xload G0 G1 G2 G3 VDRN 0 bench_load
 .control
 set num_threads=1
 save v(G0) i(vdh) i(vdl)
-tran 0.05n 4u 0 2n
+tran 0.05n 2.5u 0 2n
 rusage time
-* Ten periods, 3.0-4.0 us, after five of settling. Source currents are negative when sourcing.
-meas tran m_ih avg i(vdh) from=3u to=4u
-meas tran m_il avg i(vdl) from=3u to=4u
-let ph = -m_ih*vdd_c*1e3
-let pl = -m_il*vddl_c*1e3
-let pt = ph + pl
-echo "p_vddh_mw = $&ph"
-echo "p_vddl_mw = $&pl"
-echo "p_mw = $&pt"
+* Ten periods, 1.5-2.5 us, after five of settling. Source currents are negative when sourcing.
+* Printed only when the transient reached its end.
+let tend = time[length(time)-1]
+if tend < 2.49u
+  echo "power: the transient stopped at $&tend s; no figure"
+else
+  meas tran m_ih avg i(vdh) from=1.5u to=2.5u
+  meas tran m_il avg i(vdl) from=1.5u to=2.5u
+  let ph = -m_ih*vdd_c*1e3
+  let pl = -m_il*vddl_c*1e3
+  let pt = ph + pl
+  echo "p_vddh_mw = $&ph"
+  echo "p_vddl_mw = $&pl"
+  echo "p_mw = $&pt"
+end
 .endc
 .end

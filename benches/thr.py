@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""thr: the leakage trip current of segment 0 with the sequencer acting (a command bench).
-
-Figures (architecture, "Benches and figures"):
-  flag20    MASK0 after a self-test with a 20 uA leak on G0 (1 = flagged)
-  flag5     MASK0 with a 5 uA leak
-  ileak_ua  the trip current to 0.1 uA: the middle of a bracket [lo, hi], hi - lo <= 0.1 uA, in
-            which hi flags and lo does not. Printed only when 20 uA flags and 5 uA does not, since
-            otherwise there is no trip point between them to find.
-
-The search is a bisection whose first probes are placed by the sense margin. Each test also prints
-V(REF) - V(SNS) just before the compare, which the sense resistor makes nearly linear in the leak
-(20 kohm, 20 mV per uA); the line through the 5 uA and 20 uA margins crosses zero at an estimate of
-the trip. Probes then go at the estimate +/- 0.05, 0.2, 0.8 and 3.2 uA, each only while it lies inside
-the bracket, and bisection closes what is left. Each probe is a whole self-test judged by MASK0, so
-the comparator's offset and the sequencer's timing are in the result; the estimate only saves steps
-(typically 5 tests where plain bisection takes 10).
-
-Each step is one ngspice run of benches/thr_step.sp, a whole power-up, reset and test of segment 0,
-with the corner's models and mismatch sample ($SIGNOFF_HEADER: the same seed in every step, so the
-sample is the same), the listed cells ($SIGNOFF_NETLIST), the levels above (benches/levels.spice),
-the kit's standard cells and the sequencer's d_cosim wrapper. A step is a process of its own because
-ngspice's d_cosim cannot run Icarus again after `reset` in one process.
-
-Run by signoff (`signoff help spec`, command benches): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
-PDK_ROOT are set, the working folder is the project's root. Exits non-zero when a step fails.
-"""
+"""thr: the leakage trip current of segment 0 with the sequencer acting; one ngspice run a probe."""
 import os
 import re
 import subprocess
@@ -60,7 +35,9 @@ def read_step(log):
 def search(test, low=LOW_UA, high=HIGH_UA, resolution=RESOLUTION_UA):
     """The figures from test(ileak_ua) -> (MASK0, margin_mv), one self-test at that leak.
 
-    Returns (flag_high, flag_low, trip_ua or None)."""
+    Returns (flag_high, flag_low, trip_ua or None). The first probes sit at the zero of the line
+    through the two sense margins (V(REF) - V(SNS), nearly linear in the leak) +/- 0.05, 0.2, 0.8
+    and 3.2 uA, each only inside the bracket; bisection closes what is left."""
     flag_high, margin_high = test(high)
     flag_low, margin_low = test(low)
     if not (flag_high == 1 and flag_low == 0):

@@ -4,9 +4,9 @@
 * and the bench load), the sequencer's synthesised netlist in Icarus through d_cosim with its output cells
 * as transistors (seq_cosim). A leak on G0 alone: a resistor to VSS of (VDDH/2)/ileak, which draws
 * ileak at the forced 1.65 V (scaled with VDDH). Powers up (0.1-0.6 us), resets until 1 us, raises
-* TEST_EN at 1.6 us; with TCLK at 2 MHz from 1.5 us, MASK0 is written at the 18th TCLK rise after
-* TEST_EN (2 synchroniser, the start, 2 warm-up, 4 charge, 8 sense, 1 compare): 10.5 us. MASK0 is read
-* at 11 us and printed as mask0 (1 = flagged). benches/thr.py supplies the models, the cells, .param ileak and the path
+* TEST_EN at 1.1 us; with TCLK at 8 MHz from 1.05 us, MASK0 is written at the 18th TCLK rise after
+* TEST_EN (2 synchroniser, the start, 2 warm-up, 4 charge, 8 sense, 1 compare): 3.3 us. MASK0 is read
+* at 3.4 us and printed as mask0 (1 = flagged). FB is at 0 V when FEN rises. benches/thr.py supplies the models, the cells, .param ileak and the path
 * of the compiled sequencer, and includes this file.
 
 vdh VDDH 0 pwl(0 0 0.1u 0 0.6u {vdd})
@@ -20,9 +20,9 @@ ritref ITREF 0 100meg
 
 vrst rst_s 0 pwl(0 0 1u 0 1.001u {vddl})
 rrst rst_s RST_N 500
-vtclk tclk_s 0 pulse(0 {vddl} 1.5u 1n 1n 249n 500n)
+vtclk tclk_s 0 pulse(0 {vddl} 1.05u 1n 1n 61.5n 125n)
 rtclk tclk_s TCLK 500
-vten ten_s 0 pwl(0 0 1.6u 0 1.601u {vddl})
+vten ten_s 0 pwl(0 0 1.1u 0 1.101u {vddl})
 rten ten_s TEST_EN 500
 vpwm PWM 0 0
 vcode CODE 0 0
@@ -76,16 +76,22 @@ rleak0 G0 0 {vdd/2/ileak}
 .control
 set num_threads=1
 save v(MASK0) v(ITREF) v(xfl.sns)
-tran 0.1n 11.1u 0 5n
-meas tran m_mask find v(MASK0) at=11u
-let bit = m_mask gt vddl_c/2
-echo "mask0 = $&bit"
-* The sense margin just before CCLK rises (10.0 us): V(REF) - V(SNS), positive for a leak above the
+tran 0.1n 3.45u 0 2n
+* Figures only from a transient that reached its end (thr.py fails the step when one is missing).
+let tend = time[length(time)-1]
+if tend < 3.44u
+  echo "thr_step: the transient stopped at $&tend s; no figure"
+else
+  meas tran m_mask find v(MASK0) at=3.4u
+  let bit = m_mask gt vddl_c/2
+  echo "mask0 = $&bit"
+* The sense margin just before CCLK rises (3.175 us): V(REF) - V(SNS), positive for a leak above the
 * sense path's own trip point (the comparator's offset aside). benches/thr.py uses it to place its
 * first probes.
-meas tran m_ref find v(ITREF) at=9.95u
-meas tran m_sns find v(xfl.sns) at=9.95u
-let margin = (m_ref - m_sns)*1000
-echo "margin_mv = $&margin"
+  meas tran m_ref find v(ITREF) at=3.125u
+  meas tran m_sns find v(xfl.sns) at=3.125u
+  let margin = (m_ref - m_sns)*1000
+  echo "margin_mv = $&margin"
+end
 .endc
 .end

@@ -20,7 +20,7 @@ $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v &: rtl/seq.sv rtl/synth.ys $(SEQ_LIB)
 	TMPDIR=/tmp yosys -q -l $(SEQ_DIR)/synth.log rtl/synth.ys
 	@grep -h "Chip area\|sg13g2_dfrbp\|cells$$" $(SEQ_DIR)/seq.stat
 
-$(SEQ_DIR)/seq.spice: $(SEQ_DIR)/seq.v scripts/seq_views.py $(SEQ_CELLSP)
+$(SEQ_DIR)/seq.spice: $(SEQ_DIR)/seq.v scripts/seq_views.py scripts/wirecap.py $(SEQ_CELLSP)
 	python3 scripts/seq_views.py spice $(SEQ_CELLSP) $< $@
 
 # The netlist less its output cells, with a timescale, compiled for d_cosim (top module seq_core).
@@ -30,8 +30,8 @@ $(SEQ_DIR)/seq_cosim.vvp: $(SEQ_DIR)/seq_core.v $(SEQ_CELLV)
 	  || (cat $(SEQ_DIR)/seq_cosim.iverilog.log; exit 1)
 
 # Decks reach the compiled netlist through $ROOT, which signoff replaces by the project's root.
-$(SEQ_DIR)/seq_cosim.spice: $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v scripts/seq_views.py
-	python3 scripts/seq_views.py cosim $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v '$$ROOT/$(SEQ_DIR)/seq_cosim.vvp' $@
+$(SEQ_DIR)/seq_cosim.spice: $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v scripts/seq_views.py scripts/wirecap.py $(SEQ_LIB)
+	python3 scripts/seq_views.py cosim $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v '$$ROOT/$(SEQ_DIR)/seq_cosim.vvp' $(SEQ_LIB) $@
 
 # Smoke bench: the same bench on the RTL and on the synthesised netlist with the cells' models.
 seq_smoke: seq_smoke_rtl seq_smoke_gate

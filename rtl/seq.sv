@@ -1,21 +1,8 @@
-// Self-test sequencer of Orislicedrive (architecture: "Self-test sequence (seq)", block 8).
-//
-// Two reset domains:
-//   RST_N only            : mask_q (MASK), done_q. Only a power-on reset clears a flagged segment.
-//   RST_N and TEST_EN     : the TEST_EN synchroniser, the phase machine, the registered test
-//                           outputs and the finished flag. They are cleared asynchronously while
-//                           TEST_EN is low, so lowering TEST_EN aborts a test at once with TCLK
-//                           running or stopped, and a later TEST_EN rise always starts a new test.
-//
-// Drive needs no clock: EN[i] = done & ~TEST_EN & sel_i(CODE, MASK), where sel picks the first
-// CODE+1 segments whose MASK bit is 0, in order 0..3.
-//
-// Test (after the synchronised TEST_EN rise): done=0, FEN=1, WARM 2 cycles; then for each segment
-// whose MASK bit is 0: CHARGE 4 cycles (TST=1, BYP=1), SENSE 8 (BYP=0), COMPARE 1 (CCLK=1), WRITE 1
-// (TST=0; MASK[i] took CMP at the edge that ended COMPARE, a full TCLK cycle after CCLK rose). Then
-// FEN=0 and done=1. With four healthy segments DONE rises at the 61st TCLK edge after TEST_EN rose
-// (two synchroniser edges, the start edge, 2 warm-up, 4 x 14), 30.5 us at 2 MHz.
-// TST, FEN, BYP and CCLK are flops gated by TEST_EN; MASK comes straight from flops.
+// Self-test sequencer of Orislicedrive. On a synchronised rise of TEST_EN it forces each segment whose
+// MASK bit is 0 in turn (CHARGE 4, SENSE 8, COMPARE 1, WRITE 1 TCLK cycles after 2 of warm-up) and
+// writes the comparator's decision into MASK; DONE rises after the last, 61 cycles (7.6 us at 8 MHz).
+// Drive needs no clock: EN[i] = done & ~TEST_EN & sel_i(CODE, MASK), and lowering TEST_EN aborts a
+// test at once; only RST_N clears MASK and done.
 module seq (
   input  logic TCLK,
   input  logic RST_N,

@@ -4,18 +4,24 @@
   seq_views.py spice CELLS.spice seq.v seq.spice
       The gate-level netlist (Yosys write_verilog -noattr -noexpr) as `.subckt seq <ports> VDDL VSS`,
       one instance of the kit's cell subcircuit per cell: the cell's Verilog pins in the order of its
-      .subckt line in CELLS.spice, then VDD (tied to VDDL) and VSS. The kit's cell file is not
-      included: the deck includes it.
+      .subckt line in CELLS.spice, then VDD (tied to VDDL) and VSS. Each net carries its estimated
+      wiring capacitance by the rule of scripts/wirecap.py, each cell pin one terminal. The kit's
+      cell file is not included: the deck includes it.
 
-  seq_views.py cosim seq.v seq_core.v VVP seq_cosim.spice
+  seq_views.py cosim seq.v seq_core.v VVP CELLS.lib seq_cosim.spice
       `.subckt seq_cosim <ports of seq> VDDL VSS`: the netlist less its output cells (seq_core.v,
-      whose ports must be seq's, in the same order) runs in Icarus (d_cosim, file VVP); adc_bridge at VDDL/2 on the inputs; each output comes back through a
-      dac_bridge scaled by V(VDDL) into its own output cell (sg13g2_buf_2), the kit's transistors.
+      whose ports must be seq's, in the same order) runs in Icarus (d_cosim, file VVP); adc_bridge at
+      VDDL/2 on the inputs; each output comes back through a dac_bridge scaled by V(VDDL) into its
+      own output cell (sg13g2_buf_2), the kit's transistors. Each input keeps the load it has in the
+      transistor view: the input capacitance (CELLS.lib, the Liberty file) of the cell pins it drives
+      and its wiring capacitance by the same rule.
 
 Standard library only.
 """
 import re
 import sys
+
+from wirecap import cap_lines, wire_caps
 
 OUT_CELL = "sg13g2_buf_2"
 
@@ -119,6 +125,9 @@ def spice(cells_spice, netlist, out):
             sys.exit(f"{inst}: pins {sorted(conns)} do not match {ctype} {pins[ctype]}")
         lines.append(f"X{norm(inst)} {' '.join(nets.find(conns[p]) for p in order)} VDDL VSS {ctype}")
         count[ctype] = count.get(ctype, 0) + 1
+    caps = wire_caps([[nets.find(conns[p]) for p in conns] + ["VDDL", "VSS"] for _, _, conns in cells])
+    lines.append("* Estimated wiring capacitance (scripts/wirecap.py): 1 fF + 0.3 fF per cell pin")
+    lines.extend(cap_lines(caps))
     lines.append(f".ends {name}")
     # SPICE reads names without case: two nets that differ only in case would be one node.
     seen = {}
@@ -129,7 +138,42 @@ def spice(cells_spice, netlist, out):
     print(f"{out}: {len(cells)} cells, {sum(1 for c in cells if 'df' in c[0])} flops")
 
 
-def cosim(netlist, core, vvp, out):
+def liberty_pin_caps(path):
+    """{(cell, pin): capacitance in farads} of every input pin of a Liberty file (unit pF)."""
+    with open(path) as f:
+        text = f.read()
+    unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", text)
+    if not unit or unit.group(1).lower() not in ("pf", "ff"):
+        sys.exit(f"{path}: no capacitive_load_unit of 1 pf or 1 ff")
+    scale = 1e-12 if unit.group(1).lower() == "pf" else 1e-15
+    caps = {}
+    for cell in re.finditer(r"\bcell\s*\(\s*\"?(\w+)\"?\s*\)(.*?)(?=\bcell\s*\(|\Z)", text, re.S):
+        for pin in re.split(r"\bpin\s*\(", cell.group(2))[1:]:
+            head = re.match(r"\s*\"?(\w+)\"?\s*\)", pin)
+            cap = re.search(r"(?<![\w_])capacitance\s*:\s*([0-9.eE+-]+)\s*;", pin)
+            if head and cap and re.search(r"direction\s*:\s*\"?input\"?\s*;", pin):
+                caps[(cell.group(1), head.group(1))] = float(cap.group(1)) * scale
+    if not caps:
+        sys.exit(f"{path}: no input pin capacitance found")
+    return caps
+
+
+def input_loads(cells, inputs, pin_caps):
+    """{input port: farads}: the Liberty capacitance of the cell pins each input drives, plus its
+    wiring capacitance by the rule (one terminal a pin)."""
+    loads = {}
+    for port in inputs:
+        pins = [(ctype, pin) for ctype, _, conns in cells for pin, net in conns.items() if net == port]
+        if not pins:
+            sys.exit(f"input {port} drives no cell")
+        missing = [p for p in pins if p not in pin_caps]
+        if missing:
+            sys.exit(f"no Liberty capacitance for {missing}")
+        loads[port] = sum(pin_caps[p] for p in pins) + wire_caps([[port] * len(pins)])[port]
+    return loads
+
+
+def cosim(netlist, core, vvp, liberty, out):
     name, ports, cells, _ = read_netlist(netlist)
     if read_netlist(core)[1] != ports:
         sys.exit(f"{core} has other ports than {netlist}, or in another order")
@@ -157,6 +201,9 @@ def cosim(netlist, core, vvp, out):
         "* 0/1 V from the bridge, scaled by the VDDL port below, so the cell inputs follow VDDL's ramp.",
         ".model seq_cosim_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)",
     ]
+    lines.append("* Each input's load in the transistor view: its cells' input pins (Liberty) and wiring.")
+    for p, farads in input_loads(cells, ins, liberty_pin_caps(liberty)).items():
+        lines.append(f"Cin_{p} {p} VSS {farads * 1e15:.2f}f")
     for p in outs:
         lines.append(f"B_{p} a_{p} VSS V=v(u_{p})*v(VDDL,VSS)")
     for inst, conns in obufs:
@@ -170,7 +217,7 @@ def cosim(netlist, core, vvp, out):
 if __name__ == "__main__":
     if len(sys.argv) == 5 and sys.argv[1] == "spice":
         spice(*sys.argv[2:])
-    elif len(sys.argv) == 6 and sys.argv[1] == "cosim":
+    elif len(sys.argv) == 7 and sys.argv[1] == "cosim":
         cosim(*sys.argv[2:])
     else:
         sys.exit(__doc__)
