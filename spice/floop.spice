@@ -2,6 +2,8 @@
 * bias -> fa (INN tied to FB, VREF = VDDH/2) -> pass device drain FB; pass source SNS over rsense's RS;
 * REF (the ITREF pin) over the replica RR; cmp decides V(REF) > V(SNS) at CCLK_H's rise (a leak);
 * ls_dn brings the decision to VDDL as CMP. The deck includes this file and the leaf cells.
+* While FEN_H = 0, fa holds FB at 0 V (its idle level) and fa, the VREF divider, I_B2 and I_B2' draw
+* nothing; each test starts from FB at 0 V and fa's first stage slews it to VREF within WARM.
 .subckt floop FB ITREF IBIAS FEN_H BYP_H CCLK_H CMP VBN VDDH VDDL VSS
 * bias: the tail into fa, I_B2 sunk from FB, its replica I_B2' sunk from REF (= ITREF)
 xbias IBIAS FEN_H VBN ITAIL FB ITREF VDDH VSS bias

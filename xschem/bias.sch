@@ -61,15 +61,15 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=FEN}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=VSS}
 T {enable switch, identical to MS1} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MT w=2.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MT w=10u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l33 lab=ITAIL}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l34 lab=VBN}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l35 lab=ST}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l36 lab=VSS}
-T {fa tail 5 uA: half the bias unit; sets fa gm1 and slew} 40 540 0 0 0.15 0.15 {}
+T {fa tail 20 uA: two bias units; sets fa's slew (20 uA into Cc 1.35 pF) and gm1} 40 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MST w=10u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l37 lab=ST}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l38 lab=FEN}
 C {devices/lab_pin.sym} 420 530 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l40 lab=VSS}
-T {tail enable switch} 440 540 0 0 0.15 0.15 {}
+T {tail enable switch: about 30 mV at 20 uA} 440 540 0 0 0.15 0.15 {}

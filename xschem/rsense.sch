@@ -18,11 +18,11 @@ C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=RR w=2u l=154u model=rppd body=VSS spi
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l3 lab=VDDH}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l4 lab=REF}
 T {replica resistor, identical to RS (interdigitated later)} 440 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CS model=cap_cmim w=40u l=40u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=CS model=cap_cmim w=32u l=32u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -130 0 0 {name=l5 lab=SNS}
 C {devices/lab_pin.sym} 800 -70 0 0 {name=l6 lab=VDDH}
-T {SNS decoupling 9.6 pF: tau 0.19 us, settles within SENSE} 840 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CR model=cap_cmim w=40u l=40u m=4 spiceprefix=X}
+T {SNS decoupling 3.1 pF (with the pass source, bypass drain, comparator gate and wiring about 3.3 pF): RS x C_SNS about 85 ns at wcs, so SNS settles to 2 mV (5.4 tau) well inside the 1 us SENSE; keeps the pass device's source grounded above 2.5 MHz for the loop} 840 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=CR model=cap_cmim w=32u l=32u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -130 0 0 {name=l7 lab=REF}
 C {devices/lab_pin.sym} 1200 -70 0 0 {name=l8 lab=VDDH}
 T {REF decoupling, identical to CS} 1240 -60 0 0 0.15 0.15 {}
