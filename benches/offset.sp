@@ -1,11 +1,19 @@
 * offset: force-amplifier offset V(INN) - V(VREF) in closed loop, leak 10 uA, FEN_H = 1, BYP_H = 0
-* The loop is closed as in floop (fa's INN wired to FB). Mismatch samples are drawn by the run
-* (the kit's mismatch model library); a run without mismatch gives the systematic part, the offset
-* left by SNS sitting below VDDH while fa's mirror is referenced to VDDH. Also printed: I_B2' - I_B2,
-* the replica sink's error at the drain voltages it works at (REF near VDDH - 0.4 V, FB at VDDH/2).
+* The loop is closed as in floop (fa's INN wired to FB) and loaded as in loop.sp: slice 0 in its TEST
+* state (its test switch joining FB to the gate strap) and the bench load (segment 0 under test, the
+* other three held off, the shared drain pulled up to VDDH through 500 ohm). Mismatch samples are drawn
+* by the run (the kit's mismatch model library); a run without mismatch gives the systematic part, the
+* offset left by SNS sitting below VDDH while fa's mirror is referenced to VDDH. Also printed: I_B2' -
+* I_B2, the replica sink's error at the drain voltages it works at (REF near VDDH - 0.4 V, FB at VDDH/2).
+* The operating point is taken from a transient (FEN_H rises at 0.1 us, FB from its idle 0 V; values read
+* averaged over 3-4 us): ngspice's op does not converge here at every corner (the slice's interlock), and its fallback
+* left the loop short of regulation at fast. The figures are printed only if the run reached its end, FB
+* has settled and the loop is in regulation.
 .include ../build/xschem/bias.spice
 .include ../build/xschem/fa.spice
 .include ../build/xschem/rsense.spice
+.include ../build/xschem/slice.spice
+.include bench_load.spice
 .param ileak=10u
 
 * supplies and bench currents
@@ -13,7 +21,7 @@ vddh VDDH 0 {vdd}
 ibias VDDH IBIAS 10u
 itref ITREF 0 10u
 * FEN_H high and BYP_H low through a 1 kohm source impedance, as a VDDH-level driver would give
-vfen FENS 0 {vdd}
+vfen FENS 0 pwl(0 0 0.1u 0 0.102u {vdd})
 rfen FENS FEN_H 1k
 vbyp BYPS 0 0
 rbyp BYPS BYP_H 1k
@@ -29,32 +37,64 @@ cwfb FB 0 40f
 cwsns SNS 0 20f
 cwref ITREF 0 20f
 
-* slice stand-in: test switch (gate at VDDH) and the off output devices' drain junctions on G
-xsw FB VDDH G 0 sg13_hv_nmos w=20u l=0.45u ng=2 m=1
-xpu G VDDH VDDH VDDH sg13_hv_pmos w=100u l=0.5u ng=10 m=1
-xpd G 0 0 0 sg13_hv_nmos w=50u l=0.6u ng=5 m=1
-* segment under test and three off segments on the shared drain, pulled up through 500 ohm rppd
-xseg DRN G 0 0 sg13_hv_nmos w=1000u l=0.6u ng=100 m=1
-xseg1 DRN 0 0 0 sg13_hv_nmos w=1000u l=0.6u ng=100 m=1
-xseg2 DRN 0 0 0 sg13_hv_nmos w=1000u l=0.6u ng=100 m=1
-xseg3 DRN 0 0 0 sg13_hv_nmos w=1000u l=0.6u ng=100 m=1
-xrd VDDH DRN 0 rppd w=10u l=18u b=0 m=1
+* slice 0 in its TEST state (TST_H = VDDH, EN_H = 0, HOLD = 0, PWM low: PUON low, PDON high), its
+* test switch joining FB to the gate strap and segment G0, as in loop.sp
+vtst TST_H 0 {vdd}
+ven EN_H 0 0
+vhold HOLD_H 0 0
+vpuon PUON 0 0
+vpdon PDON 0 {vdd}
+xs0 PUON PDON EN_H TST_H HOLD_H FB GS0 VDDH 0 slice
+rg0 GS0 G 1.2
+cg0 G 0 80f
+xload G 0 0 0 VDDH 0 bench_load
 * the leak (a fault model, not part of the IP): draws ileak at VDDH/2
 rleak G 0 {vdd/2/ileak}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-op
-let vfb = v(FB)
-let vref = v(VREF)
-let vsns = v(SNS)
-let vos = 1000*(v(FB) - v(VREF))
-let dib = 1e6*(i(vmb2r) - i(vmb2))
-let ib2 = 1e6*i(vmb2)
-echo "info: V(FB) $&vfb V(VREF) $&vref V(SNS) $&vsns I_B2 $&ib2 uA"
-* judged only when the loop is in regulation (FB within 50 mV of VREF)
-if abs(vos) < 50
+save v(FB) v(VREF) v(SNS) v(G) i(vmb2) i(vmb2r)
+tran 2n 4u 0 10n
+let npts = length(time)
+let tlast = time[npts-1]
+* averages over the last microsecond (the instantaneous currents carry the integration's step noise)
+let m_vfb3 = -100
+let m_vfb = -100
+let m_vref = -100
+let m_vsns = -100
+let m_vg = -100
+let m_ib2 = -100
+let m_ib2r = -100
+meas tran m_vfb3 avg v(FB) from=2u to=3u
+meas tran m_vfb avg v(FB) from=3u to=4u
+meas tran m_vref avg v(VREF) from=3u to=4u
+meas tran m_vsns avg v(SNS) from=3u to=4u
+meas tran m_vg avg v(G) from=3u to=4u
+meas tran m_ib2 avg i(vmb2) from=3u to=4u
+meas tran m_ib2r avg i(vmb2r) from=3u to=4u
+let vos = 1000*(m_vfb - m_vref)
+let dib = 1e6*(m_ib2r - m_ib2)
+let m_ib2u = 1e6*m_ib2
+echo "info: at $&tlast s: V(FB) $&m_vfb V(G) $&m_vg V(VREF) $&m_vref V(SNS) $&m_vsns I_B2 $&m_ib2u uA"
+* judged only at the run's end, with every measure taken, settled (FB's mean over 3-4 us within 20 uV
+* of its mean over 2-3 us) and in regulation (FB within 50 mV of VREF, the gate within 50 mV of FB)
+let ok = 0
+if tlast > 4e-6 - 1e-9
+  if m_vfb3 > -100
+    if abs(m_vfb - m_vfb3) < 20e-6
+      if m_ib2 > -100
+        if m_ib2r > -100
+          if abs(vos) < 50
+            if abs(m_vg - m_vfb) < 0.05
+              let ok = 1
+            end
+          end
+        end
+      end
+    end
+  end
+end
+if ok > 0
   echo "vos_mv = $&vos"
   echo "ib2_diff_ua = $&dib"
 end
