@@ -52,7 +52,6 @@ rleak G 0 {vdd/2/ileak}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 foreach il 1e-15 10e-6 20e-6
   alterparam ileak=$il
   alterparam vinj=1
