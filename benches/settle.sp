@@ -1,0 +1,132 @@
+* settle: the force loop's start and sense settling in one self-test step at 8 MHz, leak 10 uA
+* The force loop as spice/floop.spice wires it (bias, fa, rsense, cmp, ls_dn, with its wire loads), the
+* force bus as osd_core routes it (trunk, four taps), slice 0 in its TEST state with its segment, and the
+* three other slices' open test switches on their taps. FB starts at 0 V: fa holds it there while FEN_H = 0,
+* and the figures are printed only if FB is within 10 mV of 0 V at t = 0. Sequence at TCLK 8 MHz:
+*   t = 0.1 us     FEN_H rises (WARM, 2 cycles, 0.25 us)
+*   t = 0.35 us    TST_H and BYP_H rise (CHARGE, 4 cycles, 0.5 us: FB charges G0 through the bypassed RS)
+*   t = 0.85 us    BYP_H falls (SENSE, 8 cycles, 1 us)
+*   t = 1.85 us    end of SENSE, where the comparator would be clocked
+*   t = 4.85 us    SNS settled (3 us later)
+* Figures:
+*   settle_mv  |V(SNS) at the end of SENSE - V(SNS) settled| in mV (row: at most 2 mV)
+*   slew_vus   fa's first-stage slew rate in V/us, I_tail/(Cc + C_X), measured during WARM on the voltage
+*              across fa's Miller capacitor, V(Z) - V(X) (Z: Cc's plate at the nulling resistor, X: the
+*              first-stage output; inner nets of fa probed by name). It starts at -VDDH (FB at 0 V, X held
+*              at VDDH while FEN_H = 0) and rises at the slew rate while the first stage is saturated
+*              (FB more than 0.3 V below VREF); the rate from -0.6 VDDH to -0.3 VDDH.
+* Nothing is printed under a figure's name if a measure failed or the transient ended early.
+.include ../build/xschem/bias.spice
+.include ../build/xschem/fa.spice
+.include ../build/xschem/rsense.spice
+.include ../build/xschem/cmp.spice
+.include ../build/xschem/ls_dn.spice
+.include ../build/xschem/slice.spice
+.include ../spice/floop.spice
+.include bench_load.spice
+.param ileak=10u
+
+* supplies and bench currents (the bench's, outside the IP)
+vddh VDDH 0 {vdd}
+vddl VDDL 0 {vddl}
+* the load's drain supply, apart from VDDH (not the IP's power)
+vdrn VDRN 0 {vdd}
+ibias VDDH IBIAS 10u
+itref ITREF 0 10u
+* FEN_H, TST_H, BYP_H: VDDH-level steps with 2 ns edges through 1 kohm, as a level shifter drives them
+vfen FENS 0 pwl(0 0 0.1u 0 0.102u {vdd})
+rfen FENS FEN_H 1k
+vtst TSTS 0 pwl(0 0 0.35u 0 0.352u {vdd})
+rtst TSTS TST_H 1k
+vbyp BYPS 0 pwl(0 0 0.35u 0 0.352u {vdd} 0.85u {vdd} 0.852u 0)
+rbyp BYPS BYP_H 1k
+* the comparator loads SNS and REF with its input pair; one clock pulse at 20-40 ns sets its output latch
+* (left undefined by the operating point), so the idle supply current below is the IP's own
+vcclk CCLKS 0 pwl(0 0 20n 0 22n {vdd} 40n {vdd} 42n 0)
+rcclk CCLKS CCLK_H 1k
+
+* the force loop
+xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMP VBN VDDH VDDL 0 floop
+cmp CMP 0 10f
+
+* the force bus as osd_core routes it: trunk, then a tap to each slice's test switch
+rfbt FB FBT 5
+cfbt FB 0 60f
+rfb0 FBT FB0 2.5
+cfb0 FB0 0 22f
+rfb1 FBT FB1 2.5
+cfb1 FB1 0 22f
+rfb2 FBT FB2 2.5
+cfb2 FB2 0 22f
+rfb3 FBT FB3 2.5
+cfb3 FB3 0 22f
+* slices 1-3 are OFF in a test of G0: only their open test switches (30u/0.6u, gate low) load their taps
+xsw1 FB1 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
+xsw2 FB2 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
+xsw3 FB3 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
+
+* slice 0: TST_H from the source above, EN_H = 0, HOLD = 0, PWM low (PUON low, PDON high)
+ven EN_H 0 0
+vhold HOLD_H 0 0
+vpuon PUON 0 0
+vpdon PDON 0 {vdd}
+xs0 PUON PDON EN_H TST_H HOLD_H FB0 GS0 VDDH 0 slice
+rg0 GS0 G0 1.2
+cg0 G0 0 80f
+* the bench load: segment 0 under test, the other three held off, the shared drain pulled up to VDRN
+xload G0 0 0 0 VDRN 0 bench_load
+* the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2
+rleak G0 0 {vdd/2/ileak}
+
+
+.control
+set num_threads=1
+save v(FB) v(xfl.SNS) v(G0) v(ITREF) v(FEN_H) v(VDDH) v(xfl.xfa.X) v(xfl.xfa.Z) i(vddh)
+tran 1n 4.85u 0 5n
+let tstop = 4.85e-6
+let npts = length(time)
+let tlast = time[npts-1]
+echo "info: last time point $&tlast s"
+let vfb0 = v(FB)[0]
+echo "info: V(FB) at t = 0: $&vfb0 V"
+let ok = 0
+if tlast > tstop - 1e-9
+  if abs(vfb0) < 0.01
+    let ok = 1
+  end
+end
+if ok > 0
+  let vdh = v(VDDH)[0]
+  let lo = -0.6*vdh
+  let hi = -0.3*vdh
+  let vcc = v(xfl.xfa.Z) - v(xfl.xfa.X)
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when vcc=lo rise=1 from=0.1u to=0.35u
+  meas tran t2 when vcc=hi rise=1 from=0.1u to=0.35u
+  let iidle = 0
+  meas tran iidle avg i(vddh) from=60n to=95n
+  let iidle_ua = -1e6*iidle
+  echo "info: VDDH current while FEN_H = 0 (60-95 ns): $&iidle_ua uA, the bench's IBIAS and ITREF (10 uA each) included"
+  let vsen = -100
+  let vfin = -100
+  meas tran vsen find v(xfl.SNS) at=1.85u
+  meas tran vfin find v(xfl.SNS) at=4.85u
+  let vg = -100
+  meas tran vg find v(G0) at=1.85u
+  echo "info: V(G0) at the end of SENSE $&vg V; V(SNS) $&vsen then $&vfin V"
+  if vsen > -100
+    if vfin > -100
+      let smv = 1000*abs(vsen - vfin)
+      echo "settle_mv = $&smv"
+    end
+  end
+  if t1 > 0
+    if t2 > t1
+      let sr = (hi - lo)/(t2 - t1)/1e6
+      echo "slew_vus = $&sr"
+    end
+  end
+end
+.endc
+.end
