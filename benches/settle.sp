@@ -2,12 +2,17 @@
 * The force loop as spice/floop.spice wires it (bias, fa, rsense, cmp, ls_dn, with its wire loads), the
 * force bus as osd_core routes it (trunk, four taps), slice 0 in its TEST state with its segment, and the
 * three other slices' open test switches on their taps. FB starts at 0 V: fa holds it there while FEN_H = 0,
-* and the figures are printed only if FB is within 10 mV of 0 V at t = 0. Sequence at TCLK 8 MHz:
-*   t = 0.1 us     FEN_H rises (WARM, 2 cycles, 0.25 us)
-*   t = 0.35 us    TST_H and BYP_H rise (CHARGE, 4 cycles, 0.5 us: FB charges G0 through the bypassed RS)
-*   t = 0.85 us    BYP_H falls (SENSE, 8 cycles, 1 us)
-*   t = 1.85 us    end of SENSE, where the comparator would be clocked
-*   t = 4.85 us    SNS settled (3 us later)
+* and the figures are printed only if FB is within 10 mV of 0 V when FEN_H rises. Sequence at TCLK 8 MHz:
+*   t = 0-0.06 us  VDDH, VDDL and the bench currents ramp up from 0 (ngspice's operating point at full
+*                  supply fails at some corners: the comparator's and the slice's latches)
+*   t = 0.3 us     one comparator clock pulse sets its output latch
+*   t = 0.5 us     FEN_H rises (WARM, 2 cycles, 0.25 us). Before it, the supply ramp's charge on fa's Miller
+*                  capacitor drains through the nulling resistor into fa's FB pull-down (about 70 ns a time
+*                  constant at wcs), so FB is at 0 V, as it is in the chip microseconds after power-up
+*   t = 0.75 us    TST_H and BYP_H rise (CHARGE, 4 cycles, 0.5 us: FB charges G0 through the bypassed RS)
+*   t = 1.25 us    BYP_H falls (SENSE, 8 cycles, 1 us)
+*   t = 2.25 us    end of SENSE, where the comparator would be clocked
+*   t = 5.25 us    SNS settled (3 us later)
 * Figures:
 *   settle_mv  |V(SNS) at the end of SENSE - V(SNS) settled| in mV (row: at most 2 mV)
 *   slew_vus   fa's first-stage slew rate in V/us, I_tail/(Cc + C_X), measured during WARM on the voltage
@@ -27,22 +32,25 @@
 .param ileak=10u
 
 * supplies and bench currents (the bench's, outside the IP)
-vddh VDDH 0 {vdd}
-vddl VDDL 0 {vddl}
+vddh VDDH 0 pwl(0 0 10n 0 60n {vdd})
+vddl VDDL 0 pwl(0 0 10n 0 60n {vddl})
 * the load's drain supply, apart from VDDH (not the IP's power)
-vdrn VDRN 0 {vdd}
-ibias VDDH IBIAS 10u
-itref ITREF 0 10u
+vdrn VDRN 0 pwl(0 0 10n 0 60n {vdd})
+* ideal current sources with 100 Mohm of output resistance, ramped with VDDH
+ibias VDDH IBIAS pwl(0 0 10n 0 60n 10u)
+ribias VDDH IBIAS 100meg
+itref ITREF 0 pwl(0 0 10n 0 60n 10u)
+ritref ITREF 0 100meg
 * FEN_H, TST_H, BYP_H: VDDH-level steps with 2 ns edges through 1 kohm, as a level shifter drives them
-vfen FENS 0 pwl(0 0 0.1u 0 0.102u {vdd})
+vfen FENS 0 pwl(0 0 0.5u 0 0.502u {vdd})
 rfen FENS FEN_H 1k
-vtst TSTS 0 pwl(0 0 0.35u 0 0.352u {vdd})
+vtst TSTS 0 pwl(0 0 0.75u 0 0.752u {vdd})
 rtst TSTS TST_H 1k
-vbyp BYPS 0 pwl(0 0 0.35u 0 0.352u {vdd} 0.85u {vdd} 0.852u 0)
+vbyp BYPS 0 pwl(0 0 0.75u 0 0.752u {vdd} 1.25u {vdd} 1.252u 0)
 rbyp BYPS BYP_H 1k
-* the comparator loads SNS and REF with its input pair; one clock pulse at 20-40 ns sets its output latch
-* (left undefined by the operating point), so the idle supply current below is the IP's own
-vcclk CCLKS 0 pwl(0 0 20n 0 22n {vdd} 40n {vdd} 42n 0)
+* the comparator loads SNS and REF with its input pair; one clock pulse at 0.3 us sets its output latch,
+* so the idle supply current below is the IP's own
+vcclk CCLKS 0 pwl(0 0 300n 0 302n {vdd} 320n {vdd} 322n 0)
 rcclk CCLKS CCLK_H 1k
 
 * the force loop
@@ -82,13 +90,14 @@ rleak G0 0 {vdd/2/ileak}
 .control
 set num_threads=1
 save v(FB) v(xfl.SNS) v(G0) v(ITREF) v(FEN_H) v(VDDH) v(xfl.xfa.X) v(xfl.xfa.Z) i(vddh)
-tran 1n 4.85u 0 5n
-let tstop = 4.85e-6
+tran 1n 5.25u 0 5n
+let tstop = 5.25e-6
 let npts = length(time)
 let tlast = time[npts-1]
 echo "info: last time point $&tlast s"
-let vfb0 = v(FB)[0]
-echo "info: V(FB) at t = 0: $&vfb0 V"
+let vfb0 = 1
+meas tran vfb0 find v(FB) at=0.5u
+echo "info: V(FB) when FEN_H rises: $&vfb0 V"
 let ok = 0
 if tlast > tstop - 1e-9
   if abs(vfb0) < 0.01
@@ -96,24 +105,24 @@ if tlast > tstop - 1e-9
   end
 end
 if ok > 0
-  let vdh = v(VDDH)[0]
+  let vdh = v(VDDH)[npts-1]
   let lo = -0.6*vdh
   let hi = -0.3*vdh
   let vcc = v(xfl.xfa.Z) - v(xfl.xfa.X)
   let t1 = -1
   let t2 = -1
-  meas tran t1 when vcc=lo rise=1 from=0.1u to=0.35u
-  meas tran t2 when vcc=hi rise=1 from=0.1u to=0.35u
+  meas tran t1 when vcc=lo rise=1 from=0.5u to=0.75u
+  meas tran t2 when vcc=hi rise=1 from=0.5u to=0.75u
   let iidle = 0
-  meas tran iidle avg i(vddh) from=60n to=95n
+  meas tran iidle avg i(vddh) from=400n to=495n
   let iidle_ua = -1e6*iidle
-  echo "info: VDDH current while FEN_H = 0 (60-95 ns): $&iidle_ua uA, the bench's IBIAS and ITREF (10 uA each) included"
+  echo "info: VDDH current while FEN_H = 0 (0.4-0.495 us): $&iidle_ua uA, the bench's IBIAS and ITREF (10 uA each) included"
   let vsen = -100
   let vfin = -100
-  meas tran vsen find v(xfl.SNS) at=1.85u
-  meas tran vfin find v(xfl.SNS) at=4.85u
+  meas tran vsen find v(xfl.SNS) at=2.25u
+  meas tran vfin find v(xfl.SNS) at=5.25u
   let vg = -100
-  meas tran vg find v(G0) at=1.85u
+  meas tran vg find v(G0) at=2.25u
   echo "info: V(G0) at the end of SENSE $&vg V; V(SNS) $&vsen then $&vfin V"
   if vsen > -100
     if vfin > -100

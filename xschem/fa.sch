@@ -82,11 +82,11 @@ T {FEN=0: pulls X to VDDH, pass device off} 1240 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RZ w=1u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l43 lab=OUT}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l44 lab=Z}
-T {nulling resistor 39 kohm, above 1/gm of the RS-degenerated pass device (24 kohm): its zero with Cc (3 MHz) cancels the pass stage's pole (gm over the gate load, about 2 MHz while RS degenerates it); PM 87 deg or more at every corner and leak} 40 840 0 0 0.15 0.15 {}
+T {nulling resistor 39 kohm, above 1/gm of the RS-degenerated pass device (24 kohm): its zero with Cc (3 MHz) cancels the pass stage's pole (gm over the gate load, about 2 MHz while RS degenerates it); PM 82 deg or more and gain margin 18 dB or more at every corner and leak (loop bench)} 40 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 770 0 0 {name=l45 lab=Z}
 C {devices/lab_pin.sym} 400 830 0 0 {name=l46 lab=X}
-T {Miller cap 1.35 pF: sets the slew with the 20 uA tail; loop crossover 4-14 MHz over the corners} 440 840 0 0 0.15 0.15 {}
+T {Miller cap 1.35 pF: sets the slew with the 20 uA tail; loop crossover 6-17 MHz over the corners and leaks} 440 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MFP w=1u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l47 lab=FENB}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l48 lab=FEN}
