@@ -20,7 +20,8 @@
 *              first-stage output; inner nets of fa probed by name). It starts at -VDDH (FB at 0 V, X held
 *              at VDDH while FEN_H = 0) and rises at the slew rate while the first stage is saturated
 *              (FB more than 0.3 V below VREF); the rate from -0.6 VDDH to -0.3 VDDH.
-* Nothing is printed under a figure's name if a measure failed or the transient ended early.
+* Nothing is printed under a figure's name if a measure failed or the transient ended early, and
+* settle_mv only with the loop in regulation (G0 within 50 mV of VREF at the end of SENSE).
 .include ../build/xschem/bias.spice
 .include ../build/xschem/fa.spice
 .include ../build/xschem/rsense.spice
@@ -89,7 +90,7 @@ rleak G0 0 {vdd/2/ileak}
 
 .control
 set num_threads=1
-save v(FB) v(xfl.SNS) v(G0) v(ITREF) v(FEN_H) v(VDDH) v(xfl.xfa.X) v(xfl.xfa.Z) i(vddh)
+save v(FB) v(xfl.SNS) v(G0) v(ITREF) v(FEN_H) v(VDDH) v(xfl.xfa.X) v(xfl.xfa.Z) v(xfl.VREF) i(vddh)
 tran 1n 5.25u 0 5n
 let tstop = 5.25e-6
 let npts = length(time)
@@ -123,11 +124,16 @@ if ok > 0
   meas tran vfin find v(xfl.SNS) at=5.25u
   let vg = -100
   meas tran vg find v(G0) at=2.25u
-  echo "info: V(G0) at the end of SENSE $&vg V; V(SNS) $&vsen then $&vfin V"
+  let vrf = 100
+  meas tran vrf find v(xfl.VREF) at=2.25u
+  echo "info: at the end of SENSE V(G0) $&vg V, V(VREF) $&vrf V; V(SNS) $&vsen then $&vfin V"
+* judged only with the loop in regulation: the gate under test within 50 mV of VREF at the end of SENSE
   if vsen > -100
     if vfin > -100
-      let smv = 1000*abs(vsen - vfin)
-      echo "settle_mv = $&smv"
+      if abs(vg - vrf) < 0.05
+        let smv = 1000*abs(vsen - vfin)
+        echo "settle_mv = $&smv"
+      end
     end
   end
   if t1 > 0
