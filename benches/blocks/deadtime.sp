@@ -1,7 +1,7 @@
 * deadtime: the dead-time generator fed by the PWM level shifter, loaded by the four slices (deadtime.*)
 *
 * PWM (VDDL level, 10 MHz) through 500 ohm with 0.3 ns edges and a 20 fF pin into ls_up, whose OUT is
-* the generator's IN, as in osd_core. Starving bias: IBIAS 10 uA (ramped with VDDH, 100 Mohm) into the
+* the generator's IN, as in osd_core. Starving bias: IBIAS 10 uA (ramped with VDDH, 100 Mohm, 20 fF on the pin) into the
 * bias cell's diode (FEN low: its fa and I_B2 mirrors off), VBN to the generator. PUON and PDON run
 * through osd_core's tree (5 ohm, 50 fF a branch) to four slices, which are OFF (EN, TST, HOLD low), so
 * that the outputs see the slices' real input gates. Corner, vdd and vddl come from the runner's header.
@@ -20,6 +20,7 @@ vdh VDDH 0 pwl(0 0 0.1u 0 1.1u {vdd})
 vdl VDDL 0 pwl(0 0 0.1u 0 1.1u {vddl})
 ibias VDDH IBIAS pwl(0 0 0.1u 0 1.1u 10u)
 ribias VDDH IBIAS 100meg
+cpin_ibias IBIAS 0 20f
 
 * PWM: first rise at 1.5 us; 500 ohm source, 20 fF of pad and wiring on the pin
 vpwm pwm_s 0 pulse(0 {vddl} 1.5u 0.3n 0.3n 49.7n 100n)

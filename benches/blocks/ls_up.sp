@@ -1,7 +1,7 @@
 * ls_up: the PWM level shifter, loaded by the dead-time generator's input (figures ls_up.*)
 *
 * PWM (VDDL level, 10 MHz) through 500 ohm with 0.3 ns edges and a 20 fF pin into one ls_up; its OUT
-* drives the dead-time generator (the real cell, biased from the bias cell's diode at 10 uA), as PWM_H
+* drives the dead-time generator (the real cell, biased from the bias cell's diode at 10 uA; 20 fF on IBIAS), as PWM_H
 * does in osd_core. HOLD comes from a VDDH-level source through 1 kohm (lvok's output stage is about
 * that strong) and rises while PWM is high. Corner, vdd and vddl come from the runner's header.
 *   delay_r_ns, delay_f_ns  IN at VDDL/2 to OUT at VDDH/2, rising and falling (period at 1.6 us)
@@ -19,6 +19,7 @@ vdh VDDH 0 pwl(0 0 0.1u 0 1.1u {vdd})
 vdl VDDL 0 pwl(0 0 0.1u 0 1.1u {vddl})
 ibias VDDH IBIAS pwl(0 0 0.1u 0 1.1u 10u)
 ribias VDDH IBIAS 100meg
+cpin_ibias IBIAS 0 20f
 
 * PWM: first rise at 1.5 us; 500 ohm source, 20 fF of pad and wiring on the pin
 vpwm pwm_s 0 pulse(0 {vddl} 1.5u 0.3n 0.3n 49.7n 100n)

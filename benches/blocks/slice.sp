@@ -1,7 +1,7 @@
 * slice: one output slice with its segment, DRIVE then TEST (figures slice.*)
 *
 * Drive path as in osd_core: PWM (VDDL level, 10 MHz) through 500 ohm with 0.3 ns edges and a 20 fF
-* pin, ls_up, the dead-time generator (starved from the bias cell's diode at IBIAS 10 uA), the PUON/PDON
+* pin, ls_up, the dead-time generator (starved from the bias cell's diode at IBIAS 10 uA, 20 fF on the pin), the PUON/PDON
 * tree (5 ohm, 50 fF a branch). Branch 0 feeds the slice under test; branches 1-3 feed three slices held
 * OFF, the generator's real load. EN and TST come from VDDL sources (500 ohm, 0.3 ns) through their own
 * level shifters. The slice's G runs over the strap (1.2 ohm, 80 fF) to segment 0 of the bench load
@@ -28,6 +28,7 @@ vdl VDDL 0 pwl(0 0 0.1u 0 1.1u {vddl})
 vdrn VDRN 0 {vdd}
 ibias VDDH IBIAS pwl(0 0 0.1u 0 1.1u 10u)
 ribias VDDH IBIAS 100meg
+cpin_ibias IBIAS 0 20f
 
 * PWM: two pulses, 50 ns high, rises at 1.5 and 1.6 us; EN from 1.2 to 1.75 us; TST from 1.8 us
 vpwm pwm_s 0 pwl(0 0 1.5u 0 1.5003u {vddl} 1.55u {vddl} 1.5503u 0 1.6u 0 1.6003u {vddl}
