@@ -38,9 +38,10 @@ being redesigned: their existing benches, benches/loop.sp and benches/offset.sp,
 crossings on the cells as they stood **before the redesign** (offset without mismatch, so its figure
 is the systematic offset; its locked-corner figures below are signoff's, under mismatch).
 
-All figures below come from one run of `make crossings` (the script as committed): 42 runs, 39 PASS,
-3 FAIL, 0 INCOMPLETE, 380 s of ngspice CPU (user) in 2 min 16 s of wall time on the shared 8-core
-machine. Failing figures are in **bold**.
+All figures below come from one run of the `crossings` make target (`make netlists`, then
+`python3 scripts/crossings.py --jobs 3`): 42 runs, 39 PASS, 3 FAIL, 0 INCOMPLETE, 7.1 min of CPU
+(426 s user, 3 s system; the script's sum over its ngspice runs is 429 s) in 2 min 25 s of wall time
+on the shared 8-core machine. Failing figures are in **bold**.
 
 ## ls_up (benches/blocks/ls_up.sp)
 
@@ -156,22 +157,36 @@ reaches CMP within 125 ns of CCLK_H's rise.
 | tt_bcs | 0.000 | 1.000 | 1.000 | 99.1 | PASS |
 | tt_wcs | 0.000 | 1.000 | 1.000 | 113.1 | PASS |
 
-**At 125 C the comparator does not flag 5 mV**, at the locked corner slow as well as at ff_hot_low. Cause:
-the decision is slower than the clock's high phase. The tail (0.5u/10u) discharges the 0.2 pF
-integration capacitors slowly, and at 125 C its current is lower still; CCLK falls after 125 ns, the
-StrongARM resets before it has resolved, and the SR latch keeps its old 0. With CCLK high for 250 ns
-instead (a copy of the bench, not committed) it flags, 187 ns after the clock at slow and 152 ns at
-ff_hot_low. At typ the margin is already small (105 ns of 125). A large difference (SNS at 0 V)
-decides in time at every corner, so a dead short is still flagged. What it costs: near the 10 uA
-threshold (a few mV between SNS and REF) a leak is missed at 125 C, which moves the trip current
-upward there. The thr bench's bisection should show it at slow.
+**At 125 C the comparator does not flag 5 mV**, at the locked corner slow as well as at ff_hot_low. A missed
+decision leaves the SR latch at its previous result (0 here). Cause: the output reaches the latch too
+late, not a wrong decision. Probes on a copy of the bench with CCLK high for 250 ns (slow, SNS 5 mV
+below REF) show the pair regenerating by 100 ns after the clock (ON 1.57 V, OP 2.97 V). But ON then
+falls only as fast as the weak tail (0.5u/10u) discharges it with the 0.2 pF integration capacitors:
+it reaches the low trip point of the buffers ahead of the latch (about 0.8 V) after about 180 ns, and
+CCLK falls after 125 ns, so the StrongARM resets first. With CCLK at 250 ns it flags, 187 ns after the
+clock at slow and 152 ns at ff_hot_low. Because the delay is set by the tail and not by the input, the
+difference hardly matters: on copies of the bench at slow with SNS 50, 200 and 500 mV below REF, it
+still does not flag within 125 ns. Only SNS at 0 V (a dead short) decides in time. At typ the margin
+is already small (105 ns of 125).
+What it costs: at TCLK = 8 MHz (the architecture's nominal clock, CCLK high one cycle) and 125 C, a
+20 uA leak (SNS about 200 mV below REF) is not flagged. The thr, chip and modes benches run TCLK at
+2 MHz (CCLK high 500 ns), so none of them shows this. A thr or chip run at 8 MHz and slow would.
 Proposed fix (on a copy of the cmp netlist with only the tail changed, same bench, not committed):
-tail 1u/10u (twice the current). Every case decides correctly, and the 5 mV decision takes 97.3 ns at
-slow, 77.3 ns at ff_hot_low, 53.8 ns at typ, 31.8 ns at fast, 45.6 ns at slow_cold and 55.9 ns at tt_wcs.
-The wider tail must then be checked against the kickback and random-decision faults recorded in
-doc/failures.md (the thr bench under mismatch), since a strong tail caused them before.
-Alternatives: halve the integration capacitors, or keep CCLK high for two TCLK cycles in the
-sequencer.
+tail 1u/10u (twice the current). Every case decides correctly, and the 5 mV decision takes:
+
+| tail | typ | slow | slow_cold | fast | ff_hot_low | tt_bcs | tt_wcs |
+|---|---|---|---|---|---|---|---|
+| 0.5u/10u (now), 5 mV | 105.1 | **missed** | 92.3 | 65.5 | **missed** | 99.1 | 113.1 |
+| 1u/10u, 5 mV | 53.8 | 97.3 | 45.6 | 31.8 | 77.3 | not run | 55.9 |
+| 1u/10u, 1 mV | 53.6 | 97.0 | 46.5 | 31.7 | 77.3 | 49.8 | 57.1 |
+
+(ns from CCLK_H to CMP. With 1 mV, the 1u/10u tail gave 0, 1, 0 and 1 for the four decisions at all
+seven corners.) The wider tail must then be checked against the kickback and random-decision faults
+recorded in doc/failures.md (the thr bench under mismatch), since a strong tail caused them before.
+Alternatives: raise the trip point of the buffers after ON/OP (this gains the most time, but those
+buffers were made low-trip to cure the wrong decisions), or keep CCLK high for two TCLK cycles in the
+sequencer (the COMPARE phase then lasts 250 ns at 8 MHz; 187 ns is needed at slow with the tail as it
+is now).
 
 ## fa, bias, rsense: loop and offset (cells before the redesign)
 
@@ -213,5 +228,8 @@ run again on the redesigned cells.
 - No run under mismatch at a crossing; offset runs without mismatch at the crossings.
 - The block benches run on schematics without the estimated wiring capacitance inside the leaf
   cells (to be added at build time); they must run again once it is there.
-- The lvok and cmp fixes above were tried on local copies of the netlists only; the cells are
-  unchanged.
+- The lvok and cmp fixes above, and the cmp probes at 50, 200 and 500 mV, were run on local copies of
+  the netlists or the bench only. The cells are unchanged and those runs are not part of
+  `make crossings`.
+- No thr or chip run at TCLK = 8 MHz: the comparator's missed decisions at 125 C are shown on the block
+  bench only.
