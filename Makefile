@@ -2,6 +2,7 @@
 #   make            netlists of every xschem leaf cell, and the sequencer (Yosys on sg13g2_stdcell)
 #   make typ        the whole circuit at typical: signoff runs the chip bench and prints its figures
 #   make test       the project's own tests (measurements, logic), then signoff run on each configuration
+#   make crossings  each block's shortest bench at the crossings, outside CI (doc/crossings.md)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -47,6 +48,13 @@ test: all selftest
 selftest: seq
 	$(MAKE) seq_smoke
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Crossings, outside CI: each block's shortest bench at the crossings that the specification's ranges
+# allow, and the block benches at the four locked corners beside them. One line a run; decks and logs
+# in build/crossings/BLOCK.CORNER/; results recorded in doc/crossings.md.
+.PHONY: crossings
+crossings: netlists
+	python3 scripts/crossings.py --jobs 3
 
 clean:
 	rm -rf build

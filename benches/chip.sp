@@ -81,8 +81,15 @@ save v(xdut.xc.tst_h0) v(xdut.xc.tst_h1) v(xdut.xc.tst_h2) v(xdut.xc.tst_h3) v(x
 save v(xdut.xc.xfl.vref)
 save v(xdut.xc.xs0.gp) v(xdut.xc.xs1.gp) v(xdut.xc.xs2.gp) v(xdut.xc.xs3.gp)
 save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
+* The sequencer's transistors stop ngspice at TCLK edges at the default reltol (doc/failures.md).
+option reltol=1e-4
 tran 0.1n 11.35u 0 2n
 rusage time
+* Every figure only from a transient that reached its end (a partial waveform gives none).
+let tend = time[length(time)-1]
+if tend < 11.34u
+  echo "chip: the transient stopped at $&tend s; no figure"
+else
 
 let vh = vdd_c
 let vl = vddl_c
@@ -186,13 +193,7 @@ foreach s 0 1 2 3
   end
 end
 
-* Printed only when the transient reached its end: a run that ngspice stopped early gives no figure
-* (the counts above would be of a partial waveform).
-let tend = time[length(time)-1]
-if tend < 11.34u
-  echo "chip: the transient stopped at $&tend s; no figure"
-else
-  echo "errors = $&errors"
+echo "errors = $&errors"
 end
 .endc
 .end
