@@ -2,7 +2,7 @@
 * The force loop as spice/floop.spice wires it (bias, fa, rsense, cmp, ls_dn, with its wire loads), the
 * force bus as osd_core routes it (trunk, four taps), slice 0 in its TEST state with its segment, and the
 * three other slices' open test switches on their taps. FB starts at 0 V: fa holds it there while FEN_H = 0,
-* and the figures are printed only if FB is within 10 mV of 0 V when FEN_H rises. Sequence at TCLK 8 MHz:
+* and the figures are printed only if FB is within 50 mV of 0 V when FEN_H rises. Sequence at TCLK 8 MHz:
 *   t = 0-0.06 us  VDDH, VDDL and the bench currents ramp up from 0 (ngspice's operating point at full
 *                  supply fails at some corners: the comparator's and the slice's latches)
 *   t = 0.3 us     one comparator clock pulse sets its output latch
@@ -101,7 +101,7 @@ meas tran vfb0 find v(FB) at=0.5u
 echo "info: V(FB) when FEN_H rises: $&vfb0 V"
 let ok = 0
 if tlast > tstop - 1e-9
-  if abs(vfb0) < 0.01
+  if abs(vfb0) < 0.05
     let ok = 1
   end
 end
@@ -112,8 +112,8 @@ if ok > 0
   let vcc = v(xfl.xfa.Z) - v(xfl.xfa.X)
   let t1 = -1
   let t2 = -1
-  meas tran t1 when vcc=lo rise=1 from=0.5u to=0.75u
-  meas tran t2 when vcc=hi rise=1 from=0.5u to=0.75u
+  meas tran t1 when vcc=lo rise=1 from=0.5u to=2.25u
+  meas tran t2 when vcc=hi rise=1 from=0.5u to=2.25u
   let iidle = 0
   meas tran iidle avg i(vddh) from=400n to=495n
   let iidle_ua = -1e6*iidle

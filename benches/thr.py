@@ -48,12 +48,12 @@ def search(test, low=LOW_UA, high=HIGH_UA, resolution=RESOLUTION_UA):
         estimate = low + (high - low) * (0 - margin_low) / (margin_high - margin_low)
     for distance in (0.05, 0.2, 0.8, 3.2):
         for probe in (estimate + distance, estimate - distance):
-            if lo < probe < hi and hi - lo > resolution:
+            if lo < probe < hi and hi - lo > resolution + 1e-9:
                 if test(probe)[0]:
                     hi = probe
                 else:
                     lo = probe
-    while hi - lo > resolution:
+    while hi - lo > resolution + 1e-9:
         middle = (lo + hi) / 2
         if test(middle)[0]:
             hi = middle

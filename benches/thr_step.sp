@@ -3,26 +3,26 @@
 * The analog blocks that test G0 as transistors (below: force loop, sense resistors, comparator, slice 0
 * and the bench load), the sequencer's synthesised netlist in Icarus through d_cosim with its output cells
 * as transistors (seq_cosim). A leak on G0 alone: a resistor to VSS of (VDDH/2)/ileak, which draws
-* ileak at the forced 1.65 V (scaled with VDDH). Powers up (0.1-0.6 us), resets until 1 us, raises
-* TEST_EN at 1.1 us; with TCLK at 8 MHz from 1.05 us, MASK0 is written at the 18th TCLK rise after
-* TEST_EN (2 synchroniser, the start, 2 warm-up, 4 charge, 8 sense, 1 compare): 3.3 us. MASK0 is read
-* at 3.4 us and printed as mask0 (1 = flagged). FB is at 0 V when FEN rises. benches/thr.py supplies the models, the cells, .param ileak and the path
+* ileak at the forced 1.65 V (scaled with VDDH). Powers up (0.05-0.25 us), resets until 0.35 us, raises
+* TEST_EN at 0.45 us; with TCLK at 8 MHz from 0.4 us, MASK0 is written at the 18th TCLK rise after
+* TEST_EN (2 synchroniser, the start, 2 warm-up, 4 charge, 8 sense, 1 compare): 2.65 us. MASK0 is read
+* at 2.75 us and printed as mask0 (1 = flagged). FB is at 0 V when FEN rises (fa holds it there). benches/thr.py supplies the models, the cells, .param ileak and the path
 * of the compiled sequencer, and includes this file.
 
-vdh VDDH 0 pwl(0 0 0.1u 0 0.6u {vdd})
-vdl VDDL 0 pwl(0 0 0.1u 0 0.6u {vddl})
+vdh VDDH 0 pwl(0 0 0.05u 0 0.25u {vdd})
+vdl VDDL 0 pwl(0 0 0.05u 0 0.25u {vddl})
 vdrn VDRN 0 {vdd}
 * Bench currents: ideal sources with 100 Mohm of output resistance, ramped with VDDH.
-ibias VDDH IBIAS pwl(0 0 0.1u 0 0.6u 10u)
+ibias VDDH IBIAS pwl(0 0 0.05u 0 0.25u 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
+itref ITREF 0 pwl(0 0 0.05u 0 0.25u 10u)
 ritref ITREF 0 100meg
 
-vrst rst_s 0 pwl(0 0 1u 0 1.001u {vddl})
+vrst rst_s 0 pwl(0 0 0.35u 0 0.351u {vddl})
 rrst rst_s RST_N 500
-vtclk tclk_s 0 pulse(0 {vddl} 1.05u 1n 1n 61.5n 125n)
+vtclk tclk_s 0 pulse(0 {vddl} 0.4u 1n 1n 61.5n 125n)
 rtclk tclk_s TCLK 500
-vten ten_s 0 pwl(0 0 1.1u 0 1.101u {vddl})
+vten ten_s 0 pwl(0 0 0.45u 0 0.451u {vddl})
 rten ten_s TEST_EN 500
 vpwm PWM 0 0
 vcode CODE 0 0
@@ -76,20 +76,21 @@ rleak0 G0 0 {vdd/2/ileak}
 .control
 set num_threads=1
 save v(MASK0) v(ITREF) v(xfl.sns)
-tran 0.1n 3.45u 0 2n
+tran 0.1n 2.8u 0 2n
+rusage time
 * Figures only from a transient that reached its end (thr.py fails the step when one is missing).
 let tend = time[length(time)-1]
-if tend < 3.44u
+if tend < 2.79u
   echo "thr_step: the transient stopped at $&tend s; no figure"
 else
-  meas tran m_mask find v(MASK0) at=3.4u
+  meas tran m_mask find v(MASK0) at=2.75u
   let bit = m_mask gt vddl_c/2
   echo "mask0 = $&bit"
-* The sense margin just before CCLK rises (3.175 us): V(REF) - V(SNS), positive for a leak above the
+* The sense margin just before CCLK rises (2.525 us): V(REF) - V(SNS), positive for a leak above the
 * sense path's own trip point (the comparator's offset aside). benches/thr.py uses it to place its
 * first probes.
-  meas tran m_ref find v(ITREF) at=3.125u
-  meas tran m_sns find v(xfl.sns) at=3.125u
+  meas tran m_ref find v(ITREF) at=2.475u
+  meas tran m_sns find v(xfl.sns) at=2.475u
   let margin = (m_ref - m_sns)*1000
   echo "margin_mv = $&margin"
 end

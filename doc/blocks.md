@@ -13,7 +13,17 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
   sg13_hv_nmos of l=2u and k times that width, source at VSS and gate at VBN, sinks about k x 10 uA.
 - A device counts as on when |Vgs| > 0.3 V.
 - Benches probe these inner nets by name, so they keep their names: in slice, GP (gate of the
-  output pull-up PMOS), GN (gate of the output pull-down NMOS), GT (gate of the test switch).
+  output pull-up PMOS), GN (gate of the output pull-down NMOS), GT (gate of the test switch); in fa,
+  X (the first-stage output, the pass device's gate) and Z (the Miller capacitor's plate at the
+  nulling resistor).
+- Estimated wiring capacitance, the one rule: until a cell is drawn and its extracted netlist replaces
+  the schematic, every net of every leaf cell, ports included, carries C = 1 fF + 0.3 fF per device
+  terminal on it, to VSS (VSS itself none). `make netlists` adds these capacitors to each xschem
+  netlist (scripts/wirecap.py, from build/xschem/sch/NAME.spice to build/xschem/NAME.spice, which is
+  what signoff and the benches simulate). The sequencer's transistor netlist gets the same rule with
+  each cell pin as one terminal (scripts/seq_views.py), and its d_cosim view puts on each input the
+  Liberty input capacitance of the cell pins it drives plus that wiring. Long nets between blocks
+  carry the wire loads of the levels above (spice/), estimated from the floorplan.
 
 ## Leaf cells (xschem/)
 
@@ -24,7 +34,7 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
 | deadtime | IN PUON PDON VBN VDDH VSS | IN = PWM_H. PUON high turns the pull-ups on, PDON high the pull-downs; never both high; each turns on a dead time after the other turns off. Current-starved inverters (starving current mirrored from VBN) loaded with cap_cmim; outputs buffered to drive four slices |
 | slice | PUON PDON EN TST HOLD FB G VDDH VSS | one segment's output stage. HOLD=1 or EN=TST=0: OFF (pull-down on, pull-up off, test switch open). EN=1, TST=0: DRIVE (pull-up on PUON, pull-down on PDON). TST=1: TEST (both off, the test switch joins G to FB once the pull-down is off). Local gate-sensing interlock: neither output device starts before the other's gate is past its off level |
 | bias | IBIAS FEN VBN ITAIL IB2 IB2R VDDH VSS | IBIAS: 10 uA into the pin, into the hv NMOS diode whose gate is VBN. ITAIL sinks the fa tail current, IB2 sinks 10 uA from FB, IB2R its matched copy from REF (both cascoded); ITAIL, IB2, IB2R only while FEN_H=1 |
-| fa | INN OUT SNS VREF ITAIL FEN VDDH VSS | force amplifier. Non-inverting input VREF = VDDH/2 from an rppd divider inside (a port so that benches can probe it); inverting input INN; second stage is the hv PMOS pass device, source SNS, drain OUT (= FB). Miller Cc with nulling rppd from OUT to the first-stage output. FEN_H=0: tail, divider and pass device off |
+| fa | INN OUT SNS VREF ITAIL FEN VDDH VSS | force amplifier. Non-inverting input VREF = VDDH/2 from an rppd divider inside (a port so that benches can probe it); inverting input INN; second stage is the hv PMOS pass device, source SNS, drain OUT (= FB). Miller Cc with nulling rppd from OUT to the first-stage output. FEN_H=0: tail, divider and pass device off, and OUT (FB) held at 0 V, its idle level |
 | rsense | SNS REF BYP VDDH VSS | RS (SNS to VDDH) and RR (REF to VDDH), equal 20 kohm rppd; equal decoupling caps on SNS and REF; hv PMOS bypass across RS, on while BYP_H=1 |
 | cmp | INP INN CLK OUT VDDH VSS | StrongARM comparator, hv NMOS inputs, with SR latch: at CLK's rise OUT = (V(INP) > V(INN)), held until the next rise. In the chip INP=REF, INN=SNS: OUT=1 flags a leak |
 | ls_dn | IN OUT VDDL VSS | VDDH-level IN to VDDL-level OUT of the same polarity |

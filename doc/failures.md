@@ -40,6 +40,29 @@ schematics (no layout exists yet) at the corner named.
   the second pole sits near 1.7 MHz, and a 10 kohm nulling resistor (below 1/gm, about 24 kohm) put
   the Miller zero in the right half plane. Fix: Rz = 26 kohm: 86.9 deg or more at every corner.
 
+- **Slewed too slowly for the 8 us self-test.** A 5 uA tail into a 2.9 pF Miller capacitor slewed at
+  1.7 V/us; from FB at 0 V the swing took 1.9 us, longer than WARM + CHARGE + SENSE at 8 MHz (review
+  R13). Fix: tail 20 uA, Cc 1.35 pF, mirror 20u/6u (same current density): 13-16 V/us (settle bench).
+- **Degenerated input pair starved the tail while slewing.** With 20 kohm in each source the whole
+  tail crossed one resistor, ITAIL fell to 0.34 V and the slew to about 6.6 V/us. Fix: no
+  degeneration; stability from a larger nulling resistor instead.
+- **Phase margin 47 deg at no leak (typ) with the smaller SNS decoupling (3 pF) and Rz 26 kohm.** RS
+  degenerates the pass device below about 2.5 MHz. Fix: Rz 39 kohm, whose zero with Cc cancels the
+  pass stage's pole: 82-103 deg over the corners and leaks.
+- **FB floated while FEN was low.** Fix: a pull-down holds FB at 0 V while FEN_H = 0 (its defined idle
+  level); every test starts from FB at 0 V, the case the settle bench runs.
+- **The offset bench's operating point failed at fast** and at 8 of 30 mismatch samples there (2 of 30
+  at slow_cold); ngspice's transient fallback left the comparator's and the slice's latches mid-rail
+  and the loop out of regulation (vos -1.26 mV, I_B2' - I_B2 1.18 uA, both artefacts). Fix: the offset
+  and settle benches power up from 0 V and take their values from a transient, averaged over the last
+  microsecond (instantaneous currents carried +/-0.4 uA of step noise).
+
+## rsense
+
+- **SNS settled too slowly for a 1 us SENSE.** 9.6 pF of decoupling on 20 kohm (about 230 ns at wcs)
+  left 5.9 mV after SENSE (review R15). Fix: 3.07 pF on SNS and on REF alike; with the pass device,
+  the bypass drain, the comparator's gate and wiring, about 85 ns at wcs.
+
 ## cmp
 
 - **Wrong or random decisions.** A strong tail discharged the inner nodes in about 3 ns with the input
