@@ -11,12 +11,12 @@ C {devices/ipin.sym} -400 -160 0 0 {name=p_CLK lab=CLK}
 C {devices/opin.sym} -400 -140 0 0 {name=p_OUT lab=OUT}
 C {devices/iopin.sym} -400 -120 0 0 {name=p_VDDH lab=VDDH}
 C {devices/iopin.sym} -400 -100 0 0 {name=p_VSS lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MT w=0.5u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MT w=2u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 lab=T}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=CLK}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 lab=VSS}
-T {weak clocked tail (about 20 uA): inputs near VDDH keep a small overdrive, the pair integrates with gain, and the decision spans ns (robust to the time step)} 40 -60 0 0 0.15 0.15 {}
+T {clocked tail 2u/10u, about 19 uA at ss 125 C and 90 uA at ff -40 C 3.6 V: the 0.2 pF inner nodes take 10 ns (slow) and 5 ns (fast) to integrate down to where the latch fires, not the 3 ns of the strong tail that left the pair in triode and gave time-step-dependent decisions; and once the latch has decided, this current pulls the losing output through the buffers trip point in time: CMP 50 ns after CCLK_H at slow for a 1 mV input (0.5u/10u: 180 ns, after CCLK had fallen; 1u/10u: 97 ns). Decides right at +/-0.3 mV at ff, same answers at 2 ns and 0.2 ns steps} 40 -60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=M1 w=20u l=1.2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l5 lab=D1}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=INP}
