@@ -59,6 +59,7 @@ BENCHES = [
         "hold_out_v": (None, 0.3, 1)}),
     Bench("lvok", "benches/blocks/lvok.sp", LOCKED + CROSSINGS, {
         "hold_low_frac": (0.9, None, 1), "release_v": (0.73, 0.95, 1), "hold_end_v": (None, 0.3, 1)}),
+    Bench("lvok_ramp", "benches/blocks/lvok_ramp.sp", LOCKED + CROSSINGS, {"hold_ramp_frac": (0.9, None, 1)}),
     Bench("deadtime", "benches/blocks/deadtime.sp", LOCKED + CROSSINGS, {
         "dead_r_ns": (0.5, 5.0, 1), "dead_f_ns": (0.5, 5.0, 1), "overlap_ns": (None, 0.0, 1)}),
     Bench("slice", "benches/blocks/slice.sp", LOCKED + CROSSINGS, {
@@ -66,15 +67,17 @@ BENCHES = [
         "dead_f_ns": (0.5, 5.0, 1), "overlap_ns": (None, 0.0, 1), "test_ron_ohm": (0, 1000, 1),
         "test_pu_vsg_v": (None, 0.3, 1), "test_pd_vgs_v": (None, 0.3, 1)}),
     Bench("cmp", "benches/blocks/cmp.sp", LOCKED + CROSSINGS, {
-        "out_p5mv": (None, 0.1, 2), "out_m5mv": (0.9, None, 1), "out_sns0": (0.9, None, 1),
-        "dec_ns": (0, 125, 1)}),
-    # Blocks under redesign: their existing benches at the crossings, as signoff's [spice] options set.
+        # two transients (maximum step 2 ns and 0.2 ns), each with its own figures
+        "out_p1mv": (None, 0.1, 4), "out_m1mv": (0.9, None, 2), "out_sns0": (0.9, None, 2),
+        "dec_ns": (0, 80, 2), "dec0_ns": (0, 80, 2)}),
+    # The force loop (fa, bias, rsense): its benches at the crossings, with signoff's [spice] options.
     Bench("loop", "benches/loop.sp", CROSSINGS, {"pm_deg": (55, None, 3)},
-          options="method=gear reltol=1e-4 abstol=1e-10", label="cells before the redesign"),
+          options="method=gear abstol=1e-10"),
     Bench("offset", "benches/offset.sp", CROSSINGS,
           {"vos_mv": (-1.0, 1.0, 1), "ib2_diff_ua": (-0.1, 0.1, 1)},
-          options="method=gear reltol=1e-4 abstol=1e-10",
-          label="cells before the redesign; no mismatch: systematic offset"),
+          options="method=gear abstol=1e-10", label="no mismatch: systematic offset"),
+    Bench("settle", "benches/settle.sp", CROSSINGS, {"settle_mv": (None, 2.0, 1), "slew_vus": (6, None, 1)},
+          options="method=gear abstol=1e-10"),
 ]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
