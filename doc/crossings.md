@@ -3,12 +3,12 @@
 The specification asks, before the corners count as closed, for each block's shortest bench to run
 once at the crossings that its ranges allow beyond the four locked corners. This page records those
 runs. Every figure here is from ngspice runs of the **schematics** (build/xschem/*.spice, netlisted
-by `make netlists`, with no estimated wiring capacitance inside the leaf cells yet); no layout
+by `make netlists`, with the estimated wiring capacitance of scripts/wirecap.py on every net of the leaf cells); no layout
 exists. Nothing here is a sign-off: signoff runs the locked corners, and these runs are outside CI.
 
 ## How to run
 
-`make crossings` runs `python3 scripts/crossings.py` after `make netlists`: 42 runs, three ngspice
+`make crossings` runs `python3 scripts/crossings.py` after `make netlists`: 52 runs, three ngspice
 processes at once, one thread each. A single run: `python3 scripts/crossings.py --block cmp --at slow`
 (`--list` lists the runs). Each run has its folder, `build/crossings/BLOCK.CORNER/`, holding the deck
 (`run.sp`), the log (`run.log`) and a copy of the kit's `.spiceinit`; `build/crossings/results.txt`
@@ -32,16 +32,16 @@ tests/test_crossings.py.
 | ss_cold_hvddh | ss | 3.6 / 1.08 V | -40 C | wcs | crossing, ls_up only (review S1) |
 
 The block benches are in benches/blocks/, one per block, each fed through a real source impedance
-and edges and loaded by its next stage (the header of each deck says how). The new block benches also
-run at the four locked corners, so that each crossing can be set beside them. fa, bias and rsense are
-being redesigned: their existing benches, benches/loop.sp and benches/offset.sp, run at the three
-crossings on the cells as they stood **before the redesign** (offset without mismatch, so its figure
-is the systematic offset; its locked-corner figures below are signoff's, under mismatch).
+and edges and loaded by its next stage (the header of each deck says how). The block benches also
+run at the four locked corners, so that each crossing can be set beside them. The force loop's
+benches (benches/loop.sp, benches/offset.sp, benches/settle.sp) run at the three crossings on the
+redesigned fa, bias and rsense, with signoff's [spice] options (gear, abstol 1e-10, default reltol);
+offset runs there without mismatch, so its figure is the systematic offset.
 
 All figures below come from one run of the `crossings` make target (`make netlists`, then
-`python3 scripts/crossings.py --jobs 3`): 42 runs, 39 PASS, 3 FAIL, 0 INCOMPLETE, 7.1 min of CPU
-(426 s user, 3 s system; the script's sum over its ngspice runs is 429 s) in 2 min 25 s of wall time
-on the shared 8-core machine. Failing figures are in **bold**.
+`python3 scripts/crossings.py --jobs 3`): 52 runs, 52 PASS, 0 FAIL, 0 INCOMPLETE, 10.9 min of CPU
+(650 s user, 5 s system; the script's sum over its ngspice runs is 655 s) in 3 min 40 s of wall time
+on the shared 8-core machine. The raw lines are in build/crossings/results.txt after the run.
 
 ## ls_up (benches/blocks/ls_up.sp)
 
@@ -50,55 +50,47 @@ PWM copy loaded by the dead-time generator. Targets: delay <= 2 ns both ways, pu
 
 | corner | delay rise ns | delay fall ns | distortion ns | OUT under HOLD V | verdict |
 |---|---|---|---|---|---|
-| typ | 0.656 | 0.523 | -0.133 | 0.0007 | PASS |
-| slow | 1.045 | 0.897 | -0.148 | 0.0006 | PASS |
-| slow_cold | 0.801 | 0.784 | -0.017 | 0.0002 | PASS |
-| fast | 0.449 | 0.348 | -0.101 | 0.0006 | PASS |
-| ff_hot_low | 0.789 | 0.606 | -0.183 | 0.0008 | PASS |
-| tt_bcs | 0.656 | 0.523 | -0.133 | 0.0007 | PASS |
-| tt_wcs | 0.656 | 0.523 | -0.133 | 0.0007 | PASS |
-| ss_cold_hvddh | 0.768 | 0.847 | +0.079 | 0.0002 | PASS |
+| typ | 0.816 | 0.654 | -0.162 | 0.0003 | PASS |
+| slow | 1.314 | 1.136 | -0.178 | 0.0004 | PASS |
+| slow_cold | 0.998 | 0.971 | -0.027 | 0.0002 | PASS |
+| fast | 0.553 | 0.427 | -0.126 | 0.0003 | PASS |
+| ff_hot_low | 0.984 | 0.759 | -0.225 | 0.0004 | PASS |
+| tt_bcs | 0.815 | 0.654 | -0.161 | 0.0003 | PASS |
+| tt_wcs | 0.816 | 0.654 | -0.162 | 0.0003 | PASS |
+| ss_cold_hvddh | 0.958 | 1.032 | +0.074 | 0.0002 | PASS |
 
-ls_up has no passives, so tt_bcs and tt_wcs equal typ. At its headroom crossing (ss, -40 C, 3.6 V /
-1.08 V) it flips both ways, as the hand run of review S1 found (0.74/0.84 ns, +0.11 ns there).
+The wiring capacitance added 0.15-0.27 ns of delay against the run without it; the largest distortion
+is -0.225 ns at ff_hot_low, 0.075 ns inside the limit.
 
-## lvok (benches/blocks/lvok.sp)
+## lvok (benches/blocks/lvok.sp, benches/blocks/lvok_ramp.sp)
 
-VDDH up, VDDL ramped 0 to vddl over 10 us; HOLD loaded by the twelve level shifters and four slices.
-Targets: HOLD at VDDH while VDDL < 0.6 V (ratio >= 0.9), release between 0.73 and 0.95 V of VDDL, HOLD
-below 0.3 V at the end.
+lvok.sp: VDDH up, VDDL ramped 0 to vddl over 10 us; HOLD loaded by the twelve level shifters and four
+slices. Targets: HOLD at VDDH while VDDL < 0.6 V (ratio >= 0.9), release between 0.73 and 0.95 V of
+VDDL, HOLD below 0.3 V at the end. lvok_ramp.sp: VDDH ramps to vdd in 50 ns with VDDL at 0, same
+loads; target: HOLD/VDDH >= 0.9 from VDDH at 2.0 V on (below about 2 V the hv inverters that make
+HOLD, and the latches it holds, do not switch yet).
 
-| corner | HOLD/VDDH, VDDL low | release at VDDL V | HOLD at end V | verdict |
-|---|---|---|---|---|
-| typ | 1.000 | 0.835 | 0.000 | PASS |
-| slow | 1.000 | 0.766 | 0.000 | PASS |
-| slow_cold | 1.000 | 0.900 | 0.000 | PASS |
-| fast | 1.000 | 0.855 | 0.000 | PASS |
-| ff_hot_low | 1.000 | **0.680** | 0.000 | **FAIL** |
-| tt_bcs | 1.000 | 0.834 | 0.000 | PASS |
-| tt_wcs | 1.000 | 0.837 | 0.000 | PASS |
+| corner | HOLD/VDDH, VDDL low | release at VDDL V | HOLD at end V | HOLD/VDDH, 50 ns VDDH ramp | verdict |
+|---|---|---|---|---|---|
+| typ | 1.000 | 0.863 | 0.000 | 0.982 | PASS |
+| slow | 1.000 | 0.836 | 0.000 | 0.972 | PASS |
+| slow_cold | 1.000 | 0.908 | 0.000 | 0.984 | PASS |
+| fast | 1.000 | 0.869 | 0.000 | 0.985 | PASS |
+| ff_hot_low | 1.000 | 0.793 | 0.000 | 0.983 | PASS |
+| tt_bcs | 1.000 | 0.886 | 0.000 | 0.979 | PASS |
+| tt_wcs | 1.000 | 0.850 | 0.000 | 0.983 | PASS |
 
-**ff_hot_low misses the window**: HOLD releases at 0.680 V of VDDL, 0.05 V below 0.73 V. The sensing hv
-NMOS (MS, 1u/2u) has its lowest threshold at ff and 125 C. What it risks: the level shifters then work
-from a VDDL below their range. The PWM shifter alone at that crossing with VDDL at 0.68 V still flips
-(delay 15.7 ns rising, 9.5 ns falling, distortion -6.2 ns) and at 0.60 V it does not flip at all (ls_up
-bench with vddl set by hand, not part of `make crossings`). A shifter that does not flip stays at its
-held 0, and the slices' interlock keeps the two devices apart, so this crossing shows no hazard. But
-the margin between the release and a shifter that does not work is under 0.1 V.
-Proposed fix (measured on a copy of the lvok netlist with only MS changed, lvok bench, not committed):
-
-| MS | ff_hot_low | slow | fast | slow_cold |
-|---|---|---|---|---|
-| 1u/2u (now) | 0.680 | 0.766 | 0.855 | 0.900 |
-| 1u/2.5u | 0.711 | 0.797 | 0.897 | 0.936 |
-| 1u/3u | 0.738 | not run | not run | 0.967 |
-
-The release moves by 0.22-0.23 V between ff hot and ss cold, which is the whole width of the
-0.73-0.95 V window, so no length of MS fits both ends. 1u/2.5u gives 0.71-0.94 V (0.14 V below
-1.08 V at slow_cold, 0.03 V above where the PWM shifter still flips at ff hot). To fit the window
-itself, the release's temperature coefficient must shrink (for example a pull-up current that falls with
-temperature as MS's threshold does), or the lower bound must be set to 0.70 V, with the ls_up run
-above as the reason. The block's owner decides.
+The release now spans 0.79-0.91 V (0.115 V; it was 0.68-0.90 V, 0.22 V), 0.06 V above the window's
+floor at ff_hot_low and 0.04 V below its ceiling at slow_cold, and 0.11 V above the 0.68 V at which the
+PWM shifter still flips at ff_hot_low (earlier hand run, not part of `make crossings`). The change:
+the pull-up is rhigh (3.0 Mohm at typ; its current rises with temperature, tc1 -2300 ppm/K, as the
+sense device's current at a given VDDL does) instead of three long hv PMOS whose current fell with
+temperature, and the sense device is 1u/3.5u. Static current once released about 1.1 uA at typ
+(VDDH over the pull-up, estimate). Steps on the way, each run with this bench on the netlist changed
+by hand: rhigh split in three with a 1u/2u sense device, 0.70-0.83 V and tt_bcs stopped ('timestep
+too small' at the joint of two rhigh, node with only wiring capacitance); one rhigh of 2 Mohm and one
+of 1 Mohm with 1u/4u, 0.81-0.91 V; with 1u/3u, 0.76-0.88 V; with 1u/3.5u and the 60 fF cap on A,
+0.79-0.90 V and HOLD at 0.90 of VDDH at tt_bcs on the 50 ns ramp; the cap on A is now 96 fF.
 
 ## deadtime (benches/blocks/deadtime.sp)
 
@@ -108,16 +100,16 @@ PDON0. Targets: 0.5-5 ns both edges, no time with both above 0.3 V.
 
 | corner | dead rise ns | dead fall ns | overlap ns | verdict |
 |---|---|---|---|---|
-| typ | 1.906 | 1.877 | 0 | PASS |
-| slow | 1.859 | 1.806 | 0 | PASS |
-| slow_cold | 1.927 | 1.902 | 0 | PASS |
-| fast | 1.930 | 1.910 | 0 | PASS |
-| ff_hot_low | 1.574 | 1.518 | 0 | PASS |
-| tt_bcs | 1.755 | 1.722 | 0 | PASS |
-| tt_wcs | 2.056 | 2.033 | 0 | PASS |
+| typ | 1.970 | 1.931 | 0 | PASS |
+| slow | 1.921 | 1.847 | 0 | PASS |
+| slow_cold | 1.996 | 1.955 | 0 | PASS |
+| fast | 1.999 | 1.970 | 0 | PASS |
+| ff_hot_low | 1.632 | 1.558 | 0 | PASS |
+| tt_bcs | 1.824 | 1.774 | 0 | PASS |
+| tt_wcs | 2.122 | 2.084 | 0 | PASS |
 
-The dead time follows the capacitors (bcs 1.76, wcs 2.06 ns at tt), not the transistors (the
-starving current is a mirror of IBIAS); its lowest is at ff_hot_low, 1.52 ns.
+The dead time follows the capacitors (bcs 1.77-1.82, wcs 2.08-2.12 ns at tt), not the transistors (the
+starving current is a mirror of IBIAS); its lowest is at ff_hot_low, 1.56 ns.
 
 ## slice (benches/blocks/slice.sp)
 
@@ -128,88 +120,75 @@ the switch's on-resistance <= 1 kohm (FB at vdd/2, 20 uA leak) with both output 
 
 | corner | rise ns | fall ns | dead rise ns | dead fall ns | overlap ns | test R_on ohm | PU/PD gate drive in TEST V | verdict |
 |---|---|---|---|---|---|---|---|---|
-| typ | 0.764 | 0.540 | 1.437 | 1.666 | 0 | 193.5 | 0.000 / 0.000 | PASS |
-| slow | 1.109 | 0.748 | 1.347 | 1.517 | 0 | 380.8 | 0.000 / 0.000 | PASS |
-| slow_cold | 0.814 | 0.486 | 1.474 | 1.704 | 0 | 239.4 | 0.000 / 0.000 | PASS |
-| fast | 0.568 | 0.425 | 1.576 | 1.743 | 0 | 110.4 | 0.000 / 0.000 | PASS |
-| ff_hot_low | 0.912 | 0.703 | 1.121 | 1.267 | 0 | 277.1 | 0.000 / 0.000 | PASS |
-| tt_bcs | 0.765 | 0.541 | 1.285 | 1.512 | 0 | 193.5 | 0.000 / 0.000 | PASS |
-| tt_wcs | 0.765 | 0.541 | 1.590 | 1.824 | 0 | 193.5 | 0.000 / 0.000 | PASS |
+| typ | 0.764 | 0.545 | 1.448 | 1.754 | 0 | 193.5 | 0.000 / 0.000 | PASS |
+| slow | 1.112 | 0.750 | 1.727 | 1.684 | 0 | 380.8 | 0.000 / 0.000 | PASS |
+| slow_cold | 0.812 | 0.492 | 1.479 | 1.803 | 0 | 239.4 | 0.000 / 0.000 | PASS |
+| fast | 0.569 | 0.427 | 1.609 | 1.828 | 0 | 110.4 | 0.000 / 0.000 | PASS |
+| ff_hot_low | 0.912 | 0.707 | 1.419 | 1.386 | 0 | 277.1 | 0.000 / 0.000 | PASS |
+| tt_bcs | 0.762 | 0.543 | 1.298 | 1.596 | 0 | 193.5 | 0.000 / 0.000 | PASS |
+| tt_wcs | 0.765 | 0.543 | 1.602 | 1.908 | 0 | 193.5 | 0.000 / 0.000 | PASS |
 
-The shortest dead time is 1.12 ns at ff_hot_low (the fast dead-time generator, ff interlock). The
+The shortest dead time is 1.30 ns at tt_bcs. The
 test switch's R_on here is with its source at vdd/2 (VREF = VDDH/2), 381 ohm at slow.
 
-## cmp + ls_dn (benches/blocks/cmp.sp)
+## cmp + ls_dn (benches/blocks/cmp.sp, benches/blocks/cmp_offset.sp)
 
-REF at vdd - 0.4 V and SNS from bench sources behind 20 kohm rppd and 9.6 pF (as rsense has them now);
+REF at vdd - 0.4 V and SNS from bench sources behind 20 kohm rppd and 9.6 pF (as rsense has them);
 CCLK from a standard cell through ls_up, high for 125 ns (one TCLK cycle at 8 MHz); CMP loaded by a
-standard-cell input. Decisions read 240 ns after CCLK's rise, as V(CMP)/VDDL. Targets: SNS 5 mV above
-REF gives 0 (<= 0.1, twice), 5 mV below gives 1 (>= 0.9), SNS at 0 V gives 1; the 5 mV flag decision
-reaches CMP within 125 ns of CCLK_H's rise.
+standard-cell input. Decisions read 240 ns after CCLK's rise, as V(CMP)/VDDL: SNS 1 mV above REF
+(twice, <= 0.1), 1 mV below (>= 0.9), SNS at 0 V (>= 0.9). The deck runs the whole transient twice,
+with a maximum step of 2 ns and of 0.2 ns; each figure below is 'first run / second run'. Decision
+time: CCLK_H rising through VDDH/2 to CMP rising through VDDL/2, target <= 80 ns.
 
-| corner | +5 mV | -5 mV | SNS 0 V | decision ns | verdict |
-|---|---|---|---|---|---|
-| typ | 0.000 | 1.000 | 1.000 | 105.1 | PASS |
-| slow | 0.000 | **0.000** | 1.000 | **2605** (CMP rose only at the SNS 0 V decision) | **FAIL** |
-| slow_cold | 0.000 | 1.000 | 1.000 | 92.3 | PASS |
-| fast | 0.000 | 1.000 | 1.000 | 65.5 | PASS |
-| ff_hot_low | 0.000 | **0.000** | 1.000 | **2588** (as at slow) | **FAIL** |
-| tt_bcs | 0.000 | 1.000 | 1.000 | 99.1 | PASS |
-| tt_wcs | 0.000 | 1.000 | 1.000 | 113.1 | PASS |
+| corner | +1 mV | -1 mV | SNS 0 V | decision at -1 mV ns | decision at SNS 0 V ns | verdict |
+|---|---|---|---|---|---|---|
+| typ | 0 / 0 | 1 / 1 | 1 / 1 | 27.6 / 29.0 | 15.7 / 17.6 | PASS |
+| slow | 0 / 0 | 1 / 1 | 1 / 1 | 49.9 / 52.0 | 30.3 / 31.3 | PASS |
+| slow_cold | 0 / 0 | 1 / 1 | 1 / 1 | 25.3 / 25.6 | 15.4 / 15.5 | PASS |
+| fast | 0 / 0 | 1 / 1 | 1 / 1 | 10.3 / 17.8 | 10.9 / 10.9 | PASS |
+| ff_hot_low | 0 / 0 | 1 / 1 | 1 / 1 | 41.0 / 42.1 | 24.2 / 25.7 | PASS |
+| tt_bcs | 0 / 0 | 1 / 1 | 1 / 1 | 26.0 / 27.4 | 14.8 / 16.8 | PASS |
+| tt_wcs | 0 / 0 | 1 / 1 | 1 / 1 | 29.4 / 30.6 | 16.7 / 18.4 | PASS |
 
-**At 125 C the comparator does not flag 5 mV**, at the locked corner slow as well as at ff_hot_low. A missed
-decision leaves the SR latch at its previous result (0 here). Cause: the output reaches the latch too
-late, not a wrong decision. Probes on a copy of the bench with CCLK high for 250 ns (slow, SNS 5 mV
-below REF) show the pair regenerating by 100 ns after the clock (ON 1.57 V, OP 2.97 V). But ON then
-falls only as fast as the weak tail (0.5u/10u) discharges it with the 0.2 pF integration capacitors:
-it reaches the low trip point of the buffers ahead of the latch (about 0.8 V) after about 180 ns, and
-CCLK falls after 125 ns, so the StrongARM resets first. With CCLK at 250 ns it flags, 187 ns after the
-clock at slow and 152 ns at ff_hot_low. Because the delay is set by the tail and not by the input, the
-difference hardly matters: on copies of the bench at slow with SNS 50, 200 and 500 mV below REF, it
-still does not flag within 125 ns. Only SNS at 0 V (a dead short) decides in time. At typ the margin
-is already small (105 ns of 125).
-What it costs: at TCLK = 8 MHz (the architecture's nominal clock, CCLK high one cycle) and 125 C, a
-20 uA leak (SNS about 200 mV below REF) is not flagged. The thr, chip and modes benches run TCLK at
-2 MHz (CCLK high 500 ns), so none of them shows this. A thr or chip run at 8 MHz and slow would.
-Proposed fix (on a copy of the cmp netlist with only the tail changed, same bench, not committed):
-tail 1u/10u (twice the current). Every case decides correctly, and the 5 mV decision takes:
+(0 and 1 stand for V(CMP)/VDDL below 1e-6 and above 0.99999.) The change: the clocked tail is
+2u/10u (it was 0.5u/10u). Before it, at 125 C (slow and ff_hot_low) ON fell only as fast as the weak
+tail discharged the 0.2 pF integration caps and crossed the buffers' trip point about 180 ns after
+the clock, after CCLK had fallen, so the latch kept its old result for any input (50-500 mV too).
+With 1u/10u the 5 mV decision took 97 ns at slow (earlier hand run). With 2u/10u the inner nodes
+still take about 10 ns (slow) and 5 ns (fast) to integrate to where the latch fires (probed at slow
+and fast, 1 mV), against about 3 ns in the recorded failure with a strong tail. The decision time at
+fast changes with the step (10.3 / 17.8 ns) while the answer does not: at 1 mV the latch starts
+from a small imbalance, so its resolution time is sensitive to the integration's rounding. Hand runs
+of the same deck with +/-0.3 mV at fast and ff_hot_low (not part of `make crossings`) gave the right
+answer at both steps (decision 16.2 / 18.0 ns and 40.5 / 42.6 ns).
 
-| tail | typ | slow | slow_cold | fast | ff_hot_low | tt_bcs | tt_wcs |
-|---|---|---|---|---|---|---|---|
-| 0.5u/10u (now), 5 mV | 105.1 | **missed** | 92.3 | 65.5 | **missed** | 99.1 | 113.1 |
-| 1u/10u, 5 mV | 53.8 | 97.3 | 45.6 | 31.8 | 77.3 | not run | 55.9 |
-| 1u/10u, 1 mV | 53.6 | 97.0 | 46.5 | 31.7 | 77.3 | 49.8 | 57.1 |
+Offset under mismatch, benches/blocks/cmp_offset.sp at typ, 20 samples (the kit's mos_tt_mismatch,
+res/cap/hbt typ_mismatch, `.option seed=1` ... `seed=20`, one ngspice process a sample, the header
+written by hand as scripts/crossings.py writes it, with the _mismatch sections; not part of
+`make crossings`): SNS ramps from 20 mV below REF to 20 mV above at about 1 mV a decision, and vos_mv
+is SNS - REF before the clock whose decision first clears CMP (resolution about 1 mV). Without
+mismatch it gives +0.21 mV. Over the 20 samples: mean +0.74 mV, sigma 1.92 mV, from -4.52 to
++3.10 mV, so |mean| + 3 sigma = 6.5 mV against the 15 mV budget (the mean and sigma were worked out
+from the printed figures by hand; the project has no statistics script). A first set of 20 runs that
+set the seed with `set rndseed` in .spiceinit was discarded: the same seed gave different samples
+(seed 1: +1.17, then -3.61, then -0.75 mV), so that variable does not fix the kit's draws.
 
-(ns from CCLK_H to CMP. With 1 mV, the 1u/10u tail gave 0, 1, 0 and 1 for the four decisions at all
-seven corners.) The wider tail must then be checked against the kickback and random-decision faults
-recorded in doc/failures.md (the thr bench under mismatch), since a strong tail caused them before.
-Alternatives: raise the trip point of the buffers after ON/OP (this gains the most time, but those
-buffers were made low-trip to cure the wrong decisions), or keep CCLK high for two TCLK cycles in the
-sequencer (the COMPARE phase then lasts 250 ns at 8 MHz; 187 ns is needed at slow with the tail as it
-is now).
+## fa, bias, rsense: loop, offset and settle
 
-## fa, bias, rsense: loop and offset (cells before the redesign)
+`make crossings` runs benches/loop.sp, benches/offset.sp and benches/settle.sp at ff_hot_low,
+tt_bcs and tt_wcs, as they are, under the header above with signoff's [spice] options (gear, abstol
+1e-10), on the redesigned cells. Targets: phase margin >= 55 deg at each leak (0, 10, 20 uA); offset,
+without mismatch here, on the architecture's systematic budget (|V_os| <= 1 mV) and the I_B2' - I_B2
+budget (<= 0.1 uA); settle_mv <= 2 mV and slew_vus >= 6 V/us.
 
-`make crossings` runs benches/loop.sp and benches/offset.sp at ff_hot_low, tt_bcs and tt_wcs, as they
-are, under the header above with signoff's simulator options (gear, reltol 1e-4, abstol 1e-10). These
-figures are from the fa, bias and rsense cells **as they stood before the redesign**. Targets: phase
-margin >= 55 deg at each leak; offset, which runs without mismatch here, is judged on the
-architecture's systematic budget (|V_os| <= 1 mV) and the I_B2' - I_B2 budget (<= 0.1 uA).
+| corner | PM at 0 / 10 / 20 uA deg | V_os mV (systematic) | I_B2' - I_B2 uA | settle mV | slew V/us | verdict |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 68.2 / 87.3 / 95.7 | -0.017 | 0.001 | 0.054 | 16.4 | PASS |
+| tt_bcs | 83.8 / 96.1 / 100.2 | -0.023 | 0.002 | 0.023 | 16.5 | PASS |
+| tt_wcs | 85.7 / 89.6 / 92.9 | -0.048 | 0.001 | 0.116 | 13.3 | PASS |
 
-| corner | PM at 0 / 10 / 20 uA deg | V_os mV | I_B2' - I_B2 uA | source | verdict |
-|---|---|---|---|---|---|
-| typ | 90.1 ... 108.9 (3 leaks) | abs(mean)+3 sigma 2.92 (30 samples) | sigma 0.038 | signoff sim, locked | met |
-| slow | 86.1 ... 105.5 | abs(mean)+3 sigma 2.91 | sigma 0.031 | signoff sim, locked | met |
-| slow_cold | 111.5 ... 131.8 | abs(mean)+3 sigma 2.91 | sigma 0.040 | signoff sim, locked | met |
-| fast | 88.6 ... 106.8 | abs(mean)+3 sigma 2.93 | sigma 0.043 | signoff sim, locked | met |
-| ff_hot_low | 70.6 / 83.4 / 89.8 | -0.013 (systematic) | 0.001 | crossings | PASS |
-| tt_bcs | 79.8 / 92.1 / 98.0 | -0.015 (systematic) | 0.002 | crossings | PASS |
-| tt_wcs | 101.1 / 114.8 / 121.1 | -0.030 (systematic) | 0.001 | crossings | PASS |
-
-The locked rows are from `signoff sim signoff/orislicedrive.toml loop --corner C` and `... offset
---corner C` on the same cells. The lowest phase margin is at ff_hot_low with no leak, 70.6 deg. The
-nulling resistor is rppd, so bcs lowers it (79.8 deg at tt_bcs against 90.1 at typ). These rows must
-run again on the redesigned cells.
+The lowest phase margin is again at ff_hot_low with no leak, 68.2 deg (70.6 on the cells before the
+redesign). The locked corners of these three benches are signoff's rows and were not rerun here.
 
 ## Failures met while writing the benches
 
@@ -223,13 +202,10 @@ run again on the redesigned cells.
 ## Not run, not done
 
 - The crossing ss, -40 C, 3.0 / 1.08 V, wcs equals the locked slow_cold corner and is not repeated.
-- ls_up's headroom crossing is run for the block, not with the chip bench (the chip bench does not
-  reach its end at any corner yet; signoff/pending).
-- No run under mismatch at a crossing; offset runs without mismatch at the crossings.
-- The block benches run on schematics without the estimated wiring capacitance inside the leaf
-  cells (to be added at build time); they must run again once it is there.
-- The lvok and cmp fixes above, and the cmp probes at 50, 200 and 500 mV, were run on local copies of
-  the netlists or the bench only. The cells are unchanged and those runs are not part of
-  `make crossings`.
-- No thr or chip run at TCLK = 8 MHz: the comparator's missed decisions at 125 C are shown on the block
+- ls_up's headroom crossing is run for the block, not with the chip bench.
+- Mismatch: only the comparator's offset at typ (20 samples, above); offset runs without mismatch at
+  the crossings. No comparator mismatch run at another corner.
+- The locked-corner rows of loop, offset and settle (signoff sim) were not rerun with the changed
+  cmp and lvok; neither cell is in those benches' path except cmp as a load in settle.
+- No thr or chip run at TCLK = 8 MHz with the new comparator: its decision time is shown on the block
   bench only.
