@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l20 lab=A}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l22 lab=VDDL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l23 lab=VSS}
-T {VDDL sense, the same hv NMOS as the level shifters pull-downs (gate at VDDL): 1u/3.5u sinks the pull-up current at VDDL 0.78-0.89 V over the seven crossings (middle of the 0.73-0.95 V window: above ls_up flipping at 0.68 V at ff 125 C, 0.19 V or more below 1.08 V). 1u/3u released at 0.76-0.88 V, 1u/4u at 0.81-0.91 V with this pull-up} 40 -20 0 0 0.2 0.2 {}
+T {VDDL sense, the same hv NMOS as the level shifters pull-downs (gate at VDDL): 1u/3.5u sinks the pull-up current at VDDL 0.79-0.91 V over the seven crossings (inside the 0.73-0.95 V window: above ls_up flipping at 0.68 V at ff 125 C, 0.17 V or more below 1.08 V). 1u/3u released at 0.76-0.88 V, 1u/4u at 0.81-0.91 V with this pull-up} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MF l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l24 lab=U2}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l25 lab=A}
