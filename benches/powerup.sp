@@ -49,6 +49,8 @@ rpwm pwm_s PWM 500
 
 * Input pins: 20 fF each of pad, ESD and wiring; the sequencer's output cells' drains on the others.
 cpin_pwm PWM 0 20f
+cpin_ibias IBIAS 0 20f
+cpin_itref ITREF 0 20f
 cen0 EN0 0 5f
 cen1 EN1 0 5f
 cen2 EN2 0 5f

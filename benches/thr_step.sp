@@ -32,6 +32,8 @@ vcode CODE 0 0
 cpin_rst_n RST_N 0 20f
 cpin_tclk TCLK 0 20f
 cpin_test_en TEST_EN 0 20f
+cpin_ibias IBIAS 0 20f
+cpin_itref ITREF 0 20f
 xseq TCLK RST_N TEST_EN CODE CODE CMP EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
 + MASK0 MASK1 MASK2 MASK3 DONE VDDL 0 seq_cosim
 * The part of osd_core that tests G0 (spice/orislicedrive.spice, with its names and wire loads): lvok,

@@ -3,6 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers given only the specification and the plan,
 who worked concrete cases through it by hand; a second reading of the plan added the cases S1-S5.
+After the first whole circuit stood, a review of it ran the landed decks at the corners (F1-F5), and
+two more rounds reviewed the change to an 8 us self-test (R13-R15) and where the sequencer runs as
+transistors (R16-R18).
 Each fault below is in the plan as fixed. The last column names the test or run that covers it and
 what that run gave; "not run yet" means the covering run is written but its result is not in yet.
 
@@ -125,3 +128,69 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - TST, FEN, BYP and CCLK are gated combinationally with TEST_EN, as EN is.
      - modes bench phase D (TCLK stopped in SENSE, TEST_EN lowered: every gate below 0.3 V) and
        tb/seq_smoke.sv. Result: smoke bench passes; modes: the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+   * - F1
+     - chip and modes stopped before their end ('timestep too small') at every corner tried, so
+       function_typ, function and modes were unmet.
+     - serious
+     - Every net of every leaf cell and of the sequencer's transistor netlist carries its estimated
+       wiring capacitance by one rule (doc/blocks.md); every pad pin (IBIAS and ITREF too) 20 fF;
+       each bench's settings from runs that reach the end (doc/runtimes.md).
+     - RESULT_F1
+   * - F2
+     - The sign-off took about 500 processor-minutes: over 4 hours on 2 cores, past CI's 120 minutes.
+     - serious
+     - The 8 us self-test (TCLK 8 MHz) and every bench shortened with it; default reltol where it
+       holds; the sign-off's processor time recorded bench by bench.
+     - RESULT_F2
+   * - F3
+     - benches/edges.sp printed overlap_ns = 0 and skew_ns from a transient that had stopped early.
+     - minor
+     - Every deck prints no figure from a transient that ended early (edges, power, powerup, chip,
+       modes, thr_step, settle, offset check the last time point first).
+     - Read in each deck's .control. The chip runs that stopped at a TCLK edge printed no figure
+       (build/signoff/.../chip/fast/run.log: "the transient stopped at ...; no figure").
+   * - F4
+     - The offset bench stood in for the slice with a smaller test switch and for the bench load's
+       resistor with another length.
+     - minor
+     - benches/offset.sp instantiates the slice (in TEST) and includes benches/bench_load.spice.
+     - RESULT_F4
+   * - F5
+     - rtl/seq.sv opened with twenty lines restating the plan; benches/thr.py with a 25-line docstring.
+     - minor (style)
+     - seq.sv opens with its purpose and operation in three sentences, thr.py with one line.
+     - Read in both files.
+   * - R13
+     - Slew, not bandwidth, set settling at 8 MHz: FB floated while FEN = 0 and could sit at 0 V, and
+       a 5 uA tail into 2.9 pF took 1.9 us to swing, so a healthy first segment was flagged.
+     - serious
+     - fa holds FB at 0 V while FEN = 0 (its idle level); tail 20 uA, Cc 1.35 pF, Rz 39 kohm.
+     - RESULT_R13
+   * - R14
+     - The CI budget did not add up (209-302 processor-minutes at the plan's own figures).
+     - serious
+     - Shorter fixed prefixes (chip: VDDH 1 us ahead of VDDL, reset by 2 us), the shorter test,
+       single-core times recorded.
+     - RESULT_R14
+   * - R15
+     - The SNS settling rule was the 2 MHz one: 9.6 pF at wcs left 5.9 mV after a 1 us SENSE.
+     - minor
+     - SNS and REF decoupling 3.07 pF each (about 85 ns with everything on SNS at wcs).
+     - RESULT_R15
+   * - R16
+     - Through d_cosim the function rows would not measure the sequencer's transistors.
+     - serious
+     - chip keeps the sequencer as transistors (build/seq/seq.spice), every net loaded.
+     - chip bench, rows function_typ and function. RESULT_R16
+   * - R17
+     - A one-segment transistor bench never reaches DONE, so the done and mask flops would run as
+       transistors in no bench.
+     - serious
+     - As R16: the whole test to DONE, then drive, on the transistor sequencer at every corner.
+     - As R16.
+   * - R18
+     - The cost did not force the change to d_cosim (about 6 min a corner estimated for chip).
+     - minor
+     - The CI row restated with chip on transistors; the d_cosim view puts on CMP the Liberty input
+       capacitance of the cells it drives (13.3 fF with wiring, build/seq/seq_cosim.spice).
+     - RESULT_R18

@@ -39,9 +39,13 @@ redesigned fa, bias and rsense, with signoff's [spice] options (gear, abstol 1e-
 offset runs there without mismatch, so its figure is the systematic offset.
 
 All figures below come from one run of the `crossings` make target (`make netlists`, then
-`python3 scripts/crossings.py --jobs 3`): 52 runs, 52 PASS, 0 FAIL, 0 INCOMPLETE, 10.9 min of CPU
+`python3 scripts/crossings.py --jobs 3`) with a repaired lvok that was later withdrawn (see its
+section): 52 runs, 52 PASS, 0 FAIL, 0 INCOMPLETE, 10.9 min of CPU
 (650 s user, 5 s system; the script's sum over its ngspice runs is 655 s) in 3 min 40 s of wall time
-on the shared 8-core machine. The raw lines are in build/crossings/results.txt after the run.
+on the shared 8-core machine. The raw lines are in build/crossings/results.txt after the run. The
+lvok rows were then run again on the landed cell (`--block lvok`, `--block lvok_ramp`): 14 runs,
+13 PASS, 1 FAIL (lvok's release at ff_hot_low). No other block bench contains lvok: they tie HOLD
+low, and ls_up's drives it from its own source.
 
 ## ls_up (benches/blocks/ls_up.sp)
 
@@ -72,25 +76,27 @@ HOLD, and the latches it holds, do not switch yet).
 
 | corner | HOLD/VDDH, VDDL low | release at VDDL V | HOLD at end V | HOLD/VDDH, 50 ns VDDH ramp | verdict |
 |---|---|---|---|---|---|
-| typ | 1.000 | 0.863 | 0.000 | 0.982 | PASS |
-| slow | 1.000 | 0.836 | 0.000 | 0.972 | PASS |
-| slow_cold | 1.000 | 0.908 | 0.000 | 0.984 | PASS |
-| fast | 1.000 | 0.869 | 0.000 | 0.985 | PASS |
-| ff_hot_low | 1.000 | 0.793 | 0.000 | 0.983 | PASS |
-| tt_bcs | 1.000 | 0.886 | 0.000 | 0.979 | PASS |
-| tt_wcs | 1.000 | 0.850 | 0.000 | 0.983 | PASS |
+| typ | 1.000 | 0.836 | 0.000 | 0.983 | PASS |
+| slow | 1.000 | 0.767 | 0.000 | 0.976 | PASS |
+| slow_cold | 1.000 | 0.901 | 0.000 | 0.985 | PASS |
+| fast | 1.000 | 0.856 | 0.000 | 0.986 | PASS |
+| ff_hot_low | 1.000 | **0.681** | 0.000 | 0.984 | **FAIL** (release below 0.73 V) |
+| tt_bcs | 1.000 | 0.835 | 0.000 | 0.982 | PASS |
+| tt_wcs | 1.000 | 0.838 | 0.000 | 0.983 | PASS |
 
-The release now spans 0.79-0.91 V (0.115 V; it was 0.68-0.90 V, 0.22 V), 0.06 V above the window's
-floor at ff_hot_low and 0.04 V below its ceiling at slow_cold, and 0.11 V above the 0.68 V at which the
-PWM shifter still flips at ff_hot_low (earlier hand run, not part of `make crossings`). The change:
-the pull-up is rhigh (3.0 Mohm at typ; its current rises with temperature, tc1 -2300 ppm/K, as the
-sense device's current at a given VDDL does) instead of three long hv PMOS whose current fell with
-temperature, and the sense device is 1u/3.5u. Static current once released about 1.1 uA at typ
-(VDDH over the pull-up, estimate). Steps on the way, each run with this bench on the netlist changed
-by hand: rhigh split in three with a 1u/2u sense device, 0.70-0.83 V and tt_bcs stopped ('timestep
-too small' at the joint of two rhigh, node with only wiring capacitance); one rhigh of 2 Mohm and one
-of 1 Mohm with 1u/4u, 0.81-0.91 V; with 1u/3u, 0.76-0.88 V; with 1u/3.5u and the 60 fF cap on A,
-0.79-0.90 V and HOLD at 0.90 of VDDH at tt_bcs on the 50 ns ramp; the cap on A is now 96 fF.
+These are the landed cell's figures (three long hv PMOS pull-ups, sense device 1u/2u, 60 fF on A), from
+`python3 scripts/crossings.py --block lvok` and `--block lvok_ramp` after `make netlists`. **Open:** at
+ff, 125 C, low supplies the release is 0.68 V, below the 0.73 V floor; the PWM shifter still flips
+there at 0.68 V (15.7 ns, a hand run of benches/blocks/ls_up.sp, not part of `make crossings`) but
+not at 0.60 V, so no hazard was seen, with under 0.1 V of margin. It stands in signoff/pending.
+
+A repair was tried and withdrawn: rhigh pull-ups (3.0 Mohm at typ; their current rises with
+temperature as the sense device's does) with the sense device at 1u/3.5u and 96 fF on A released at
+0.79-0.91 V at all seven conditions and passed lvok_ramp (0.972-0.985), but in the chip bench's
+0.5 us VDDH ramp (VDDL at 0) HOLD reached only 0.49 V at VDDH = 1.1 V, where the old cell gives
+1.095 V: the EN and TST latches came up at 1, the force loop forced G0 and it rose to 0.28 V at typ
+(the old cell: 0.03 V), 0.02 V short of the chip bench's 0.3 V limit. A slow VDDH ramp below 2 V is
+not judged by lvok_ramp, which starts judging at 2.0 V. doc/failures.md has both.
 
 ## deadtime (benches/blocks/deadtime.sp)
 

@@ -19,6 +19,16 @@ schematics (no layout exists yet) at the corner named.
   low, the latches came up free and a gate rose to 3.06 V. Fix: 60 fF cap_cmim from the sense node to
   VDDH, so it follows a fast ramp.
 
+- **Releases at 0.68 V of VDDL at ff, 125 C, low supplies** (a crossing; target 0.73-0.95 V; the
+  level shifters flip at 0.68 V there but not at 0.60 V). The PMOS pull-ups' current falls with
+  temperature while the sense device's threshold drops: the release moves 0.22 V over the corners.
+  Tried: rhigh pull-ups (their current rises with temperature) with the sense device at 1u/3.5u and
+  96 fF on A: 0.79-0.91 V at all seven conditions of make crossings. Withdrawn: in the chip bench's
+  0.5 us VDDH ramp HOLD then reached only 0.49 V at VDDH = 1.1 V (the old cell 1.095 V), the EN and
+  TST latches came up at 1 and the force loop lifted G0 to 0.28 V at typ (old cell 0.03 V). On the
+  way, an rhigh split in three stopped ngspice at tt with bcs passives (a joint with only wiring
+  capacitance). **Open** (signoff/pending): the cell stays as it was, the crossing unmet.
+
 ## deadtime
 
 - **Dead time too short.** With starving devices at eight times the bias diode, td was 0.95 ns. Fix:
@@ -70,6 +80,14 @@ schematics (no layout exists yet) at the corner named.
   inputs up to 40 mV, changing with the simulator's time step. Fix: weak tail (l = 10u), 0.2 pF
   integration caps on the inner nodes, longer latch devices (l = 2u), low-trip-point buffers ahead of
   a NOR latch.
+
+- **Missed its decision at 125 C at TCLK 8 MHz** (the slow corner and ff, 125 C, low supplies; found
+  by make crossings). After regeneration the losing output fell only as fast as the 0.5u/10u tail
+  discharged the 0.2 pF integration caps and crossed the latch buffers' trip point about 180 ns after
+  CCLK rose, after CCLK had fallen at 125 ns: the latch kept its old result whatever the input. Fix:
+  tail 2u/10u: 50 ns at slow; the inner nodes still integrate for 5-10 ns, so the earlier failure (3 ns)
+  does not come back; +/-1 mV and SNS at 0 V decided right at all seven conditions and at two
+  maximum time steps (2 ns and 0.2 ns).
 
 ## seq (synthesis to SPICE)
 
