@@ -34,23 +34,23 @@ ribias VDDH IBIAS 100meg
 itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
 ritref ITREF 0 100meg
 
-* VDDL-level inputs as an on-die controller drives them: each from a kit cell (sg13g2_buf_2 on VDDL)
-* fed by the bench's source, 1 ns edges (clock, reset, test enable) or 0.3 ns (PWM). RST_N rises at
-* 2 us, TCLK runs at 8 MHz from 2.05 us, TEST_EN is high 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us.
+* VDDL-level inputs, each through 500 ohm with 1 ns (clock, reset, test enable) or 0.3 ns (PWM)
+* edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us, TEST_EN is high 2.1-10.15 us, PWM
+* runs at 10 MHz from 10.3 us.
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
-xdrst RST_N rst_s VDDL 0 sg13g2_buf_2
+rrst rst_s RST_N 500
 vtclk tclk_s 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n)
-xdtclk TCLK tclk_s VDDL 0 sg13g2_buf_2
+rtclk tclk_s TCLK 500
 vten ten_s 0 pwl(0 0 2.1u 0 2.101u {vddl} 10.15u {vddl} 10.151u 0)
-xdten TEST_EN ten_s VDDL 0 sg13g2_buf_2
+rten ten_s TEST_EN 500
 vpwm pwm_s 0 pulse(0 {vddl} 10.3u 0.3n 0.3n 49.7n 100n)
-xdpwm PWM pwm_s VDDL 0 sg13g2_buf_2
+rpwm pwm_s PWM 500
 * CODE (changed 25 ns after a PWM fall): 0 until 10.475 us, 1, 2 from 10.675, 3 from 10.875, then 1
 * at 11.125 us while PWM is high (11.1-11.15 us).
 vc0 c0_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.675u {vddl} 10.676u 0 10.875u 0 10.876u {vddl})
-xdc0 CODE0 c0_s VDDL 0 sg13g2_buf_2
+rc0 c0_s CODE0 500
 vc1 c1_s 0 pwl(0 0 10.675u 0 10.676u {vddl} 11.125u {vddl} 11.126u 0)
-xdc1 CODE1 c1_s VDDL 0 sg13g2_buf_2
+rc1 c1_s CODE1 500
 
 * Pins: 20 fF each of pad, ESD and wiring.
 cpin_rst_n RST_N 0 20f
@@ -82,6 +82,9 @@ save v(xdut.xc.tst_h0) v(xdut.xc.tst_h1) v(xdut.xc.tst_h2) v(xdut.xc.tst_h3) v(x
 save v(xdut.xc.xfl.vref)
 save v(xdut.xc.xs0.gp) v(xdut.xc.xs1.gp) v(xdut.xc.xs2.gp) v(xdut.xc.xs3.gp)
 save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
+* The sequencer's transistors stop ngspice at TCLK edges at the default reltol, at every corner tried
+* (doc/failures.md); reltol 1e-4 carried this deck to its end at typ.
+option reltol=1e-4
 tran 0.1n 11.35u 0 2n
 rusage time
 * Every figure only from a transient that reached its end (a partial waveform gives none).
