@@ -50,8 +50,14 @@ xload G 0 0 0 VDDH 0 bench_load
 * the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2
 rleak G 0 {vdd/2/ileak}
 
+* The slice's interlocks make its operating point bistable to ngspice's solver: start it from its
+* TEST state (pull-up and pull-down gates off, test switch on) and the loop near regulation.
+.nodeset v(xs0.gp)={vdd} v(xs0.gn)=0 v(xs0.gt)={vdd} v(FB)={vdd/2} v(G)={vdd/2}
+.nodeset v(IBIAS)=1.4 v(VBN)=0.75
+
 .control
 set num_threads=1
+
 foreach il 1e-15 10e-6 20e-6
   alterparam ileak=$il
   alterparam vinj=1

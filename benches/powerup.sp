@@ -19,13 +19,13 @@
 
 .param vddl=1.2
 .csparam vdd_c={vdd}
-vdh VDDH 0 pwl(0 0 0.05u 0 0.3u {vdd})
+vdh VDDH 0 pwl(0 0 0.1u 0 0.6u {vdd})
 * VDDL: up with VDDH, lost at 1.0-1.1 us, back from 1.5 us to 6.5 us.
-vdl VDDL 0 pwl(0 0 0.05u 0 0.3u {vddl} 1.0u {vddl} 1.1u 0 1.5u 0 6.5u {vddl})
+vdl VDDL 0 pwl(0 0 0.1u 0 0.6u {vddl} 1.0u {vddl} 1.1u 0 1.5u 0 6.5u {vddl})
 vdrn VDRN 0 {vdd}
-ibias VDDH IBIAS pwl(0 0 0.05u 0 0.3u 10u)
+ibias VDDH IBIAS pwl(0 0 0.1u 0 0.6u 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.05u 0 0.3u 10u)
+itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
 ritref ITREF 0 100meg
 * Every sequencer output high until 1.05 us, then low; scaled by VDDL, each through 500 ohm.
 vall all_r 0 pwl(0 1 1.05u 1 1.051u 0)

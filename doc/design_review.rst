@@ -23,58 +23,63 @@ what that run gave; "not run yet" means the covering run is written but its resu
        can be driven or left floating.
      - serious
      - lvok (VDDL-good hold in VDDH) forces every slice OFF and FEN, BYP, CCLK low while VDDL is low.
-     - chip bench (VDDH 5 us before VDDL), modes bench (VDDL before VDDH): any gate above 0.3 V is an
-       error. Result: in the chip bench at typ no gate rose above 0.3 V through power-up and reset, and in the modes bench
-       (VDDL first) neither; both runs then stop at a later PWM edge (doc/failures.md).
+     - chip bench (VDDH 1 us before VDDL), modes bench (VDDL before VDDH): any gate above 0.3 V is an
+       error. Result (sign-off run): chip.errors 0 at typ and slow (gates at most 0.03 V through
+       power-up and reset), and at fast; at slow_cold the run had not finished after 90 minutes; modes.errors 0 at all four corners.
    * - R2
      - Drive depended on the self-test clock: with TCLK stopped after DONE, TEST_EN did not start
        or stop the drive.
      - serious
      - EN = DONE & ~TEST_EN & sel(CODE, MASK), combinational; the synchroniser only starts a test.
      - modes bench phase B (TCLK stopped after DONE, TEST_EN toggled) and tb/seq_smoke.sv. Result:
-       the smoke bench passes on the RTL and the gate-level netlist (48 checks each); modes: the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+       the smoke bench passes on the RTL and the gate-level netlist (48 checks each); modes.errors 0
+       at all four corners (sign-off run).
    * - R3
      - The self-test forced masked segments on (MASK reset to 1111; a retest forced G1 again).
      - serious
      - MASK resets to 0000, EN needs DONE, a flagged segment is never forced again until RST_N.
      - modes bench phase C (G1 stays below 0.3 V and keeps its bit in a second test). Result:
-       the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+       modes.errors 0 at all four corners; G1 at most 0.038 V in the retests.
    * - R4
      - The threshold bench alone would overrun CI (transistor sequencer, ten transients a run).
      - serious
      - thr and modes run the sequencer's synthesised netlist in Icarus (d_cosim), its output cells as
        transistors; edges and power start from a finished test; chip alone runs it as transistors.
-     - Run time of each bench at typical, recorded in doc/runtimes.md. Result: the chip bench takes
-       over 10 minutes a corner and thr over 4 minutes a sample (budget missed, recorded there).
+     - Run time of each bench at each corner, recorded in doc/runtimes.md. Result: thr 2.2-2.5 min a
+       sample (4-6 steps), chip about half an hour a corner: both over budget (see R14).
    * - R5
      - The offset budget did not close (small pair, drain-voltage difference of the mirror).
      - serious
      - Input pair WL >= 150 um2, l >= 3 um; systematic offset <= 1 mV.
      - offset bench, 30 samples; its run with no mismatch prints the systematic part at each corner.
-       Result: abs(mean) + 3 sigma = 2.92 mV at typ; systematic part -0.023, -0.033, -0.031, -0.016 mV
-       at typ, slow, slow_cold, fast.
+       Result: abs(mean) + 3 sigma = 2.83 mV at typ (sign-off run); systematic part -0.036, -0.050,
+       -0.050, -0.025 mV at typ, slow, slow_cold, fast.
    * - R6
      - The replica sink I_B2' ran at another drain voltage than I_B2 (12 uA against 10 uA).
      - serious
      - Both sinks cascoded; budget <= 0.1 uA.
      - offset bench prints ib2_diff_ua = I_B2' - I_B2 at each corner; thr at every corner. Result:
-       0.0015, 0.0007, 0.0009, 0.0064 uA with no mismatch at typ, slow, slow_cold, fast; -0.06 to
-       +0.08 uA over 30 mismatch samples at typ; trip 9.85-10.23 uA at typ and slow (8 samples each).
+       0.0015, 0.0007, 0.0009, 0.0064 uA with no mismatch at typ, slow, slow_cold, fast; -0.061 to
+       +0.075 uA over 30 mismatch samples at typ; trip 9.82-10.26 uA over 8 samples at each of the
+       four corners (sign-off run).
    * - R7
      - Output devices oversized; the power lines were wrong.
      - minor
      - PU ~100 um, PD ~50 um from an R_on budget of 200 ohm at slow; lines re-split.
-     - power bench prints p_vddh_mw and p_vddl_mw beside p_mw. Result: 1.797 + 0.0003 mW at typ.
+     - power bench prints p_vddh_mw and p_vddl_mw beside p_mw. Result: 1.796 + 0.0003 mW at typ.
    * - R8
      - The sense drop at threshold is 400 mV, and the comparator must decide at SNS = 0 V.
      - minor
      - Numbers corrected; the comparator's inputs are hv NMOS, SNS's low range checked.
-     - modes bench phase C: a 375 ohm gate short on G3 must be flagged. Result: the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+     - modes bench phase C: a 375 ohm gate short on G3 must be flagged. Result: MASK 1010 after the
+       second test at all four corners (modes.errors 0).
    * - R9
      - chip.errors' forced-voltage check would count the bypass transient and the switch's drop.
      - minor
      - Judged 50 ns before CCLK rises, in the last SENSE cycle; test switch R_on <= 1 kohm.
-     - chip bench prints forced_mv_gN, the gate under test minus VREF at that time. Result: +0.032, -4.1, -1.0, +0.032 mV for G0..G3 at typ (leaks 0/20/5/0 uA).
+     - chip bench prints forced_mv_gN, the gate under test minus VREF at that time. Result: +0.041,
+       -4.1, -1.0, +0.045 mV at typ and +0.20, -8.0, -1.9, +0.18 mV at slow for G0..G3 (leaks
+       0/20/5/0 uA).
    * - R10
      - The bench load's fingers were 20 um wide, outside the model's range.
      - minor
@@ -90,22 +95,21 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - An lv NMOS under an hv cascode weakens ls_up at slow_cold.
      - minor
      - Plain hv NMOS pull-downs gated at VDDL.
-     - edges bench prints pwm_delay_ns and pwm_distortion_ns at each corner. Result: delay 0.45-1.05 ns,
-       distortion -0.126 to +0.019 ns over the four corners.
+     - edges bench prints pwm_delay_ns and pwm_distortion_ns at each corner. Result: delay 0.55-1.31 ns,
+       distortion -0.176 to -0.027 ns over the four corners (with wiring capacitance).
    * - S1
      - ls_up sized at slow_cold only: at ss, -40 C, VDDH 3.6 V with VDDL 1.08 V the latch PMOS is
        1.3-1.6 times stronger, and a shifter with 25% margin at slow_cold does not flip.
      - serious
      - ls_up's headroom corner is ss, -40 C, 3.6 V / 1.08 V; all twelve copies are sized there.
-     - ls_up block bench at that crossing, run by hand: it flips, delay 0.74/0.84 ns, distortion
-       +0.11 ns. The crossing is not yet a make target (listed in signoff/pending).
+     - ls_up block bench at that crossing in make crossings (doc/crossings.md): it flips both ways.
    * - S2
      - A second test never starts if TCLK was stopped before TEST_EN fell (the synchroniser keeps 1).
      - serious
      - The synchroniser and edge-detect flops are cleared asynchronously while TEST_EN is low.
      - modes bench phases B-C (TCLK stopped with TEST_EN high, TEST_EN lowered, then raised with
-       TCLK restarted: a second test runs) and tb/seq_smoke.sv. Result: smoke bench passes; modes:
-       the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+       TCLK restarted: a second test runs) and tb/seq_smoke.sv. Result: smoke bench passes; modes.errors
+       0 at all four corners.
    * - S3
      - DONE still shows the last test's result when a retest is requested; a controller waiting for
        DONE lowers TEST_EN before the test has started.
@@ -113,21 +117,22 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - DONE pin = done & (~TEST_EN | finished), finished cleared asynchronously while TEST_EN is low
        and set when a test ends; EN keeps the internal done.
      - modes bench: DONE must read 0 50 ns after each TEST_EN rise; tb/seq_smoke.sv. Result: smoke
-       bench passes; modes: the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+       bench passes; modes.errors 0 at all four corners.
    * - S4
      - lvok releases the slices before the level shifters can overwrite their power-up state: on a
        slow VDDL ramp a latch at 1 stays live while the hv pull-down has little overdrive.
      - serious
      - lvok's HOLD also forces every ls_up latch to its 0 state in VDDH, so release starts from 0.
-     - powerup bench: latches preset to 1, VDDL ramped over 20 us. Result: written, not yet run to
-       the end at any corner, so not yet a row of the configuration (signoff/pending).
+     - powerup bench (a project row): every latch at 1, VDDL lost, then ramped back over 5 us. Result:
+       powerup.errors 0 at typ and slow; at slow_cold and fast ngspice stops in the supply ramp at the
+       IBIAS node (signoff/pending).
    * - S5
      - Aborting a test as TCLK stops leaves the segment under test forced on indefinitely (TST and FEN
        were registered behind the synchroniser).
      - serious
      - TST, FEN, BYP and CCLK are gated combinationally with TEST_EN, as EN is.
      - modes bench phase D (TCLK stopped in SENSE, TEST_EN lowered: every gate below 0.3 V) and
-       tb/seq_smoke.sv. Result: smoke bench passes; modes: the modes run stops at its first PWM edge (42.25 us, before this phase; doc/failures.md), so this case is not shown on transistors yet.
+       tb/seq_smoke.sv. Result: smoke bench passes; modes.errors 0 at all four corners.
    * - F1
      - chip and modes stopped before their end ('timestep too small') at every corner tried, so
        function_typ, function and modes were unmet.
@@ -135,13 +140,18 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - Every net of every leaf cell and of the sequencer's transistor netlist carries its estimated
        wiring capacitance by one rule (doc/blocks.md); every pad pin (IBIAS and ITREF too) 20 fF;
        each bench's settings from runs that reach the end (doc/runtimes.md).
-     - RESULT_F1
+     - Sign-off run: modes, edges, power and settle reach their end at all four corners; chip
+       reaches its end at typ and slow (errors 0) and fast; at slow_cold it had not finished after 90 minutes (open in signoff/pending). The sequencer's transistors still stop
+       ngspice at TCLK edges at the default reltol, so chip carries reltol 1e-4 (doc/failures.md
+       records the settings tried). powerup stops at slow_cold and fast (IBIAS); both open in
+       signoff/pending.
    * - F2
      - The sign-off took about 500 processor-minutes: over 4 hours on 2 cores, past CI's 120 minutes.
      - serious
      - The 8 us self-test (TCLK 8 MHz) and every bench shortened with it; default reltol where it
        holds; the sign-off's processor time recorded bench by bench.
-     - RESULT_F2
+     - doc/runtimes.md: 353 processor-minutes, over the 180 budgeted (chip about half an
+       hour a corner at reltol 1e-4, thr 75 min, modes 54 min); open in signoff/pending (ci_budget).
    * - F3
      - benches/edges.sp printed overlap_ns = 0 and skew_ns from a transient that had stopped early.
      - minor
@@ -154,7 +164,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
        resistor with another length.
      - minor
      - benches/offset.sp instantiates the slice (in TEST) and includes benches/bench_load.spice.
-     - RESULT_F4
+     - offset row met: 2.83 mV over 30 samples at typ (sign-off run).
    * - F5
      - rtl/seq.sv opened with twenty lines restating the plan; benches/thr.py with a 25-line docstring.
      - minor (style)
@@ -165,23 +175,27 @@ what that run gave; "not run yet" means the covering run is written but its resu
        a 5 uA tail into 2.9 pF took 1.9 us to swing, so a healthy first segment was flagged.
      - serious
      - fa holds FB at 0 V while FEN = 0 (its idle level); tail 20 uA, Cc 1.35 pF, Rz 39 kohm.
-     - RESULT_R13
+     - settle bench (FB from 0 V, WARM, CHARGE, SENSE at 8 MHz), rows settle and slew: slew 13.1-16.4
+       V/us, SNS within 0.012-0.321 mV of its final value at the end of SENSE over the four
+       corners; chip and thr start their tests with FB at 0 V (thr: flag5 0 in all 32 samples).
+       The planted fault (Cc at 2.9 pF) fails the settle row (3.47 mV at typ, 2.38 mV at slow).
    * - R14
      - The CI budget did not add up (209-302 processor-minutes at the plan's own figures).
      - serious
      - Shorter fixed prefixes (chip: VDDH 1 us ahead of VDDL, reset by 2 us), the shorter test,
        single-core times recorded.
-     - RESULT_R14
+     - doc/runtimes.md, from the sign-off run: not met, 353 processor-minutes (ci_budget in
+       signoff/pending).
    * - R15
      - The SNS settling rule was the 2 MHz one: 9.6 pF at wcs left 5.9 mV after a 1 us SENSE.
      - minor
      - SNS and REF decoupling 3.07 pF each (about 85 ns with everything on SNS at wcs).
-     - RESULT_R15
+     - settle row: 0.321 mV at slow, 0.074 mV at slow_cold (wcs); thr trip 9.82-10.26 uA.
    * - R16
      - Through d_cosim the function rows would not measure the sequencer's transistors.
      - serious
      - chip keeps the sequencer as transistors (build/seq/seq.spice), every net loaded.
-     - chip bench, rows function_typ and function. RESULT_R16
+     - chip bench, rows function_typ and function. Result: errors 0 at typ and slow, and at fast; at slow_cold the run had not finished after 90 minutes6.
    * - R17
      - A one-segment transistor bench never reaches DONE, so the done and mask flops would run as
        transistors in no bench.
@@ -193,4 +207,4 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - minor
      - The CI row restated with chip on transistors; the d_cosim view puts on CMP the Liberty input
        capacitance of the cells it drives (13.3 fF with wiring, build/seq/seq_cosim.spice).
-     - RESULT_R18
+     - The chip bench costs about half an hour a corner, not 6 min (doc/runtimes.md, R14).

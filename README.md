@@ -35,36 +35,43 @@ design failures met on the way: doc/failures.md.
 
 ## Results
 
-All figures below are from ngspice runs of the schematics (no block is drawn yet, so nothing is
-extracted), by `signoff sim signoff/orislicedrive.toml BENCH --corner CORNER` or by the sign-off run
-of the same benches, on this machine, at the locked corners (typ: tt 3.3/1.2 V 25 C; slow: ss
-3.0/1.08 V 125 C; slow_cold: ss 3.0/1.08 V -40 C; fast: ff 3.6/1.32 V -40 C). The model, the
-sequencer's own benches and flow, the layouts and the planted faults are not built yet: their rows
-stand open in signoff/pending, with every other row not met.
+All figures below are from ngspice runs of the schematics, every net of every leaf cell and of the
+sequencer's netlist with its estimated wiring capacitance (doc/blocks.md); no block is drawn yet, so
+nothing is extracted and nothing comes from a model. Unless a cell says otherwise they come from one
+whole sign-off run (`bash .ci/run` in a clean clone, which runs `make test`, i.e. `signoff run
+signoff/orislicedrive.toml`) on this project's 8-core machine on 2026-12-21, at the locked corners
+(typ: tt 3.3/1.2 V 25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast:
+ff 3.6/1.32 V -40 C, bcs). Two benches were changed after that run and run again by
+`signoff sim signoff/orislicedrive.toml BENCH --corner typ,slow,slow_cold,fast`: loop (an operating
+point that failed at fast) and powerup (a slower supply ramp); their cells say so.
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
-| function_typ, function: chip.errors (0) | not met: ngspice stops at the first PWM edge (43.2 us); the self-test before it is clean (DONE, MASK 0010, forced gates within 4.1 mV) | not met (not run to the end in this round) | not met (not run to the end in this round) | not met: ngspice stops at a TCLK edge at 31 us | schematic, chip bench, sequencer as transistors |
-| rise 10-90% (<= 3 ns; stretch 2 ns) | 0.756-0.759 ns | 1.096-1.101 ns | 0.807 ns | 0.564-0.565 ns | schematic, edges bench |
-| fall 90-10% (<= 3 ns) | 0.518-0.532 ns | 0.717-0.729 ns | 0.464-0.477 ns | 0.412-0.420 ns | schematic, edges bench |
-| skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | schematic, edges bench (four identical slices and wires, no mismatch) |
-| dead time (0.5-5 ns) | 1.456-1.679 ns | 1.353-1.543 ns | 1.494-1.717 ns | 1.589-1.750 ns | schematic, edges bench |
-| cross-conduction (0 ns) | 0 | 0 | 0 | 0 | schematic, edges bench |
-| offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 2.92 mV (30 samples; mean 0.22, sigma 0.90) | not run | not run | not run | schematic, offset bench with mismatch |
-| threshold (8-12 uA), 8 samples | 9.85-10.23 uA | 9.87-10.17 uA | 9.93-10.18 uA (4 of 8 samples run) | 9.86-10.24 uA | schematic, thr command bench, sequencer in d_cosim |
-| 20 uA flagged / 5 uA not, 8 samples | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 4 of 4 run | 8 of 8 / 8 of 8 | as above |
-| phase margin (>= 55 deg), leak 0/10/20 uA | 90.1-108.9 deg | 86.1-105.5 deg | 111.5-131.8 deg | 88.6-106.8 deg | schematic, loop bench with slice 0 in TEST |
-| power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW (VDDH 1.797, VDDL 0.0003) | | | | schematic, power bench |
-| modes.errors (project row, 0) | not met: ngspice stops at the first PWM edge (42.25 us); VDDL-first power-up and the first test before it are clean | not run to the end | not run to the end | not run to the end | schematic, modes bench, sequencer in d_cosim |
-| powerup bench (review case S4) | written, not yet run to the end: not yet a row (signoff/pending) | | | | schematic, powerup bench |
+| function_typ, function: chip.errors (0) | 0 | 0 | not met: the run had not finished after 90 min (reltol 1e-4) | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors |
+| rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.810-0.817 ns | 0.567-0.570 ns | edges bench |
+| fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.738-0.748 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
+| skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | edges bench (four identical slices and wires, no mismatch: 0 by symmetry) |
+| dead time (0.5-5 ns) | 1.501-1.802 ns | 1.698-1.726 ns | 1.534-1.853 ns | 1.674-1.892 ns | edges bench |
+| cross-conduction (0 ns) | 0 | 0 | 0 | 0 | edges bench |
+| offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 2.83 mV (30 samples; mean 0.21, sigma 0.88) | | | | offset bench, mismatch at typ (the row's samples) |
+| threshold (8-12 uA), 8 samples | 9.89-10.26 uA | 9.87-10.23 uA | 9.88-10.25 uA | 9.82-10.26 uA | thr command bench, sequencer in d_cosim, mismatch |
+| 20 uA flagged / 5 uA not, 8 samples | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | as above |
+| phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (run again after the sign-off run) |
+| power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW (VDDH 1.796, VDDL 0.0003) | | | | power bench |
+| modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
+| powerup.errors (project row, 0; review S4) | 0 | 0 | not met: stops at 1.13 us (IBIAS) | not met: stops at 0.44 us (IBIAS) | powerup bench (run again after the sign-off run) |
+| settle.settle_mv (project row, <= 2 mV) | 0.079 mV | 0.321 mV | 0.074 mV | 0.012 mV | settle bench, FB from 0 V |
+| settle.slew_vus (project row, >= 6 V/us) | 14.7 | 13.2 | 13.1 | 16.4 | settle bench |
 | model, sequencer bench, flow rows | not built | | | | |
 
 Also printed, for the design review: the PWM level shifter's delay and pulse distortion (edges bench)
-0.654/-0.125 ns typ, 1.045/-0.126 ns slow, 0.804/+0.019 ns slow_cold, 0.451/-0.108 ns fast; the force
-amplifier's systematic offset (offset bench, no mismatch, a scratch configuration of the same deck)
--0.023/-0.033/-0.031/-0.016 mV at typ/slow/slow_cold/fast; I_B2' - I_B2 -0.06 to +0.08 uA over the 30
-mismatch samples at typ. Run times: doc/runtimes.md.
-
+0.816/-0.162 ns typ, 1.314/-0.176 ns slow, 0.998/-0.027 ns slow_cold, 0.553/-0.126 ns fast; the force
+amplifier's systematic offset (offset bench with no mismatch, `signoff sim ... offset --samples 0`)
+-0.036/-0.050/-0.050/-0.025 mV at typ/slow/slow_cold/fast, and I_B2' - I_B2 there 0.0015/0.0007/
+0.0009/0.0064 uA (-0.061 to +0.075 uA over the 30 mismatch samples at typ); the gates under test in
+the chip bench's last SENSE cycle within 4.1 mV of VREF at typ, 8.0 mV at slow and 2.5 mV at fast. The planted fault (fa's Miller capacitor at
+its old size) fails the settle row. Crossings beyond the locked corners: doc/crossings.md (one block,
+lvok, misses there). Run times: doc/runtimes.md.
 
 ## Set-up and use
 

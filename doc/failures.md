@@ -106,19 +106,50 @@ schematics (no layout exists yet) at the corner named.
 - **d_cosim cannot be reset.** After `reset`, Icarus reports that the VVP simulation has already run,
   and a second transient runs no test. Fix: the threshold search is a command bench
   (benches/thr.py), one ngspice process a step.
-- **'Timestep too small' at edges.** The PSP transistors stop ngspice at a clock or PWM edge unless:
-  every input pin carries its pad and wiring capacitance (20 fF; without it the sequencer's
-  transistors stop at a TCLK edge); the maximum time step stays at 2 ns in benches where PWM switches
-  (at 5 ns the first PWM edge stops the run in the dead-time generator's starved node; edges and
-  power pass at 2 ns). **Still open:** in the chip and modes benches, where the first PWM edge comes
-  after the 40 us self-test, ngspice stops at that edge in the dead-time generator's starved node
-  (chip at typ: gear at 5 ns steps; gear with a source holding the step at 1 ns through the PWM
-  phase; modes: gear and trapezoidal at 5 ns). The trapezoidal rule passed that edge in the edges
-  bench but stopped the chip bench at a TCLK edge at 24.5 us in the sequencer's transistors; gear at
-  2 ns was still running after an hour. Up to the PWM phase the chip run at typ is clean (DONE by
-  41 us, MASK 0010, each gate under test within 4.1 mV of VREF, no stray gate, no cross-conduction),
-  and so is the modes run's first phase. Relaxed tolerances (reltol 1e-3, vntol, abstol, rshunt,
-  gmin, cshunt, itl4) were each tried on shorter runs and moved the stop, not removed it.
+- **'Timestep too small' at PWM edges in the dead-time generator.** Its starved sources S1 and S2 had
+  no capacitance of their own and hovered within microvolts of 0 V; ngspice stopped there at the first
+  PWM edge after a long self-test (chip, modes) and in edges at fast. Fix: the estimated wiring
+  capacitance on every net of every leaf cell (1 fF + 0.3 fF a terminal, doc/blocks.md): the
+  dead-time generator alone, fed by ls_up from a 0.3 ns PWM source, then ran 20 us (175 PWM edges)
+  at all four corners at ngspice's default reltol with 2 ns and 5 ns maximum steps, and edges, power,
+  modes and the chip bench's PWM phase reached their end.
+- **A pad pin with no capacitance stops ngspice.** The IBIAS pin stopped the power-up bench at fast
+  during the supply ramp (and a block bench at tt with bcs passives). Fix: 20 fF of pad, ESD and
+  wiring on IBIAS and ITREF as on every other pin.
+- **'Timestep too small' at TCLK edges in the sequencer's transistors (open).** With every net of the
+  sequencer's netlist loaded by the rule, the transistor sequencer still stops ngspice at a TCLK
+  edge, reported at a gate-only input node (RST_N, TCLK) or at the inner node of a cell driving one.
+  Runs of the sequencer alone (its transistor netlist with its pins driven as in the chip bench, 6 or
+  10.2 us at TCLK 8 MHz), each changing one thing at gear and default reltol, stopped between 2.2 and
+  5.2 us: abstol 1e-8, 1e-9 or 1e-12, vntol 1e-4 and 1e-5, gmin 1e-11, maxord 1, trap, reltol 3e-4,
+  200 fF on RST_N, RST_N from the source with no resistance (the stop moved to TCLK), 10 kohm from
+  RST_N to VSS, every input from a kit buffer cell (the stop moved into the buffer), TCLK edges of 3
+  and 5 ns, inputs 20 mV beyond the rails, and the kit's gate-current and GIDL switches off in a copy
+  of its models outside the project. With every input from a kit buffer, abstol 1e-9 and chgtol
+  1e-16 each ran the whole of a 6 us run at fast (one run each). The kit's cells with the rule on
+  their inner nets ran 6 us at typ; with buffer drivers as well, 10.2 us at fast; but signoff
+  simulates the kit's own cell netlists, so that does not serve the sign-off. Only reltol 1e-4 carried the
+  sequencer alone through 10.2 us at typ, slow and fast, at about twice the cost (55 s a simulated us
+  alone). The whole chip bench at reltol 1e-4 with 2 ns steps reached its end with no error at typ
+  in two runs on earlier netlists (31 min of CPU each) and stopped at fast at 9.43 us (RST_N) after
+  25 min; with kit buffers driving the inputs it stopped at fast at 7.74 us (IBIAS). In the sign-off
+  run (pads on IBIAS and ITREF, the landed cells) it ended with errors = 0 at typ, slow and fast (34,
+  31 and 48 min) and had not finished at slow_cold after 90 min. So chip carries reltol 1e-4 in its
+  deck, its cost sets the sign-off's (doc/runtimes.md), and slow_cold stands open in
+  signoff/pending.
+- **The power-up bench stops at the IBIAS node at slow_cold and fast (open).** Attempts, each run at
+  the four corners: (1) the first version started from initial conditions (uic) with every latch at
+  1 and VDDH up, and never reached its end (over 27 min of CPU a corner, 27 us at 2 ns steps; its
+  slices' pre-driver nodes started at 0 V, a bench artifact); (2) the bench now makes the worst state
+  physically (both supplies up with every input high, then VDDL lost and ramped back over 5 us, 7 us
+  in all, no initial conditions): errors 0 at typ and slow, but at slow_cold and fast ngspice stopped
+  in the supply ramp at 0.31 and 0.23 us, node IBIAS; 20 fF on the IBIAS and ITREF pins carried fast
+  through once, with the repaired lvok that was later withdrawn; (3) the supply and bench-current
+  ramps slowed to the chip bench's (0.1-0.6 us): slow_cold stops at 1.13 us (as VDDL is lost) and fast
+  at 0.44 us, still at IBIAS. The same node stopped the loop bench's operating point at fast (every
+  method ngspice has, gmin and source stepping and the transient fallback), which a .nodeset of IBIAS
+  and VBN near their values mended; the power-up bench has no operating point to guide. Open in
+  signoff/pending with typ and slow met.
 - **The whole circuit with four slices has no DC operating point at full supply** (the slices'
   interlock loops). Fix: every bench powers up from 0 V.
 - **Icarus's $isunknown flagged outputs that showed no x** in the sequencer's smoke bench; it uses
