@@ -50,14 +50,16 @@ xload G 0 0 0 VDDH 0 bench_load
 * the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2
 rleak G 0 {vdd/2/ileak}
 
-* The slice's interlocks make its operating point bistable to ngspice's solver: start it from its
-* TEST state (pull-up and pull-down gates off, test switch on) and the loop near regulation.
+* At fast, with every net's wiring capacitance, ngspice's operating point failed at the IBIAS node
+* (gmin and source stepping, then its transient fallback). It converges at every corner when it starts
+* with slice 0 in its TEST state (pull-up and pull-down gates off, test switch on), the loop near
+* regulation and the bias diode's two nodes near their values (two hv NMOS diodes at 10 uA); either
+* nodeset alone still failed at fast.
 .nodeset v(xs0.gp)={vdd} v(xs0.gn)=0 v(xs0.gt)={vdd} v(FB)={vdd/2} v(G)={vdd/2}
 .nodeset v(IBIAS)=1.4 v(VBN)=0.75
 
 .control
 set num_threads=1
-
 foreach il 1e-15 10e-6 20e-6
   alterparam ileak=$il
   alterparam vinj=1

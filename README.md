@@ -56,7 +56,7 @@ point that failed at fast) and powerup (a slower supply ramp); their cells say s
 | offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 2.83 mV (30 samples; mean 0.21, sigma 0.88) | | | | offset bench, mismatch at typ (the row's samples) |
 | threshold (8-12 uA), 8 samples | 9.89-10.26 uA | 9.87-10.23 uA | 9.88-10.25 uA | 9.82-10.26 uA | thr command bench, sequencer in d_cosim, mismatch |
 | 20 uA flagged / 5 uA not, 8 samples | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | as above |
-| phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (run again after the sign-off run) |
+| phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (run again after the sign-off run; at fast its operating point converges by ngspice's transient fallback) |
 | power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW (VDDH 1.796, VDDL 0.0003) | | | | power bench |
 | modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
 | powerup.errors (project row, 0; review S4) | 0 | 0 | not met: stops at 1.13 us (IBIAS) | not met: stops at 0.44 us (IBIAS) | powerup bench (run again after the sign-off run) |

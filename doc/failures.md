@@ -147,8 +147,10 @@ schematics (no layout exists yet) at the corner named.
   through once, with the repaired lvok that was later withdrawn; (3) the supply and bench-current
   ramps slowed to the chip bench's (0.1-0.6 us): slow_cold stops at 1.13 us (as VDDL is lost) and fast
   at 0.44 us, still at IBIAS. The same node stopped the loop bench's operating point at fast (every
-  method ngspice has, gmin and source stepping and the transient fallback), which a .nodeset of IBIAS
-  and VBN near their values mended; the power-up bench has no operating point to guide. Open in
+  method ngspice has, gmin and source stepping and the transient fallback); with .nodesets (slice 0 in
+  its TEST state, the loop near regulation, IBIAS and VBN near their values) its transient fallback
+  now converges there (signoff notes that fallback), and either nodeset alone still failed. The
+  power-up bench has no operating point to guide. Open in
   signoff/pending with typ and slow met.
 - **The whole circuit with four slices has no DC operating point at full supply** (the slices'
   interlock loops). Fix: every bench powers up from 0 V.
