@@ -80,8 +80,12 @@ SG13G2 kit under $PDK_ROOT and `signoff` come with the machine; `.ci/run` checks
 the Debian packages the build uses):
 
     make typ     # builds every netlist and the sequencer, runs the whole circuit at typical
-                 # (the chip bench, the sequencer as transistors) and prints its figures
+                 # (the chip bench, the sequencer as transistors; about 35 min) and prints its figures
     make test    # builds, runs the project's own tests, then `signoff run` on each configuration
+                 # (about 90 min on 8 cores; doc/runtimes.md)
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges (doc/crossings.md).
 
 `signoff` is the project's sign-off tool, which the project needs and does not contain (`signoff
 help`). The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
