@@ -3,11 +3,11 @@
 * Design review S4. With VDDL at 0 both pull-downs of every ls_up are off, so a latch can sit at 1;
 * lvok's HOLD must force every latch to 0 at once and keep every slice OFF until VDDL is good, and a
 * slow VDDL ramp must then start every latch from 0. The bench makes the worst state physically, with
-* no initial conditions: both supplies come up with every input of the analog part high (EN0-3,
-* TST0-3, FEN, BYP, CCLK and PWM: each of the twelve latches at 1), then VDDL collapses to 0 with VDDH
-* up and the inputs follow it, and VDDL ramps back from 0 to its corner value over 5 us (a thousand
-* times the latches' switching time) with the inputs low, as the sequencer holds its outputs in reset,
-* and PWM running at 10 MHz scaled by VDDL (its shifter must drive nothing either).
+* no initial conditions: both supplies come up, then every input of the analog part goes high (EN0-3,
+* TST0-3, FEN, BYP, CCLK and PWM at 0.65 us: each of the twelve latches at 1), then VDDL collapses to
+* 0 with VDDH up and the inputs follow it, and VDDL ramps back from 0 to its corner value over 5 us
+* (a thousand times the latches' switching time) with the inputs low, as the sequencer holds its
+* outputs in reset, and PWM running at 10 MHz scaled by VDDL (its shifter must drive nothing either).
 * Errors (each one 1): a latch output EN_H, TST_H, FEN_H, BYP_H, CCLK_H or PWM_H not high at 0.9 us
 * (the worst state was not reached, so the case would not be tested); after VDDL is lost (1.5 us on),
 * each gate that exceeds 0.3 V; each slice whose pull-up and pull-down are both on at any time from
@@ -27,8 +27,9 @@ ibias VDDH IBIAS pwl(0 0 0.1u 0 0.6u 10u)
 ribias VDDH IBIAS 100meg
 itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
 ritref ITREF 0 100meg
-* Every sequencer output high until 1.05 us, then low; scaled by VDDL, each through 500 ohm.
-vall all_r 0 pwl(0 1 1.05u 1 1.051u 0)
+* Every sequencer output high from 0.65 us (supplies up) until 1.05 us, then low; scaled by VDDL, each
+* through 500 ohm.
+vall all_r 0 pwl(0 0 0.65u 0 0.651u 1 1.05u 1 1.051u 0)
 ball all_s 0 v = v(all_r)*v(VDDL)
 ren0 all_s EN0 500
 ren1 all_s EN1 500
@@ -41,8 +42,8 @@ rts3 all_s TST3 500
 rfen all_s FEN 500
 rbyp all_s BYP 500
 rcck all_s CCLK 500
-* PWM: high until 1.05 us, then a 10 MHz square wave from 1.5 us, scaled by VDDL.
-vpwa pwm_a 0 pwl(0 1 1.05u 1 1.051u 0)
+* PWM: high 0.65-1.05 us, then a 10 MHz square wave from 1.5 us, scaled by VDDL.
+vpwa pwm_a 0 pwl(0 0 0.65u 0 0.651u 1 1.05u 1 1.051u 0)
 vpwm pwm_r pwm_a pulse(0 1 1.5u 0.3n 0.3n 49.7n 100n)
 bpwm pwm_s 0 v = v(pwm_r)*v(VDDL)
 rpwm pwm_s PWM 500

@@ -124,8 +124,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - lvok's HOLD also forces every ls_up latch to its 0 state in VDDH, so release starts from 0.
      - powerup bench (a project row): every latch at 1, VDDL lost, then ramped back over 5 us. Result:
-       powerup.errors 0 at typ and slow; at slow_cold and fast ngspice stops in the supply ramp at the
-       IBIAS node (signoff/pending).
+       powerup.errors 0 at typ, slow and slow_cold (`signoff sim`, after the sign-off run); at fast
+       ngspice stops at the IBIAS node as VDDL is lost (signoff/pending).
    * - S5
      - Aborting a test as TCLK stops leaves the segment under test forced on indefinitely (TST and FEN
        were registered behind the synchroniser).
@@ -143,8 +143,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - Sign-off run: modes, edges, power and settle reach their end at all four corners; chip
        reaches its end at typ and slow (errors 0) and fast; at slow_cold it had not finished after 90 minutes (open in signoff/pending). The sequencer's transistors still stop
        ngspice at TCLK edges at the default reltol, so chip carries reltol 1e-4 (doc/failures.md
-       records the settings tried). powerup stops at slow_cold and fast (IBIAS); both open in
-       signoff/pending.
+       records the settings tried). powerup stops at fast (IBIAS); both open in signoff/pending.
    * - F2
      - The sign-off took about 500 processor-minutes: over 4 hours on 2 cores, past CI's 120 minutes.
      - serious

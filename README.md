@@ -43,7 +43,8 @@ signoff/orislicedrive.toml`) on this project's 8-core machine on 2026-12-21, at 
 (typ: tt 3.3/1.2 V 25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast:
 ff 3.6/1.32 V -40 C, bcs). Two benches were changed after that run and run again by
 `signoff sim signoff/orislicedrive.toml BENCH --corner typ,slow,slow_cold,fast`: loop (an operating
-point that failed at fast) and powerup (a slower supply ramp); their cells say so.
+point that failed at fast) and powerup (slower supply ramps, inputs raised once the supplies are up);
+their cells say so.
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
@@ -59,7 +60,7 @@ point that failed at fast) and powerup (a slower supply ramp); their cells say s
 | phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (run again after the sign-off run; at fast its operating point converges by ngspice's transient fallback) |
 | power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW (VDDH 1.796, VDDL 0.0003) | | | | power bench |
 | modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
-| powerup.errors (project row, 0; review S4) | 0 | 0 | not met: stops at 1.13 us (IBIAS) | not met: stops at 0.44 us (IBIAS) | powerup bench (run again after the sign-off run) |
+| powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | not met: ngspice stops at 1.10 us (IBIAS) | powerup bench (changed and run again after the sign-off run) |
 | settle.settle_mv (project row, <= 2 mV) | 0.079 mV | 0.321 mV | 0.074 mV | 0.012 mV | settle bench, FB from 0 V |
 | settle.slew_vus (project row, >= 6 V/us) | 14.7 | 13.2 | 13.1 | 16.4 | settle bench |
 | model, sequencer bench, flow rows | not built | | | | |

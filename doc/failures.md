@@ -137,7 +137,7 @@ schematics (no layout exists yet) at the corner named.
   31 and 48 min) and had not finished at slow_cold after 90 min. So chip carries reltol 1e-4 in its
   deck, its cost sets the sign-off's (doc/runtimes.md), and slow_cold stands open in
   signoff/pending.
-- **The power-up bench stops at the IBIAS node at slow_cold and fast (open).** Attempts, each run at
+- **The power-up bench stops at the IBIAS node at fast (open).** Attempts, each run at
   the four corners: (1) the first version started from initial conditions (uic) with every latch at
   1 and VDDH up, and never reached its end (over 27 min of CPU a corner, 27 us at 2 ns steps; its
   slices' pre-driver nodes started at 0 V, a bench artifact); (2) the bench now makes the worst state
@@ -146,12 +146,15 @@ schematics (no layout exists yet) at the corner named.
   in the supply ramp at 0.31 and 0.23 us, node IBIAS; 20 fF on the IBIAS and ITREF pins carried fast
   through once, with the repaired lvok that was later withdrawn; (3) the supply and bench-current
   ramps slowed to the chip bench's (0.1-0.6 us): slow_cold stops at 1.13 us (as VDDL is lost) and fast
-  at 0.44 us, still at IBIAS. The same node stopped the loop bench's operating point at fast (every
+  at 0.44 us, still at IBIAS; (4) the inputs raised only once both supplies are up (0.65 us), so
+  that the force loop and bias mirrors are off through the supply ramp as in the chip bench: errors 0
+  at typ, slow and slow_cold; fast stops at 1.10 us, at IBIAS, as VDDL is lost and the mirrors switch
+  off. The same node stopped the loop bench's operating point at fast (every
   method ngspice has, gmin and source stepping and the transient fallback); with .nodesets (slice 0 in
   its TEST state, the loop near regulation, IBIAS and VBN near their values) its transient fallback
   now converges there (signoff notes that fallback), and either nodeset alone still failed. The
   power-up bench has no operating point to guide. Open in
-  signoff/pending with typ and slow met.
+  signoff/pending with typ, slow and slow_cold met.
 - **The whole circuit with four slices has no DC operating point at full supply** (the slices'
   interlock loops). Fix: every bench powers up from 0 V.
 - **Icarus's $isunknown flagged outputs that showed no x** in the sequencer's smoke bench; it uses

@@ -16,7 +16,7 @@ budgets the whole of CI at 180 processor-minutes, so that it ends within about 1
 | thr | 18.2 min (8 samples, 4-6 steps each) | 17.9 min | 19.0 min | 20.0 min | 75.1 min | 1.2 min a sample (38 min) | one 2.8 us self-test of G0 a step, sequencer in d_cosim |
 | modes | 9.0 min | 8.2 min | 20.4 min | 15.9 min | 53.5 min | 5 min a corner | 21.1 us, three tests, sequencer in d_cosim |
 | edges | 1.8 min | 1.6 min | 3.6 min | 2.6 min | 9.7 min | 3 min a corner | drive path, 2.2 us, 2 ns steps |
-| powerup | 1.7 min | 1.9 min | stopped at 0.3 us | stopped at 0.2 us | 4.2 min | 3 min a corner | 7 us, VDDL lost and ramped back (the version before the last change of its ramp) |
+| powerup | 1.7 min | 1.9 min | stopped at 0.3 us | stopped at 0.2 us | 4.2 min | 3 min a corner | 7 us, VDDL lost and ramped back: the version before its last two changes; the landed one took 2.2, 2.1, 3.8 min and stopped at 1.1 us (0.5 min) at typ, slow, slow_cold, fast (`signoff sim`) |
 | power | 1.5 min | | | | 1.5 min | 3 min | 2.5 us at code 3 |
 | loop | about 0.3 min | about 0.3 min | about 0.3 min | about 0.4 min | about 1.3 min | 4 min | three AC sweeps (from `signoff sim`) |
 | offset | about 1 min (30 samples) | | | | about 1 min | 10 min | a 4.5 us transient a sample (from `signoff sim`) |
