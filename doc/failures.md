@@ -137,6 +137,14 @@ schematics (no layout exists yet) at the corner named.
   31 and 48 min) and had not finished at slow_cold after 90 min. So chip carries reltol 1e-4 in its
   deck, its cost sets the sign-off's (doc/runtimes.md), and slow_cold stands open in
   signoff/pending.
+- **A finished run can still be wrong: the sequencer stuck in WARM at fast.** A chip run at fast with
+  loose tolerances (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) reached its end with FEN
+  high from 10.5 us but TST0 and CCLK never rising and DONE low (13 errors), while the same deck at
+  reltol 1e-4 passed the first compare (the review of the whole circuit ran both). Cause: the
+  tolerances, not the circuit: at such settings the sequencer's flops, whose inner nodes switch in
+  tens of picoseconds, are not followed faithfully. The case stays as the chip bench at fast (the
+  function row), which at reltol 1e-4 passes WARM and the whole test with errors = 0 (sign-off run);
+  no bench runs at those loose settings.
 - **The power-up bench stops at the IBIAS node at fast (open).** Attempts, each run at
   the four corners: (1) the first version started from initial conditions (uic) with every latch at
   1 and VDDH up, and never reached its end (over 27 min of CPU a corner, 27 us at 2 ns steps; its
