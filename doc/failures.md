@@ -141,8 +141,7 @@ schematics (no layout exists yet) at the corner named.
   loose tolerances (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) reached its end with FEN
   high from 10.5 us but TST0 and CCLK never rising and DONE low (13 errors), while the same deck at
   reltol 1e-4 passed the first compare (the review of the whole circuit ran both). Cause: the
-  tolerances, not the circuit: at such settings the sequencer's flops, whose inner nodes switch in
-  tens of picoseconds, are not followed faithfully. The case stays as the chip bench at fast (the
+  tolerances, by that comparison; the mechanism inside the sequencer was not traced. The case stays as the chip bench at fast (the
   function row), which at reltol 1e-4 passes WARM and the whole test with errors = 0 (sign-off run);
   no bench runs at those loose settings.
 - **The power-up bench stops at the IBIAS node at fast (open).** Attempts, each run at
