@@ -35,24 +35,26 @@ def read_step(log):
 def search(test, low=LOW_UA, high=HIGH_UA, resolution=RESOLUTION_UA):
     """The figures from test(ileak_ua) -> (MASK0, margin_mv), one self-test at that leak.
 
-    Returns (flag_high, flag_low, trip_ua or None). The first probes sit at the zero of the line
-    through the two sense margins (V(REF) - V(SNS), nearly linear in the leak) +/- 0.05, 0.2, 0.8
-    and 3.2 uA, each only inside the bracket; bisection closes what is left."""
+    Returns (flag_high, flag_low, trip_ua or None). The first probe sits at the zero of the line
+    through the two sense margins (V(REF) - V(SNS), nearly linear in the leak); each next one steps
+    away from the last, on the side MASK0 points to, by the resolution twice and then by twice the
+    step before, until MASK0 changes; bisection closes what is left."""
     flag_high, margin_high = test(high)
     flag_low, margin_low = test(low)
     if not (flag_high == 1 and flag_low == 0):
         return flag_high, flag_low, None
     lo, hi = low, high
-    estimate = (lo + hi) / 2
+    probe = (lo + hi) / 2
     if margin_high > margin_low:
-        estimate = low + (high - low) * (0 - margin_low) / (margin_high - margin_low)
-    for distance in (0.05, 0.2, 0.8, 3.2):
-        for probe in (estimate + distance, estimate - distance):
-            if lo < probe < hi and hi - lo > resolution + 1e-9:
-                if test(probe)[0]:
-                    hi = probe
-                else:
-                    lo = probe
+        probe = low + (high - low) * (0 - margin_low) / (margin_high - margin_low)
+    steps = 0
+    while lo < probe < hi and hi - lo > resolution + 1e-9:
+        step = resolution * 2 ** max(0, steps - 1)
+        if test(probe)[0]:
+            hi, probe = probe, probe - step
+        else:
+            lo, probe = probe, probe + step
+        steps += 1
     while hi - lo > resolution + 1e-9:
         middle = (lo + hi) / 2
         if test(middle)[0]:

@@ -78,7 +78,10 @@ rleak0 G0 0 {vdd/2/ileak}
 .control
 set num_threads=1
 save v(MASK0) v(ITREF) v(xfl.sns)
-tran 0.1n 2.8u 0 2n
+* KLU and a 5 ns maximum step: at 10.05 uA these ran to the end at all four corners with the margin
+* within 5 uV of the 2 ns, Sparse runs, 5-40% faster (doc/runtimes.md). No PWM edge falls in this run.
+option klu
+tran 0.1n 2.8u 0 5n
 rusage time
 * Figures only from a transient that reached its end (thr.py fails the step when one is missing).
 let tend = time[length(time)-1]
@@ -90,7 +93,7 @@ else
   echo "mask0 = $&bit"
 * The sense margin just before CCLK rises (2.525 us): V(REF) - V(SNS), positive for a leak above the
 * sense path's own trip point (the comparator's offset aside). benches/thr.py uses it to place its
-* first probes.
+* first probe.
   meas tran m_ref find v(ITREF) at=2.475u
   meas tran m_sns find v(xfl.sns) at=2.475u
   let margin = (m_ref - m_sns)*1000

@@ -34,6 +34,14 @@ class Search(unittest.TestCase):
         self.assertEqual(calls[:2], [20.0, 5.0])
         self.assertLessEqual(len(calls), 5)
 
+    def test_probe_count_follows_the_offset_from_the_estimate(self):
+        # The margin's zero at 10.37: a trip within one resolution of it, on either side, takes the
+        # two end tests and two probes; 0.15 above, one more; 0.35 below, four probes (steps of 0.1,
+        # 0.1 and 0.2) and one bisection.
+        for trip, count in ((10.40, 4), (10.30, 4), (10.52, 5), (10.02, 7)):
+            calls = self.check(trip, margin_zero=10.37)
+            self.assertEqual(len(calls), count, f"trip {trip}: {calls}")
+
     def test_comparator_offset_moves_the_trip_not_the_estimate(self):
         # MASK0 flips 0.43 uA above the margin's zero: the result follows MASK0.
         self.check(10.8, margin_zero=10.37)
