@@ -83,8 +83,9 @@ save v(xdut.xc.xfl.vref)
 save v(xdut.xc.xs0.gp) v(xdut.xc.xs1.gp) v(xdut.xc.xs2.gp) v(xdut.xc.xs3.gp)
 save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
 * The sequencer's transistors stop ngspice at TCLK edges at the default reltol, at every corner tried
-* (doc/failures.md); reltol 1e-4 carried this deck to its end at typ.
-option reltol=1e-4
+* (doc/failures.md); reltol 1e-4 carries this deck to its end. With the Sparse solver slow_cold had
+* not finished in 90 min; with KLU every corner ends in about 30 min of CPU (doc/runtimes.md).
+option reltol=1e-4 klu
 tran 0.1n 11.35u 0 2n
 rusage time
 * Every figure only from a transient that reached its end (a partial waveform gives none).

@@ -75,6 +75,9 @@ save v(xc.en_h0) v(xc.en_h1) v(xc.en_h2) v(xc.en_h3) v(xc.tst_h0) v(xc.tst_h1) v
 save v(xc.tst_h3) v(xc.fen_h) v(xc.byp_h) v(xc.cclk_h) v(xc.pwm_h)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
+* At the default reltol ngspice stopped this deck at fast as HOLD clears every latch with VDDL near
+* 0 V; reltol 1e-4 carried it to its end at all four corners (doc/failures.md).
+option reltol=1e-4
 tran 0.1n 7u 0 2n
 rusage time
 * Every figure only from a transient that reached its end.

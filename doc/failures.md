@@ -136,7 +136,19 @@ schematics (no layout exists yet) at the corner named.
   run (pads on IBIAS and ITREF, the landed cells) it ended with errors = 0 at typ, slow and fast (34,
   31 and 48 min) and had not finished at slow_cold after 90 min. So chip carries reltol 1e-4 in its
   deck, its cost sets the sign-off's (doc/runtimes.md), and slow_cold stands open in
-  signoff/pending.
+  signoff/pending. Later attempts at the default reltol, plain ngspice on the committed decks: (a)
+  the rule's capacitance also on the inner nets of the kit's cells, added from the sequencer's own
+  netlist by hierarchical node names (so signoff's copies of the kit's cells get them too): the
+  sequencer alone still stopped at fast (3.99 us); (b) that and kit buffers (sg13g2_buf_2) driving
+  every input of the whole chip bench: stopped at typ at 4.43 us; (c) the KLU solver: the sequencer
+  alone stopped earlier (2.30, 2.80 and 2.68 us at fast, typ and slow_cold); (d) Sparse with pivrel
+  0.1 or 0.5: the same stop as with the default (4.925 us at fast); (e) at reltol 1e-4, a 10 ns
+  maximum step: stopped at typ at 3.24 us. The node ngspice names (rst_n) is the first node of the
+  deck that failed its convergence test, not necessarily where the trouble is. A profile of one run
+  (perf) puts about three quarters of the time in the PSP model's evaluation: the cost is the number
+  of Newton iterations times the devices. The first 4 us of the chip bench at typ, reltol 1e-4, took
+  5054 time points, 16802 iterations and 324 s: about 4000 points for the 31 TCLK half-cycles after
+  2.05 us, some 125 a half-cycle where the 2 ns maximum step alone would give 31.
 - **A finished run can still be wrong: the sequencer stuck in WARM at fast.** A chip run at fast with
   loose tolerances (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) reached its end with FEN
   high from 10.5 us but TST0 and CCLK never rising and DONE low (13 errors), while the same deck at
@@ -144,7 +156,7 @@ schematics (no layout exists yet) at the corner named.
   tolerances, by that comparison; the mechanism inside the sequencer was not traced. The case stays as the chip bench at fast (the
   function row), which at reltol 1e-4 passes WARM and the whole test with errors = 0 (sign-off run);
   no bench runs at those loose settings.
-- **The power-up bench stops at the IBIAS node at fast (open).** Attempts, each run at
+- **The power-up bench stopped at the IBIAS node at fast.** Attempts, each run at
   the four corners: (1) the first version started from initial conditions (uic) with every latch at
   1 and VDDH up, and never reached its end (over 27 min of CPU a corner, 27 us at 2 ns steps; its
   slices' pre-driver nodes started at 0 V, a bench artifact); (2) the bench now makes the worst state
@@ -160,8 +172,24 @@ schematics (no layout exists yet) at the corner named.
   method ngspice has, gmin and source stepping and the transient fallback); with .nodesets (slice 0 in
   its TEST state, the loop near regulation, IBIAS and VBN near their values) its transient fallback
   now converges there (signoff notes that fallback), and either nodeset alone still failed. The
-  power-up bench has no operating point to guide. Open in
-  signoff/pending with typ, slow and slow_cold met.
+  power-up bench has no operating point to guide. (5) Where it stops: with every node saved up to
+  1.097 us at fast, lvok's HOLD_H is rising there (0.01 to 0.75 V in 6 ns) as VDDL reaches 36 mV,
+  so every latch and slice is being cleared at once; IBIAS sits still at 1.78 V, so the node ngspice
+  names is not where it fails (the name is the first node that failed its convergence test, and
+  IBIAS is among the first nodes of the deck). A 0.5 ns maximum step and the KLU solver each stopped
+  at the same point (KLU after 9 min of CPU). Fix: reltol 1e-4 in the deck, as in the chip bench:
+  errors 0 at all four corners (3.6, 3.7, 8.0 and 6.9 min of CPU at typ, slow, slow_cold, fast,
+  plain ngspice on the bench as committed).
+- **A 5 ns maximum step stopped the modes bench at fast.** With KLU and 5 ns, modes ran to its end
+  with errors 0 at typ, slow and slow_cold but stopped at fast at 20.8 us, in the last PWM burst, at
+  the dead-time generator's starved source S1; with KLU and 2 ns it ran to its end at all four
+  corners (errors 0). Fix: modes keeps 2 ns and takes KLU. The threshold step (no PWM edge in its
+  run) runs at 5 ns with KLU at all four corners, its sense margin within 5 uV of the 2 ns runs.
+- **The Sparse solver made slow corners crawl.** The chip bench at slow_cold (reltol 1e-4) had not
+  finished after 90 min in the sign-off run; with KLU it ended with errors 0 after 29 min of CPU.
+  modes at slow_cold and fast took 20.4 and 15.9 min with Sparse in the sign-off run, 9.1 and 9.3
+  with KLU (plain ngspice, seven to ten runs sharing the eight cores). Fix: chip, modes and the
+  threshold step select KLU in their decks.
 - **The whole circuit with four slices has no DC operating point at full supply** (the slices'
   interlock loops). Fix: every bench powers up from 0 V.
 - **Icarus's $isunknown flagged outputs that showed no x** in the sequencer's smoke bench; it uses
