@@ -188,8 +188,9 @@ schematics (no layout exists yet) at the corner named.
 - **The Sparse solver made slow corners crawl.** The chip bench at slow_cold (reltol 1e-4) had not
   finished after 90 min in the sign-off run; with KLU it ended with errors 0 after 29 min of CPU.
   modes at slow_cold and fast took 20.4 and 15.9 min with Sparse in the sign-off run, 9.1 and 9.3
-  with KLU (plain ngspice, seven to ten runs sharing the eight cores). Fix: chip, modes and the
-  threshold step select KLU in their decks.
+  with KLU; at slow_cold, Sparse took 22.0 min in a run beside the KLU ones (plain ngspice, seven to
+  ten runs sharing the eight cores). Fix: chip, modes and the threshold step select KLU in their
+  decks.
 - **The whole circuit with four slices has no DC operating point at full supply** (the slices'
   interlock loops). Fix: every bench powers up from 0 V.
 - **Icarus's $isunknown flagged outputs that showed no x** in the sequencer's smoke bench; it uses
