@@ -149,8 +149,10 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - The 8 us self-test (TCLK 8 MHz) and every bench shortened with it; default reltol where it
        holds; the sign-off's processor time recorded bench by bench.
-     - doc/runtimes.md: 353 processor-minutes, over the 180 budgeted (chip about half an
-       hour a corner at reltol 1e-4, thr 75 min, modes 54 min); open in signoff/pending (ci_budget).
+     - doc/runtimes.md: 265 processor-minutes and 38 minutes on 8 cores (353 before KLU, the
+       5 ns threshold step and its shorter search), over the 180 budgeted: chip needs reltol 1e-4
+       and takes 20-35 min a corner; out of reach while chip runs the sequencer as transistors at
+       every corner (doc/runtimes.md gives the analysis; ci_budget in signoff/pending).
    * - F3
      - benches/edges.sp printed overlap_ns = 0 and skew_ns from a transient that had stopped early.
      - minor
@@ -183,8 +185,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - Shorter fixed prefixes (chip: VDDH 1 us ahead of VDDL, reset by 2 us), the shorter test,
        single-core times recorded.
-     - doc/runtimes.md, from the sign-off run: not met, 353 processor-minutes (ci_budget in
-       signoff/pending).
+     - doc/runtimes.md, from the sign-off run: not met, 265 processor-minutes (ci_budget in
+       signoff/pending, with the analysis of why).
    * - R15
      - The SNS settling rule was the 2 MHz one: 9.6 pF at wcs left 5.9 mV after a 1 us SENSE.
      - minor
@@ -206,4 +208,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - minor
      - The CI row restated with chip on transistors; the d_cosim view puts on CMP the Liberty input
        capacitance of the cells it drives (13.3 fF with wiring, build/seq/seq_cosim.spice).
-     - The chip bench costs about half an hour a corner, not 6 min (doc/runtimes.md, R14).
+     - The chip bench costs 20-35 min a corner, not 6 (doc/runtimes.md, R14). The estimate's
+       30 s a simulated us was measured on the earlier bench, whose TCLK ran at 2 MHz and only from
+       8.5 us: most of the 14 us measured had no clock edge. At 8 MHz and reltol 1e-4 a TCLK
+       half-cycle of the transistor sequencer takes about 125 time points.

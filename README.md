@@ -55,12 +55,12 @@ their cells say so.
 | dead time (0.5-5 ns) | 1.501-1.802 ns | 1.698-1.726 ns | 1.534-1.853 ns | 1.674-1.892 ns | edges bench |
 | cross-conduction (0 ns) | 0 | 0 | 0 | 0 | edges bench |
 | offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 2.83 mV (30 samples; mean 0.21, sigma 0.88) | | | | offset bench, mismatch at typ (the row's samples) |
-| threshold (8-12 uA), 8 samples | 9.89-10.26 uA | 9.87-10.23 uA | 9.88-10.25 uA | 9.82-10.26 uA | thr command bench, sequencer in d_cosim, mismatch |
+| threshold (8-12 uA), 8 samples | 9.91-10.24 uA | 9.88-10.21 uA | 9.90-10.24 uA | 9.81-10.25 uA | thr command bench, sequencer in d_cosim, mismatch |
 | 20 uA flagged / 5 uA not, 8 samples | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | as above |
-| phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (run again after the sign-off run; at fast its operating point converges by ngspice's transient fallback) |
+| phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (at fast its operating point converges by ngspice's transient fallback) |
 | power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW (VDDH 1.796, VDDL 0.0003) | | | | power bench |
 | modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
-| powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | not met: ngspice stops at 1.10 us (IBIAS) | powerup bench (changed and run again after the sign-off run) |
+| powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | 0 | powerup bench (reltol 1e-4) |
 | settle.settle_mv (project row, <= 2 mV) | 0.079 mV | 0.321 mV | 0.074 mV | 0.012 mV | settle bench, FB from 0 V |
 | settle.slew_vus (project row, >= 6 V/us) | 14.7 | 13.2 | 13.1 | 16.4 | settle bench |
 | model, sequencer bench, flow rows | not built | | | | |
@@ -81,9 +81,9 @@ SG13G2 kit under $PDK_ROOT and `signoff` come with the machine; `.ci/run` checks
 the Debian packages the build uses):
 
     make typ     # builds every netlist and the sequencer, runs the whole circuit at typical
-                 # (the chip bench, the sequencer as transistors; about 35 min) and prints its figures
+                 # (the chip bench, the sequencer as transistors; about 30 min) and prints its figures
     make test    # builds, runs the project's own tests, then `signoff run` on each configuration
-                 # (about 90 min on 8 cores; doc/runtimes.md)
+                 # (about 40 min on 8 cores; doc/runtimes.md)
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges (doc/crossings.md).

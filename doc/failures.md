@@ -144,8 +144,8 @@ schematics (no layout exists yet) at the corner named.
   alone stopped earlier (2.30, 2.80 and 2.68 us at fast, typ and slow_cold); (d) Sparse with pivrel
   0.1 or 0.5: the same stop as with the default (4.925 us at fast); (e) at reltol 1e-4, a 10 ns
   maximum step: stopped at typ at 3.24 us. The node ngspice names (rst_n) is the first node of the
-  deck that failed its convergence test, not necessarily where the trouble is. A profile of one run
-  (perf) puts about three quarters of the time in the PSP model's evaluation: the cost is the number
+  deck that failed its convergence test, not necessarily where the trouble is. A profile (perf) of a
+  threshold step puts about three quarters of its time in the PSP model's evaluation: the cost is the number
   of Newton iterations times the devices. The first 4 us of the chip bench at typ, reltol 1e-4, took
   5054 time points, 16802 iterations and 324 s: about 4000 points for the 31 TCLK half-cycles after
   2.05 us, some 125 a half-cycle where the 2 ns maximum step alone would give 31.
