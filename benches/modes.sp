@@ -85,8 +85,8 @@ save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(DONE) v(MASK0) v(MASK1) v(MASK2) v(MASK3)
 save v(xc.tst_h0) v(xc.tst_h1) v(xc.tst_h2) v(xc.tst_h3)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
-* KLU: with the Sparse solver slow_cold and fast took twice as long (doc/runtimes.md). A 5 ns maximum
-* step stopped the run at fast in the last PWM burst (doc/failures.md): 2 ns.
+* KLU: with the Sparse solver slow_cold and fast took 1.3 to 2.4 times as long (doc/failures.md). A
+* 5 ns maximum step stopped the run at fast in the last PWM burst (doc/failures.md): 2 ns.
 option klu
 tran 0.1n 21.1u 0 2n
 rusage time

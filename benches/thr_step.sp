@@ -79,7 +79,7 @@ rleak0 G0 0 {vdd/2/ileak}
 set num_threads=1
 save v(MASK0) v(ITREF) v(xfl.sns)
 * KLU and a 5 ns maximum step: at 10.05 uA these ran to the end at all four corners with the margin
-* within 5 uV of the 2 ns, Sparse runs, 5-40% faster (doc/runtimes.md). No PWM edge falls in this run.
+* within 5 uV of the 2 ns, Sparse runs, 6-41% faster (doc/failures.md). No PWM edge falls in this run.
 option klu
 tran 0.1n 2.8u 0 5n
 rusage time

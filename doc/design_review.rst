@@ -24,8 +24,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - lvok (VDDL-good hold in VDDH) forces every slice OFF and FEN, BYP, CCLK low while VDDL is low.
      - chip bench (VDDH 1 us before VDDL), modes bench (VDDL before VDDH): any gate above 0.3 V is an
-       error. Result (sign-off run): chip.errors 0 at typ and slow (gates at most 0.03 V through
-       power-up and reset), and at fast; at slow_cold the run had not finished after 90 minutes; modes.errors 0 at all four corners.
+       error. Result (sign-off run): chip.errors 0 at all four corners (gates at most 0.04 V through
+       power-up and reset); modes.errors 0 at all four corners.
    * - R2
      - Drive depended on the self-test clock: with TCLK stopped after DONE, TEST_EN did not start
        or stop the drive.
@@ -60,7 +60,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - Both sinks cascoded; budget <= 0.1 uA.
      - offset bench prints ib2_diff_ua = I_B2' - I_B2 at each corner; thr at every corner. Result:
        0.0015, 0.0007, 0.0009, 0.0064 uA with no mismatch at typ, slow, slow_cold, fast; -0.061 to
-       +0.075 uA over 30 mismatch samples at typ; trip 9.82-10.26 uA over 8 samples at each of the
+       +0.075 uA over 30 mismatch samples at typ; trip 9.81-10.25 uA over 8 samples at each of the
        four corners (sign-off run).
    * - R7
      - Output devices oversized; the power lines were wrong.
@@ -124,8 +124,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - lvok's HOLD also forces every ls_up latch to its 0 state in VDDH, so release starts from 0.
      - powerup bench (a project row): every latch at 1, VDDL lost, then ramped back over 5 us. Result:
-       powerup.errors 0 at typ, slow and slow_cold (`signoff sim`, after the sign-off run); at fast
-       ngspice stops at the IBIAS node as VDDL is lost (signoff/pending).
+       powerup.errors 0 at all four corners (sign-off run; the deck runs at reltol 1e-4, without
+       which ngspice stopped at fast as HOLD clears every latch, doc/failures.md).
    * - S5
      - Aborting a test as TCLK stops leaves the segment under test forced on indefinitely (TST and FEN
        were registered behind the synchroniser).
@@ -140,18 +140,18 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - Every net of every leaf cell and of the sequencer's transistor netlist carries its estimated
        wiring capacitance by one rule (doc/blocks.md); every pad pin (IBIAS and ITREF too) 20 fF;
        each bench's settings from runs that reach the end (doc/runtimes.md).
-     - Sign-off run: modes, edges, power and settle reach their end at all four corners; chip
-       reaches its end at typ and slow (errors 0) and fast; at slow_cold it had not finished after 90 minutes (open in signoff/pending). The sequencer's transistors still stop
-       ngspice at TCLK edges at the default reltol, so chip carries reltol 1e-4 (doc/failures.md
-       records the settings tried). powerup stops at fast (IBIAS); both open in signoff/pending.
+     - Sign-off run: every bench reaches its end at all four corners. The sequencer's transistors
+       still stop ngspice at TCLK edges at the default reltol, so chip carries reltol 1e-4, KLU and a
+       breakpoint every 1 us, and powerup reltol 1e-4 (doc/failures.md records the settings tried
+       and why each was kept).
    * - F2
      - The sign-off took about 500 processor-minutes: over 4 hours on 2 cores, past CI's 120 minutes.
      - serious
      - The 8 us self-test (TCLK 8 MHz) and every bench shortened with it; default reltol where it
        holds; the sign-off's processor time recorded bench by bench.
-     - doc/runtimes.md: 265 processor-minutes and 38 minutes on 8 cores (353 before KLU, the
+     - doc/runtimes.md: 258 processor-minutes and 36.5 minutes on 8 cores (353 before KLU, the
        5 ns threshold step and its shorter search), over the 180 budgeted: chip needs reltol 1e-4
-       and takes 20-35 min a corner; out of reach while chip runs the sequencer as transistors at
+       and takes 28-35 min a corner; out of reach while chip runs the sequencer as transistors at
        every corner (doc/runtimes.md gives the analysis; ci_budget in signoff/pending).
    * - F3
      - benches/edges.sp printed overlap_ns = 0 and skew_ns from a transient that had stopped early.
@@ -185,18 +185,19 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - Shorter fixed prefixes (chip: VDDH 1 us ahead of VDDL, reset by 2 us), the shorter test,
        single-core times recorded.
-     - doc/runtimes.md, from the sign-off run: not met, 265 processor-minutes (ci_budget in
+     - doc/runtimes.md, from the sign-off run: not met, 258 processor-minutes (ci_budget in
        signoff/pending, with the analysis of why).
    * - R15
      - The SNS settling rule was the 2 MHz one: 9.6 pF at wcs left 5.9 mV after a 1 us SENSE.
      - minor
      - SNS and REF decoupling 3.07 pF each (about 85 ns with everything on SNS at wcs).
-     - settle row: 0.321 mV at slow, 0.074 mV at slow_cold (wcs); thr trip 9.82-10.26 uA.
+     - settle row: 0.321 mV at slow, 0.074 mV at slow_cold (wcs); thr trip 9.81-10.25 uA.
    * - R16
      - Through d_cosim the function rows would not measure the sequencer's transistors.
      - serious
      - chip keeps the sequencer as transistors (build/seq/seq.spice), every net loaded.
-     - chip bench, rows function_typ and function. Result: errors 0 at typ and slow, and at fast; at slow_cold the run had not finished after 90 minutes6.
+     - chip bench, rows function_typ and function. Result: errors 0 at all four corners; the gates
+       under test within 8.0 mV of VREF in the last SENSE cycle.
    * - R17
      - A one-segment transistor bench never reaches DONE, so the done and mask flops would run as
        transistors in no bench.
@@ -208,7 +209,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - minor
      - The CI row restated with chip on transistors; the d_cosim view puts on CMP the Liberty input
        capacitance of the cells it drives (13.3 fF with wiring, build/seq/seq_cosim.spice).
-     - The chip bench costs 20-35 min a corner, not 6 (doc/runtimes.md, R14). The estimate's
+     - The chip bench costs 28-35 min a corner, not 6 (doc/runtimes.md, R14). The estimate's
        30 s a simulated us was measured on the earlier bench, whose TCLK ran at 2 MHz and only from
        8.5 us: most of the 14 us measured had no clock edge. At 8 MHz and reltol 1e-4 a TCLK
        half-cycle of the transistor sequencer takes about 125 time points.

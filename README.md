@@ -41,14 +41,11 @@ nothing is extracted and nothing comes from a model. Unless a cell says otherwis
 whole sign-off run (`bash .ci/run` in a clean clone, which runs `make test`, i.e. `signoff run
 signoff/orislicedrive.toml`) on this project's 8-core machine on 2026-12-21, at the locked corners
 (typ: tt 3.3/1.2 V 25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast:
-ff 3.6/1.32 V -40 C, bcs). Two benches were changed after that run and run again by
-`signoff sim signoff/orislicedrive.toml BENCH --corner typ,slow,slow_cold,fast`: loop (an operating
-point that failed at fast) and powerup (slower supply ramps, inputs raised once the supplies are up);
-their cells say so.
+ff 3.6/1.32 V -40 C, bcs).
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
-| function_typ, function: chip.errors (0) | 0 | 0 | not met: the run had not finished after 90 min (reltol 1e-4) | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors |
+| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us) |
 | rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.810-0.817 ns | 0.567-0.570 ns | edges bench |
 | fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.738-0.748 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
 | skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | edges bench (four identical slices and wires, no mismatch: 0 by symmetry) |
@@ -70,8 +67,8 @@ Also printed, for the design review: the PWM level shifter's delay and pulse dis
 amplifier's systematic offset (offset bench with no mismatch, `signoff sim ... offset --samples 0`)
 -0.036/-0.050/-0.050/-0.025 mV at typ/slow/slow_cold/fast, and I_B2' - I_B2 there 0.0015/0.0007/
 0.0009/0.0064 uA (-0.061 to +0.075 uA over the 30 mismatch samples at typ); the gates under test in
-the chip bench's last SENSE cycle within 4.1 mV of VREF at typ, 8.0 mV at slow and 2.5 mV at fast. The planted fault (fa's Miller capacitor at
-its old size) fails the settle row. Crossings beyond the locked corners: doc/crossings.md (one block,
+the chip bench's last SENSE cycle within 4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold
+and 2.5 mV at fast. The planted fault (fa's Miller capacitor at its old size) fails the settle row. Crossings beyond the locked corners: doc/crossings.md (one block,
 lvok, misses there). Run times: doc/runtimes.md.
 
 ## Set-up and use

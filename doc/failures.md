@@ -116,7 +116,7 @@ schematics (no layout exists yet) at the corner named.
 - **A pad pin with no capacitance stops ngspice.** The IBIAS pin stopped the power-up bench at fast
   during the supply ramp (and a block bench at tt with bcs passives). Fix: 20 fF of pad, ESD and
   wiring on IBIAS and ITREF as on every other pin.
-- **'Timestep too small' at TCLK edges in the sequencer's transistors (open).** With every net of the
+- **'Timestep too small' at TCLK edges in the sequencer's transistors.** With every net of the
   sequencer's netlist loaded by the rule, the transistor sequencer still stops ngspice at a TCLK
   edge, reported at a gate-only input node (RST_N, TCLK) or at the inner node of a cell driving one.
   Runs of the sequencer alone (its transistor netlist with its pins driven as in the chip bench, 6 or
@@ -135,8 +135,8 @@ schematics (no layout exists yet) at the corner named.
   25 min; with kit buffers driving the inputs it stopped at fast at 7.74 us (IBIAS). In the sign-off
   run (pads on IBIAS and ITREF, the landed cells) it ended with errors = 0 at typ, slow and fast (34,
   31 and 48 min) and had not finished at slow_cold after 90 min. So chip carries reltol 1e-4 in its
-  deck, its cost sets the sign-off's (doc/runtimes.md), and slow_cold stands open in
-  signoff/pending. Later attempts at the default reltol, plain ngspice on the committed decks: (a)
+  deck and its cost sets the sign-off's (doc/runtimes.md). Later attempts at the default reltol,
+  plain ngspice on the committed decks: (a)
   the rule's capacitance also on the inner nets of the kit's cells, added from the sequencer's own
   netlist by hierarchical node names (so signoff's copies of the kit's cells get them too): the
   sequencer alone still stopped at fast (3.99 us); (b) that and kit buffers (sg13g2_buf_2) driving
@@ -148,7 +148,16 @@ schematics (no layout exists yet) at the corner named.
   threshold step puts about three quarters of its time in the PSP model's evaluation: the cost is the number
   of Newton iterations times the devices. The first 4 us of the chip bench at typ, reltol 1e-4, took
   5054 time points, 16802 iterations and 324 s: about 4000 points for the 31 TCLK half-cycles after
-  2.05 us, some 125 a half-cycle where the 2 ns maximum step alone would give 31.
+  2.05 us, some 125 a half-cycle where the 2 ns maximum step alone would give 31. At reltol 1e-4
+  with KLU, plain runs with a breakpoint every 1 us (a stop and a resume, set to watch the run's
+  progress) ended with errors 0 at all four corners, slow_cold in 29 min of CPU; in the next whole
+  sign-off run, the same deck without those breakpoints ended with errors 0 at typ, slow and
+  slow_cold but stopped at fast at 9.05 us, at a TCLK edge. So where a run stops is set by its time
+  grid, not by the circuit: the gates under test sat at the same voltages (forced_mv the same to
+  the microvolt) with and without the breakpoints. The chip deck keeps them: with a breakpoint every
+  1 us it reached its end with errors 0 at all four corners in `signoff sim` (29-35 min of CPU a
+  corner). A run that stops still gives no figure, and signoff voids any run in which ngspice
+  reports an error, so a rerun inside the deck would not serve.
 - **A finished run can still be wrong: the sequencer stuck in WARM at fast.** A chip run at fast with
   loose tolerances (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) reached its end with FEN
   high from 10.5 us but TST0 and CCLK never rising and DONE low (13 errors), while the same deck at
