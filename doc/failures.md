@@ -153,8 +153,8 @@ schematics (no layout exists yet) at the corner named.
   progress) ended with errors 0 at all four corners, slow_cold in 29 min of CPU; in the next whole
   sign-off run, the same deck without those breakpoints ended with errors 0 at typ, slow and
   slow_cold but stopped at fast at 9.05 us, at a TCLK edge. So where a run stops is set by its time
-  grid, not by the circuit: the gates under test sat at the same voltages (forced_mv the same to
-  the microvolt) with and without the breakpoints. The chip deck keeps them: with a breakpoint every
+  grid, not by the circuit: at typ, slow and slow_cold the gates under test sat at the same
+  voltages (forced_mv the same to the microvolt) with and without the breakpoints. The chip deck keeps them: with a breakpoint every
   1 us it reached its end with errors 0 at all four corners in `signoff sim` (29-35 min of CPU a
   corner). A run that stops still gives no figure, and signoff voids any run in which ngspice
   reports an error, so a rerun inside the deck would not serve.
