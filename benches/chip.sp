@@ -118,7 +118,7 @@ let errors = 0
 meas tran m_done find v(DONE) at=10.1u
 if m_done < vl/2
   let errors = errors + 1
-  echo "chip: DONE low at 41 us"
+  echo "chip: DONE low at 10.1 us"
 end
 compose mask_exp values 0 1 0 0
 let k = 0
