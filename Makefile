@@ -1,5 +1,6 @@
 # Orislicedrive: builds every netlist and the sequencer's views into build/ (nothing built is committed).
-#   make            netlists of every xschem leaf cell, and the sequencer (Yosys on sg13g2_stdcell)
+#   make            netlists of every xschem leaf cell, the sequencer (Yosys on sg13g2_stdcell) and the
+#                   drawn blocks' GDS (make layout)
 #   make typ        the whole circuit at typical: signoff runs the chip bench and prints its figures
 #   make test       the project's own tests (measurements, logic), then signoff run on each configuration
 #   make crossings  each block's shortest bench at the crossings, outside CI (doc/crossings.md)
@@ -10,8 +11,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlists seq typ test selftest clean
-all: netlists seq
+.PHONY: all netlists seq layout typ test selftest clean
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +25,20 @@ build/xschem/%.spice: xschem/%.sch scripts/wirecap.py
 	  -o $(CURDIR)/build/xschem/sch $< >build/xschem/sch/$*.log 2>&1 || (cat build/xschem/sch/$*.log; exit 1)
 	@test -s build/xschem/sch/$*.spice || (echo "xschem wrote no netlist for $<"; cat build/xschem/sch/$*.log; exit 1)
 	python3 scripts/wirecap.py build/xschem/sch/$*.spice $@
+
+# The drawn blocks: one Magic Tcl script each (layout/BLOCK.tcl), run in its own folder under
+# build/layout/ with the kit's magicrc; layout/extblock.py then adds the EXTBlock layer that Magic
+# leaves out of rppd resistors, and writes build/gds/BLOCK.gds, which signoff checks and extracts.
+LAYOUTS := fa rsense cmp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(patsubst %,build/gds/%.gds,$(LAYOUTS))
+
+build/gds/%.gds: layout/%.tcl layout/extblock.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	  </dev/null >magic.log 2>&1 || (cat build/layout/$*/magic.log; exit 1)
+	@test -s build/layout/$*/$*.gds || (echo "Magic wrote no GDS for $*"; cat build/layout/$*/magic.log; exit 1)
+	python3 layout/extblock.py build/layout/$*/$*.gds $@
 
 # The sequencer: synthesis onto sg13g2_stdcell, its transistor netlist and its d_cosim wrapper.
 include rtl/seq.mk
