@@ -1,7 +1,9 @@
 # Design failures
 
 Each failure met on the way, with its cause and its fix. Figures are from ngspice runs of the
-schematics (no layout exists yet) at the corner named.
+schematics at the corner named, except in the section on the layouts (fa, rsense and cmp are drawn in
+Magic Tcl; the failures there are DRC or LVS findings on the drawn blocks, or figures of their
+extracted netlists).
 
 ## ls_up
 
@@ -88,6 +90,25 @@ schematics (no layout exists yet) at the corner named.
   tail 2u/10u: 50 ns at slow; the inner nodes still integrate for 5-10 ns, so the earlier failure (3 ns)
   does not come back; +/-1 mV and SNS at 0 V decided right at all seven conditions and at two
   maximum time steps (2 ns and 0.2 ns).
+
+## Layouts (fa, rsense, cmp in Magic Tcl)
+
+rsense:
+- **Metal2 pads on the gates.** Magic's DRC flagged M2.b (two fingers) and M2.d (one finger) inside
+  the kit's MOS generator cells, which put metal2 on the gate contacts by default. Fix: `viagate 0`,
+  gates joined on metal1, one-sided gate contacts on BYP's inverter.
+- **Via enclosure.** Stacked vias painted at exactly the via's size failed M2.c1, V2.c1 and M3.c1.
+  Fix: each metal of a stack 0.1 um larger than its via; the metal3 spines then 1.2 um wide, since
+  1 um spines under wider pads left M3.b notches.
+- **TopMetal1 plates 1.6 um apart (TM1.b, 1.64 um).** The two stacked caps of a column with touching
+  metal5. Fix: 1 um more between them.
+- **Latch-up spacing (LU.b, KLayout deck).** BYP inverter's n+ was about 22 um from the p+ ring (20 um
+  allowed). Fix: a p+ tap beside it under its VSS line.
+- **Half-grid offsets.** The centre of a `findlabel` box is 2.5 nm off the grid, which put via2 off
+  the 0.2 um drain strips. Fix: the label's lower-left corner.
+- **RS 1.2% higher when cut into segments** (20.17 against 19.93 kohm at typ, from 16 resistor heads
+  instead of 2). Not repaired: RS and RR rise alike, so the threshold (their ratio) does not move, and
+  SNS's time constant goes from about 85 to 86 ns.
 
 ## seq (synthesis to SPICE)
 
