@@ -47,7 +47,9 @@ xs0 PUON PDON EN_H TST_H HOLD_H FB GS0 VDDH 0 slice
 rg0 GS0 G 1.2
 cg0 G 0 80f
 xload G 0 0 0 VDDH 0 bench_load
-* the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2
+* the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2. "No leak" is 1 nA
+* (1.8 Gohm at fast): with 1e-15 A (1.8e15 ohm, a conductance far below gmin) the operating point of
+* the extracted fa failed at fast, gmin and source stepping and then the transient fallback.
 rleak G 0 {vdd/2/ileak}
 
 * At fast, with every net's wiring capacitance, ngspice's operating point failed at the IBIAS node
@@ -60,7 +62,7 @@ rleak G 0 {vdd/2/ileak}
 
 .control
 set num_threads=1
-foreach il 1e-15 10e-6 20e-6
+foreach il 1e-9 10e-6 20e-6
   alterparam ileak=$il
   alterparam vinj=1
   alterparam iinj=0
