@@ -110,6 +110,25 @@ rsense:
   instead of 2). Not repaired: RS and RR rise alike, so the threshold (their ratio) does not move, and
   SNS's time constant goes from about 85 to 86 ns.
 
+fa:
+- **A strip with no label.** The script stopped on 'no label MIN/D14': the kit's MOS generator
+  labels every diffusion strip but the last. Fix: each strip's position from D0 and the D0-S1 pitch.
+- **X split in two in LVS.** CC's bottom plate was a net of its own: a via3 was missing where the
+  metal4 riser meets the metal3 track to CC. Fix: the via.
+- **pSD.i, pSD.j on the small switches.** One gate contact turned off (topc 0 or botc 0), so that a
+  source could run straight to its ring in metal1, brings the pSD implant too close to the gate. Fix:
+  both gate contacts kept; each source reaches its ring by a metal2 escape and via1.
+- **M1.e (21 places).** Metal1 beside a line wider than 0.15 um over more than 1 um needs 0.22 um:
+  rails lying on the rings made them wide along the input pair's and mirror's long gate stubs, 0.185 um
+  away, and so did metal1 gate bars. Fix: rails 0.24 um off those rings, joined at the ring corners;
+  gates tied through via2 to metal3.
+- **M2.d (11 places).** The generator's metal2 gate stubs for l <= 0.6 um are under the 0.144 um2
+  minimum area. Fix: each stub lengthened by 0.35 um in metal2, away from the device.
+- **M3.b.** A 0.07 um notch between a via pad and a wire of the same net. Fix: equal widths.
+- **The loop bench's operating point failed at fast on the extracted fa** (gmin and source stepping,
+  then the transient fallback) for the no-leak case, drawn as a 1.8e15 ohm resistor, a conductance far
+  below gmin. Fix: 'no leak' is 1 nA (1.8 Gohm); the margins at 10 and 20 uA did not move.
+
 ## seq (synthesis to SPICE)
 
 - **Two outputs shorted to their own output cells' inputs.** The synthesis top named the inner wire
