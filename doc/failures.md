@@ -129,6 +129,20 @@ fa:
   then the transient fallback) for the no-leak case, drawn as a 1.8e15 ohm resistor, a conductance far
   below gmin. Fix: 'no leak' is 1 nA (1.8 Gohm); the margins at 10 and 20 uA did not move.
 
+cmp:
+- **An offset of 0.5-1 mV drawn into the layout.** The first clean draft decided wrong at fast at
+  +/-1 mV (REF at VDDH - 0.2 V) and +/-0.5 mV, where the schematic decided right; it leaned to flagging.
+  Cause: the tail's drain strip and track sat on one side, so D2 coupled more to T; the second row's
+  dummy ties crossed the block; D1's dummy contacts lay under the input tracks and D2's did not; OP's
+  track ran over the p+ ring and ON's did not (D1 18.7 fF against D2 19.6 fF, ON 9.8 against OP 10.2).
+  Fix: the tail as two fingers with its drain on the axis, dummies tied locally, INP and INN tracks
+  the full width, the ON/OP crossing between the rings: D1 17.6 and D2 17.8 fF, ON and OP equal; right
+  at +/-0.5 mV at the four corners (one-off decks, not the configuration's row, which runs +/-3 mV).
+- **Metal2 spacing on the 1 um devices.** Gate stubs drawn from the contact's centre reached 0.19 um
+  (diagonally) from the strip ends. Fix: stubs start 0.15 um further out.
+- **MIM.e in Magic's own DRC** (spacing of TopMetal1 tabs to unrelated metal6) on tabs connected to
+  the caps: the kit's KLayout deck, which is the sign-off's, reports nothing there; left as drawn.
+
 ## seq (synthesis to SPICE)
 
 - **Two outputs shorted to their own output cells' inputs.** The synthesis top named the inner wire
