@@ -60,9 +60,9 @@ cpin_test_en TEST_EN 0 20f
 cpin_pwm PWM 0 20f
 cpin_ibias IBIAS 0 20f
 cpin_itref ITREF 0 20f
-xseq TCLK RST_N TEST_EN CODE CODE CMP EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
+xseq TCLK RST_N TEST_EN CODE CODE CMPL EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
 + MASK0 MASK1 MASK2 MASK3 DONE VDDL 0 seq_cosim
-xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMP IBIAS ITREF G0 G1 G2 G3
+xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF G0 G1 G2 G3
 + VDDH VDDL 0 osd_core
 cm0 MASK0 0 10f
 cm1 MASK1 0 10f

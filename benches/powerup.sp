@@ -63,9 +63,9 @@ cts3 TST3 0 5f
 cfen FEN 0 5f
 cbyp BYP 0 5f
 ccck CCLK 0 5f
-xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMP IBIAS ITREF G0 G1 G2 G3
+xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF G0 G1 G2 G3
 + VDDH VDDL 0 osd_core
-ccmp CMP 0 10f
+ccmp CMPL 0 10f
 xload G0 G1 G2 G3 VDRN 0 bench_load
 
 .control

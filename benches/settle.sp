@@ -55,8 +55,8 @@ vcclk CCLKS 0 pwl(0 0 300n 0 302n {vdd} 320n {vdd} 322n 0)
 rcclk CCLKS CCLK_H 1k
 
 * the force loop
-xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMP VBN VDDH VDDL 0 floop
-cmp CMP 0 10f
+xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMPL VBN VDDH VDDL 0 floop
+ccmpl CMPL 0 10f
 
 * the force bus as osd_core routes it: trunk, then a tap to each slice's test switch
 rfbt FB FBT 5

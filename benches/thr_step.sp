@@ -34,7 +34,7 @@ cpin_tclk TCLK 0 20f
 cpin_test_en TEST_EN 0 20f
 cpin_ibias IBIAS 0 20f
 cpin_itref ITREF 0 20f
-xseq TCLK RST_N TEST_EN CODE CODE CMP EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
+xseq TCLK RST_N TEST_EN CODE CODE CMPL EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
 + MASK0 MASK1 MASK2 MASK3 DONE VDDL 0 seq_cosim
 * The part of osd_core that tests G0 (spice/orislicedrive.spice, with its names and wire loads): lvok,
 * the level shifters of PWM, EN0, TST0, FEN, BYP and CCLK, the dead-time generator, slice 0, the
@@ -69,7 +69,7 @@ xsw3 FB3 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
 xs0 PUON0 PDON0 EN_H0 TST_H0 HOLD_H FB0 GS0 VDDH 0 slice
 rg0 GS0 G0 1.2
 cg0 G0 0 80f
-xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMP VBN VDDH VDDL 0 floop
+xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMPL VBN VDDH VDDL 0 floop
 cm0 MASK0 0 10f
 xload G0 0 0 0 VDRN 0 bench_load
 rleak0 G0 0 {vdd/2/ileak}

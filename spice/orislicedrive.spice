@@ -16,7 +16,7 @@
 *               along the row: 150 fF, 15 ohm, split as a trunk and four taps
 *   SNS, REF    inside floop (spice/floop.spice)
 
-.subckt osd_core PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMP IBIAS ITREF
+.subckt osd_core PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF
 + G0 G1 G2 G3 VDDH VDDL VSS
 
 * VDDL-good hold: while VDDL is low every level shifter sits at 0 and every slice is OFF.
@@ -86,13 +86,13 @@ rg3 GS3 G3 1.2
 cg3 G3 VSS 80f
 
 * Force loop and sense path: bias, fa, rsense, cmp, ls_dn.
-xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMP VBN VDDH VDDL VSS floop
+xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMPL VBN VDDH VDDL VSS floop
 .ends osd_core
 
 .subckt orislicedrive PWM CODE0 CODE1 TEST_EN TCLK RST_N IBIAS ITREF G0 G1 G2 G3
 + MASK0 MASK1 MASK2 MASK3 DONE VDDH VDDL VSS
-xseq TCLK RST_N TEST_EN CODE0 CODE1 CMP EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
+xseq TCLK RST_N TEST_EN CODE0 CODE1 CMPL EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
 + MASK0 MASK1 MASK2 MASK3 DONE VDDL VSS seq
-xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMP IBIAS ITREF G0 G1 G2 G3
+xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF G0 G1 G2 G3
 + VDDH VDDL VSS osd_core
 .ends orislicedrive

@@ -1,7 +1,7 @@
 * cmp + ls_dn: decisions at +/-1 mV around REF near VDDH - 0.4 V, and with SNS at 0 V (figures cmp.*)
 *
 * As in floop: INP = REF, INN = SNS, OUT = 1 flags a leak (V(SNS) < V(REF)); ls_dn brings it to VDDL
-* as CMP, which drives a standard-cell input (sg13g2_buf_1) and 10 fF of wiring, as the sequencer's
+* as CMPL, which drives a standard-cell input (sg13g2_buf_1) and 10 fF of wiring, as the sequencer's
 * input. CCLK comes from a standard cell (sg13g2_buf_2, as the sequencer's output cells) through its
 * level shifter. REF and SNS are bench sources behind the sense nodes' impedance as rsense has it now:
 * 20 kohm rppd from the source, 9.6 pF cap_cmim to VDDH, plus 20 fF of wiring. REF sits at vdd - 0.4 V.
@@ -10,11 +10,11 @@
 * then SNS stepped to 0 V at 4.25 us (1.25 us, over six time constants, before the last clock).
 * The whole transient runs twice, with a maximum time step of 2 ns and of 0.2 ns: a decision that
 * changes with the time step shows as a figure off its target in one of the two runs. Per run:
-*   out_p1mv   V(CMP)/VDDL, SNS 1 mV above REF (no flag: <= 0.1), printed for decisions 1 and 3
-*   out_m1mv   V(CMP)/VDDL, SNS 1 mV below REF (flag: >= 0.9)
-*   out_sns0   V(CMP)/VDDL, SNS near 0 V, a dead gate short (flag: >= 0.9)
-*   dec_ns     CCLK_H rising through VDDH/2 to CMP rising through VDDL/2 at the 1 mV flag decision
-*   dec0_ns    the same at the SNS = 0 V decision (CMP falls at clock 3, so it rises again here)
+*   out_p1mv   V(CMPL)/VDDL, SNS 1 mV above REF (no flag: <= 0.1), printed for decisions 1 and 3
+*   out_m1mv   V(CMPL)/VDDL, SNS 1 mV below REF (flag: >= 0.9)
+*   out_sns0   V(CMPL)/VDDL, SNS near 0 V, a dead gate short (flag: >= 0.9)
+*   dec_ns     CCLK_H rising through VDDH/2 to CMPL rising through VDDL/2 at the 1 mV flag decision
+*   dec0_ns    the same at the SNS = 0 V decision (CMPL falls at clock 3, so it rises again here)
 * A figure is printed only when its measure succeeded and that transient reached its end.
 .include ../../build/xschem/cmp.spice
 .include ../../build/xschem/ls_dn.spice
@@ -47,13 +47,13 @@ xcs SNS VDDH cap_cmim w=40u l=40u m=4
 cwsns SNS 0 20f
 
 xdut REF SNS CCLK_H COUT VDDH 0 cmp
-xdn COUT CMP VDDL 0 ls_dn
-xload CMPB CMP VDDL 0 sg13g2_buf_1
-ccmp CMP 0 10f
+xdn COUT CMPL VDDL 0 ls_dn
+xload CMPB CMPL VDDL 0 sg13g2_buf_1
+ccmp CMPL 0 10f
 
 .control
 set num_threads=1
-save v(CMP) v(CCLK_H) v(SNS) v(REF)
+save v(CMPL) v(CCLK_H) v(SNS) v(REF)
 foreach maxstep 2n 0.2n
   tran 0.02n 5.8u 0 $maxstep
   let tstop = 5.8e-6
@@ -68,10 +68,10 @@ foreach maxstep 2n 0.2n
     let m_d2 = -1
     let m_d3 = -1
     let m_d4 = -1
-    meas tran m_d1 find v(CMP) at=2.24u
-    meas tran m_d2 find v(CMP) at=3.24u
-    meas tran m_d3 find v(CMP) at=4.24u
-    meas tran m_d4 find v(CMP) at=5.74u
+    meas tran m_d1 find v(CMPL) at=2.24u
+    meas tran m_d2 find v(CMPL) at=3.24u
+    meas tran m_d3 find v(CMPL) at=4.24u
+    meas tran m_d4 find v(CMPL) at=5.74u
     if m_d1 > -1
       let f = m_d1/vl
       echo "out_p1mv = $&f"
@@ -91,7 +91,7 @@ foreach maxstep 2n 0.2n
     let m_ck = -1
     let m_out = -1
     meas tran m_ck when v(CCLK_H)=$&mh td=2.9u rise=1
-    meas tran m_out when v(CMP)=$&ml td=2.9u rise=1
+    meas tran m_out when v(CMPL)=$&ml td=2.9u rise=1
     if m_ck > 0
       if m_out > m_ck
         let dly = (m_out - m_ck)*1e9
@@ -101,7 +101,7 @@ foreach maxstep 2n 0.2n
     let m_ck0 = -1
     let m_out0 = -1
     meas tran m_ck0 when v(CCLK_H)=$&mh td=5.4u rise=1
-    meas tran m_out0 when v(CMP)=$&ml td=5.4u rise=1
+    meas tran m_out0 when v(CMPL)=$&ml td=5.4u rise=1
     if m_ck0 > 0
       if m_out0 > m_ck0
         let dly0 = (m_out0 - m_ck0)*1e9

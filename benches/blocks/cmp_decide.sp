@@ -5,19 +5,19 @@
 * top of SNS's range (both inputs near VDDH - 0.2 V). As in floop: INP = REF, INN = SNS, OUT = 1 flags
 * a leak (V(SNS) < V(REF)). Surroundings as benches/blocks/cmp.sp: CCLK from a standard cell
 * (sg13g2_buf_2, as the sequencer's output cells) through its level shifter ls_up; OUT through ls_dn
-* as CMP into a standard-cell input (sg13g2_buf_1) and 10 fF of wiring; REF and SNS are bench sources
+* as CMPL into a standard-cell input (sg13g2_buf_1) and 10 fF of wiring; REF and SNS are bench sources
 * behind rsense's impedance (20 kohm rppd, 9.6 pF cap_cmim to VDDH, 20 fF of wiring), so the
 * comparator's kickback lands where it does in the circuit.
 * Five decisions, CCLK high for 125 ns (one TCLK cycle at 8 MHz), each read 240 ns after the clock's
 * rise (the sequencer's write cycle); each input step comes 1.25 us (six time constants of the sense
 * node) before its clock, right after the previous read:
-*   clock 2.0 us  REF = vdd - 0.4 V, SNS = REF + 3 mV   CMP must be 0
-*   clock 3.5 us  SNS = REF - 3 mV                      CMP must be 1
-*   clock 5.0 us  SNS = REF + 3 mV                      CMP must be 0
-*   clock 6.5 us  REF = vdd - 0.2 V, SNS = REF - 3 mV   CMP must be 1
-*   clock 8.0 us  SNS = REF + 3 mV                      CMP must be 0
+*   clock 2.0 us  REF = vdd - 0.4 V, SNS = REF + 3 mV   CMPL must be 0
+*   clock 3.5 us  SNS = REF - 3 mV                      CMPL must be 1
+*   clock 5.0 us  SNS = REF + 3 mV                      CMPL must be 0
+*   clock 6.5 us  REF = vdd - 0.2 V, SNS = REF - 3 mV   CMPL must be 1
+*   clock 8.0 us  SNS = REF + 3 mV                      CMPL must be 0
 * V(SNS) - V(REF) 10 ns before each clock is printed as info.
-* A decision is right when CMP is within 10% of VDDL of the expected level at the read.
+* A decision is right when CMPL is within 10% of VDDL of the expected level at the read.
 *   errors   the number of wrong decisions (0 to 5)
 * Printed only when the transient reached its end and every read succeeded.
 * Maximum time step 1 ns (about 9 s a corner on the extracted block); the same deck at 0.2 ns gave the
@@ -56,13 +56,13 @@ xcs SNS VDDH cap_cmim w=40u l=40u m=4
 cwsns SNS 0 20f
 
 xdut REF SNS CCLK_H COUT VDDH 0 cmp
-xdn COUT CMP VDDL 0 ls_dn
-xload CMPB CMP VDDL 0 sg13g2_buf_1
-ccmp CMP 0 10f
+xdn COUT CMPL VDDL 0 ls_dn
+xload CMPB CMPL VDDL 0 sg13g2_buf_1
+ccmp CMPL 0 10f
 
 .control
 set num_threads=1
-save v(CMP) v(SNS) v(REF)
+save v(CMPL) v(SNS) v(REF)
 tran 0.02n 8.3u 0 1n
 let tstop = 8.3e-6
 let tend = time[length(time)-1]
@@ -74,11 +74,11 @@ if tend > 0.999*tstop
   let m_d3 = -1
   let m_d4 = -1
   let m_d5 = -1
-  meas tran m_d1 find v(CMP) at=2.24u
-  meas tran m_d2 find v(CMP) at=3.74u
-  meas tran m_d3 find v(CMP) at=5.24u
-  meas tran m_d4 find v(CMP) at=6.74u
-  meas tran m_d5 find v(CMP) at=8.24u
+  meas tran m_d1 find v(CMPL) at=2.24u
+  meas tran m_d2 find v(CMPL) at=3.74u
+  meas tran m_d3 find v(CMPL) at=5.24u
+  meas tran m_d4 find v(CMPL) at=6.74u
+  meas tran m_d5 find v(CMPL) at=8.24u
   let dvm = 1000*(v(SNS) - v(REF))
   let m_v1 = -1000
   let m_v2 = -1000
@@ -91,7 +91,7 @@ if tend > 0.999*tstop
   meas tran m_v4 find dvm at=6.49u
   meas tran m_v5 find dvm at=7.99u
   echo "info: V(SNS) - V(REF) before the clocks: $&m_v1 $&m_v2 $&m_v3 $&m_v4 $&m_v5 mV"
-  echo "info: CMP at the reads: $&m_d1 $&m_d2 $&m_d3 $&m_d4 $&m_d5 V"
+  echo "info: CMPL at the reads: $&m_d1 $&m_d2 $&m_d3 $&m_d4 $&m_d5 V"
   let read = 0
   if m_d1 > -0.5
     if m_d2 > -0.5

@@ -43,9 +43,14 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
 
 | subcircuit | file | ports |
 |---|---|---|
-| floop | spice/floop.spice | FB ITREF IBIAS FEN_H BYP_H CCLK_H CMP VBN VDDH VDDL VSS: bias, fa, rsense, cmp and ls_dn, with wire loads on FB, SNS and REF; ITREF is the REF node's pin |
+| floop | spice/floop.spice | FB ITREF IBIAS FEN_H BYP_H CCLK_H CMPL VBN VDDH VDDL VSS: bias, fa, rsense, cmp and ls_dn, with wire loads on FB, SNS and REF; ITREF is the REF node's pin |
 | osd_core | spice/orislicedrive.spice | everything but the sequencer (its 11 VDDL outputs are ports) |
 | orislicedrive | spice/orislicedrive.spice | PWM CODE0 CODE1 TEST_EN TCLK RST_N IBIAS ITREF G0 G1 G2 G3 MASK0 MASK1 MASK2 MASK3 DONE VDDH VDDL VSS |
+
+The comparator's decision at VDDL (ls_dn's output, the sequencer's input CMP) is the net CMPL in the
+SPICE levels and benches: no net carries the name of a drawn block (fa, rsense, cmp), since signoff
+took an instance line holding a net CMP for an instance of the drawn cell cmp and rewrote the probes
+through it (doc/failures.md, benches).
 
 ## Sequencer
 

@@ -154,6 +154,14 @@ cmp:
 
 ## Benches and simulation
 
+- **Probes through an instance lost their hierarchy once cmp was drawn.** With cmp's layout key set,
+  signoff rewrote v(xfl.xfa.X) in the settle bench to v(xfl.xfa_X), as for a net inside a flattened
+  drawn cell, and ngspice found no such vector; every two-level probe under xfl was rewritten, into
+  bias (not drawn) too. Cause, found by trial: the instance line of xfl holds the net CMP, which
+  signoff matched, without regard to case, to the cell name cmp; with the net renamed (and nothing
+  else changed) the probes stayed as written. Fix: the net is CMPL in every SPICE level and bench, and
+  no net is named after a drawn block. The command's behaviour is recorded here, not changed.
+
 - **A bench current source at 0 A leaves its node undefined.** With IBIAS from an ideal current source
   held at 0 until VDDH was up, the chip run stopped with 'timestep too small' during the VDDH ramp.
   Fix: the bench's IBIAS and ITREF sources ramp with VDDH and have 100 Mohm of output resistance.
