@@ -86,19 +86,21 @@ save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
 * (doc/failures.md); reltol 1e-4 carries this deck to its end. With the Sparse solver slow_cold had
 * not finished in 90 min; with KLU every corner ends in about 30 min of CPU (doc/runtimes.md).
 option reltol=1e-4 klu
-* A breakpoint every 1 us (a stop and a resume): without them this deck stopped at a TCLK edge at
-* fast (9.05 us); with them it reached its end at all four corners (doc/failures.md).
-stop when time = 1u
-stop when time = 2u
-stop when time = 3u
-stop when time = 4u
-stop when time = 5u
-stop when time = 6u
-stop when time = 7u
-stop when time = 8u
-stop when time = 9u
-stop when time = 10u
-stop when time = 11u
+* A breakpoint every 1 us, at the half microseconds (a stop and a resume). Without breakpoints this
+* deck stopped at a TCLK edge at fast (9.05 us); with them on the whole microseconds it stopped at
+* fast at 8.05 us once fa, rsense and cmp were extracted; on the half microseconds it reached its end
+* at all four corners. Where a run stops is set by its time grid (doc/failures.md).
+stop when time = 0.5u
+stop when time = 1.5u
+stop when time = 2.5u
+stop when time = 3.5u
+stop when time = 4.5u
+stop when time = 5.5u
+stop when time = 6.5u
+stop when time = 7.5u
+stop when time = 8.5u
+stop when time = 9.5u
+stop when time = 10.5u
 tran 0.1n 11.35u 0 2n
 repeat 11
   resume

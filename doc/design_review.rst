@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers given only the specificati
 who worked concrete cases through it by hand; a second reading of the plan added the cases S1-S5.
 After the first whole circuit stood, a review of it ran the landed decks at the corners (F1-F5), and
 two more rounds reviewed the change to an 8 us self-test (R13-R15) and where the sequencer runs as
-transistors (R16-R18).
+transistors (R16-R18). L1-L3 are findings on the drawn blocks (fa, rsense, cmp) and their extraction.
 Each fault below is in the plan as fixed. The last column names the test or run that covers it and
 what that run gave; "not run yet" means the covering run is written but its result is not in yet.
 
@@ -51,9 +51,10 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - The offset budget did not close (small pair, drain-voltage difference of the mirror).
      - serious
      - Input pair WL >= 150 um2, l >= 3 um; systematic offset <= 1 mV.
-     - offset bench, 30 samples; its run with no mismatch prints the systematic part at each corner.
-       Result: abs(mean) + 3 sigma = 2.83 mV at typ (sign-off run); systematic part -0.036, -0.050,
-       -0.050, -0.025 mV at typ, slow, slow_cold, fast.
+     - offset bench, 30 samples, and fa's own row (signoff/fa.toml: the systematic offset of fa
+       alone in closed loop, at most 1 mV at every corner), both on fa as drawn and extracted.
+       Result (sign-off run): abs(mean) + 3 sigma = 1.95 mV at typ (2.83 mV on the schematic before
+       fa was drawn); fa_offset 0.035, 0.046, 0.051, 0.026 mV at typ, slow, slow_cold, fast.
    * - R6
      - The replica sink I_B2' ran at another drain voltage than I_B2 (12 uA against 10 uA).
      - serious
@@ -165,7 +166,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
        resistor with another length.
      - minor
      - benches/offset.sp instantiates the slice (in TEST) and includes benches/bench_load.spice.
-     - offset row met: 2.83 mV over 30 samples at typ (sign-off run).
+     - offset row met: 2.83 mV over 30 samples at typ on the schematics; 1.95 mV with fa and rsense
+       extracted (sign-off run after the layouts).
    * - F5
      - rtl/seq.sv opened with twenty lines restating the plan; benches/thr.py with a 25-line docstring.
      - minor (style)
@@ -213,3 +215,32 @@ what that run gave; "not run yet" means the covering run is written but its resu
        30 s a simulated us was measured on the earlier bench, whose TCLK ran at 2 MHz and only from
        8.5 us: most of the 14 us measured had no clock edge. At 8 MHz and reltol 1e-4 a TCLK
        half-cycle of the transistor sequencer takes about 125 time points.
+   * - L1
+     - The drawn comparator leaned towards flagging a leak (an offset of 0.5-1 mV that the schematic
+       does not have): the tail's drain and the dummy ties sat on one side, so D1 and D2, ON and OP
+       carried unequal wiring (18.7 against 19.6 fF, 9.8 against 10.2 fF).
+     - minor
+     - The tail as two fingers with its drain on the pair's axis, dummies tied locally, the input
+       tracks the full width and the ON/OP crossing between the rings: D1 17.6 and D2 17.8 fF, ON and
+       OP equal (doc/failures.md).
+     - cmp's own row (signoff/cmp.toml: five decisions at +/-3 mV around REF, extracted, at every
+       corner): 0 wrong. One-off decks at +/-1 and +/-0.5 mV decided right at the four corners; they
+       are not in the configuration. cmp's mismatch offset is run on the schematic only
+       (benches/blocks/cmp_offset.sp), and inside the threshold row with cmp extracted.
+   * - L2
+     - Segmenting RS and RR adds resistor heads: RS is 1.2% higher drawn than in one piece (20.17
+       against 19.93 kohm at typ).
+     - minor
+     - Not changed: RS and RR are cut alike, so the threshold (their ratio) does not move; SNS's time
+       constant grows from about 85 to 86 ns.
+     - rsense's own row (signoff/rsense.toml: abs(V(SNS) - V(REF)) / RR at 20 uA each, 30 mismatch
+       samples at each corner, at most 0.1 uA) and the threshold and settle rows with rsense
+       extracted. Result: see the README's Layout table.
+   * - L3
+     - Magic extracts each rppd body as a net of its own, joined to the resistor's ends by nothing
+       (only 1e15 ohm to ground): the body's capacitance to the substrate and its neighbours loads
+       none of the resistor's nets in the extracted netlist.
+     - minor
+     - Not changed: the bodies' capacitance is some fF a segment, against pF of decoupling on SNS and
+       REF and a 1.35 pF Miller capacitor beside RZ.
+     - Read in the extracted netlists (build/extracted/, the Rfloat lines); not simulated otherwise.

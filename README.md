@@ -35,41 +35,65 @@ design failures met on the way: doc/failures.md.
 
 ## Results
 
-All figures below are from ngspice runs of the schematics, every net of every leaf cell and of the
-sequencer's netlist with its estimated wiring capacitance (doc/blocks.md); no block is drawn yet, so
-nothing is extracted and nothing comes from a model. Unless a cell says otherwise they come from one
-whole sign-off run (`bash .ci/run` in a clean clone, which runs `make test`, i.e. `signoff run
-signoff/orislicedrive.toml`) on this project's 8-core machine on 2026-12-21, at the locked corners
-(typ: tt 3.3/1.2 V 25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast:
-ff 3.6/1.32 V -40 C, bcs).
+All figures below are from ngspice runs. fa, rsense and cmp are drawn (see Layout below), and every
+bench simulates them as Magic extracts them from their GDS (capacitance only); the other leaf cells
+(ls_up, lvok, deadtime, slice, bias, ls_dn) and the sequencer's transistor netlist are schematics,
+every net with its estimated wiring capacitance (doc/blocks.md). Nothing comes from a model yet. The
+offset and threshold rows, which the specification puts on extracted transistors, are met with fa,
+rsense and cmp extracted; bias (which sets I_B2 and I_B2') and the slice are schematics in those
+benches too, so signoff's table says "met on the schematic" for every row. Unless a cell says
+otherwise the figures come from one whole sign-off run (`bash .ci/run` in a clean clone, which runs
+`make test`) on this project's 8-core machine on 2026-12-21, at the locked corners (typ: tt 3.3/1.2 V
+25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast: ff 3.6/1.32 V -40 C,
+bcs).
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
-| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us) |
-| rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.810-0.817 ns | 0.567-0.570 ns | edges bench |
-| fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.738-0.748 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
+| function_typ, function: chip.errors (0) | 0 | 0 | 0 | CHIPFAST | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us) |
+| rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.809-0.817 ns | 0.566-0.570 ns | edges bench |
+| fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.739-0.749 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
 | skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | edges bench (four identical slices and wires, no mismatch: 0 by symmetry) |
-| dead time (0.5-5 ns) | 1.501-1.802 ns | 1.698-1.726 ns | 1.534-1.853 ns | 1.674-1.892 ns | edges bench |
+| dead time (0.5-5 ns) | 1.502-1.803 ns | 1.698-1.726 ns | 1.534-1.854 ns | 1.677-1.892 ns | edges bench |
 | cross-conduction (0 ns) | 0 | 0 | 0 | 0 | edges bench |
-| offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 2.83 mV (30 samples; mean 0.21, sigma 0.88) | | | | offset bench, mismatch at typ (the row's samples) |
-| threshold (8-12 uA), 8 samples | 9.91-10.24 uA | 9.88-10.21 uA | 9.90-10.24 uA | 9.81-10.25 uA | thr command bench, sequencer in d_cosim, mismatch |
+| offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 1.95 mV (30 samples; mean -0.02, sigma 0.64) | | | | offset bench, mismatch at typ (the row's samples); fa and rsense extracted |
+| threshold (8-12 uA), 8 samples | 9.95-10.22 uA | 9.92-10.17 uA | 9.94-10.19 uA | 9.95-10.22 uA | thr command bench, sequencer in d_cosim, mismatch; fa, rsense and cmp extracted |
 | 20 uA flagged / 5 uA not, 8 samples | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | as above |
-| phase margin (>= 55 deg), leak 0/10/20 uA | 90.6-98.1 deg | 95.6-102.8 deg | 82.2-89.5 deg | 87.2-96.1 deg | loop bench with slice 0 in TEST (at fast its operating point converges by ngspice's transient fallback) |
-| power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW (VDDH 1.796, VDDL 0.0003) | | | | power bench |
+| phase margin (>= 55 deg), leak 0/10/20 uA | 90.9-102.2 deg | 94.5-107.1 deg | 88.0-98.0 deg | 85.3-98.2 deg | loop bench with slice 0 in TEST ("no leak" is 1 nA; at fast the operating point converges by ngspice's transient fallback) |
+| power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW | | | | power bench |
 | modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
 | powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | 0 | powerup bench (reltol 1e-4) |
-| settle.settle_mv (project row, <= 2 mV) | 0.079 mV | 0.321 mV | 0.074 mV | 0.012 mV | settle bench, FB from 0 V |
-| settle.slew_vus (project row, >= 6 V/us) | 14.7 | 13.2 | 13.1 | 16.4 | settle bench |
+| settle.settle_mv (project row, <= 2 mV) | 0.099 mV | 0.385 mV | 0.097 mV | 0.016 mV | settle bench, FB from 0 V |
+| settle.slew_vus (project row, >= 6 V/us) | 14.6 | 13.1 | 13.1 | 16.3 | settle bench |
 | model, sequencer bench, flow rows | not built | | | | |
 
-Also printed, for the design review: the PWM level shifter's delay and pulse distortion (edges bench)
-0.816/-0.162 ns typ, 1.314/-0.176 ns slow, 0.998/-0.027 ns slow_cold, 0.553/-0.126 ns fast; the force
-amplifier's systematic offset (offset bench with no mismatch, `signoff sim ... offset --samples 0`)
--0.036/-0.050/-0.050/-0.025 mV at typ/slow/slow_cold/fast, and I_B2' - I_B2 there 0.0015/0.0007/
-0.0009/0.0064 uA (-0.061 to +0.075 uA over the 30 mismatch samples at typ); the gates under test in
-the chip bench's last SENSE cycle within 4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold
-and 2.5 mV at fast. The planted fault (fa's Miller capacitor at its old size) fails the settle row. Crossings beyond the locked corners: doc/crossings.md (one block,
-lvok, misses there). Run times: doc/runtimes.md.
+Before the blocks were drawn (the same benches on their schematics with estimated wire loads) the
+offset was 2.83 mV (sigma 0.88 mV), the threshold 9.81-10.25 uA, settle at most 0.321 mV and the
+phase margin 82.2-102.8 deg. Also printed, for the design review: the force amplifier's systematic
+offset (fa's own row below); the gates under test in the chip bench's last SENSE cycle within
+4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold and 2.5 mV at fast. The planted faults: fa's Miller capacitor at its old size (schematic and layout
+alike) fails the settle row, and an input-pair dummy of fa left floating fails fa's LVS. Crossings
+beyond the locked corners: doc/crossings.md (one block, lvok, misses there). Run times:
+doc/runtimes.md.
+
+## Layout
+
+The three blocks whose matching sets the offset and the threshold are drawn, each by one short Magic
+Tcl script from the kit's device generators (layout/fa.tcl, layout/rsense.tcl, layout/cmp.tcl; `make
+layout` writes build/gds/, after layout/extblock.py adds the EXTBlock layer that Magic leaves out of
+rppd resistors). Each has its own configuration of kind analog (signoff/fa.toml, signoff/rsense.toml,
+signoff/cmp.toml): zero errors in the kit's KLayout DRC deck, an LVS match (Magic and netgen), the
+extraction (capacitance only) that every bench of the IP simulates, and one row of the block alone on
+a short bench at the four corners. Figures from the same sign-off run.
+
+| block | area (BLOCK.area_um2) | matching drawn | own row (limit) | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|---|---|
+| fa | 7331.8 um2 (about 132 x 56 um) | input pair M1/M2 common-centroid, D ABBA ABBA ABBA D in 10 um fingers; mirror M3/M4 D ABBA D and cascodes A BB A, dummies tied; VREF divider of 12 equal 48 um rppd segments with end dummies; guard rings | fa_offset: systematic offset in closed loop (<= 1 mV) | 0.035 mV | 0.046 mV | 0.051 mV | 0.026 mV |
+| rsense | 9597.8 um2 (142.4 x 67.4 um) | RS and RR as 8 straight 19.25 um segments each, D ABBA ABBA ABBA ABBA D (common centroid), end dummies; CS and CR two 32 um squares each, mirror images; MPB and MPBD alike; guard rings | rsense_match: abs(V(SNS) - V(REF)) / RR at 20 uA each, 30 mismatch samples at each corner (<= 0.1 uA) | RSTYP | RSSLOW | RSSC | RSFAST |
+| cmp | 2308.6 um2 (31.6 x 72 um) | input pair 2 x 2 common-centroid (dummy A B dummy over dummy B A dummy); latch, resets and integration caps mirror-symmetric about the pair's axis; guard rings | decide: wrong decisions of five at +/-3 mV around REF (0) | 0 | 0 | 0 | 0 |
+
+Pictures, generated from the GDS by layout/png.py (`make pngs`): doc/layout_fa.png,
+doc/layout_rsense.png, doc/layout_cmp.png. Not run on the layouts: density and antenna rules, and
+mismatch in fa's and cmp's own rows (the offset and threshold rows run it with the blocks extracted).
 
 ## Set-up and use
 

@@ -220,6 +220,17 @@ cmp:
   1 us it reached its end with errors 0 at all four corners in `signoff sim` (29-35 min of CPU a
   corner). A run that stops still gives no figure, and signoff voids any run in which ngspice
   reports an error, so a rerun inside the deck would not serve.
+- **The chip bench stopped at fast again once fa, rsense and cmp were extracted** (at 8.05 us, a TCLK
+  rise, 'trouble with node rst_n'; typ, slow and slow_cold ended with errors 0 in the same sign-off
+  run). Plain runs of that run's deck at fast, one change each: as it was, the same stop (the run is
+  repeatable); the 35 floating rppd-body nets of the extraction tied down by 1 Gohm instead of
+  1e15 ohm: stopped at 7.80 us; a 1 ns maximum step: 8.68 us; Sparse instead of KLU: 4.30 us; 1 pF on
+  the RST_N pin (20 fF before): 5.93 us; 1 pF on RST_N, TEST_EN, CODE0 and CODE1: 8.30 us ('trouble
+  with node tclk'); breakpoints every 0.5 us: reached its end, errors 0; breakpoints moved to the half
+  microseconds (0.5, 1.5 ... 10.5 us): reached its end, errors 0 (29 min of CPU), and then at typ,
+  slow and slow_cold too. Every stop falls about 0.55 ns into a TCLK rise, with the step at 2.5e-21 s.
+  The deck keeps the half-microsecond breakpoints; the cause inside the sequencer's transistors is
+  still not found, and another change of the circuit's netlist may move the stop again.
 - **A finished run can still be wrong: the sequencer stuck in WARM at fast.** A chip run at fast with
   loose tolerances (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) reached its end with FEN
   high from 10.5 us but TST0 and CCLK never rising and DONE low (13 errors), while the same deck at
