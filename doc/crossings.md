@@ -3,8 +3,8 @@
 The specification asks, before the corners count as closed, for each block's shortest bench to run
 once at the crossings that its ranges allow beyond the four locked corners. This page records those
 runs. Every figure here is from ngspice runs of the **schematics** (build/xschem/*.spice, netlisted
-by `make netlists`, with the estimated wiring capacitance of scripts/wirecap.py on every net of the leaf cells); no layout
-exists. Nothing here is a sign-off: signoff runs the locked corners, and these runs are outside CI.
+by `make netlists`, with the estimated wiring capacitance of scripts/wirecap.py on every net of the leaf cells), run
+before fa, rsense and cmp were drawn; they have not been rerun on the extracted blocks. Nothing here is a sign-off: signoff runs the locked corners, and these runs are outside CI.
 
 ## How to run
 
