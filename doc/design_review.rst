@@ -143,16 +143,16 @@ what that run gave; "not run yet" means the covering run is written but its resu
        each bench's settings from runs that reach the end (doc/runtimes.md).
      - Sign-off run: every bench reaches its end at all four corners. The sequencer's transistors
        still stop ngspice at TCLK edges at the default reltol, so chip carries reltol 1e-4, KLU and a
-       breakpoint every 1 us, and powerup reltol 1e-4 (doc/failures.md records the settings tried
-       and why each was kept).
+       breakpoint every 1 us (at the half microseconds since fa, rsense and cmp are extracted), and
+       powerup reltol 1e-4 (doc/failures.md records the settings tried and why each was kept).
    * - F2
      - The sign-off took about 500 processor-minutes: over 4 hours on 2 cores, past CI's 120 minutes.
      - serious
      - The 8 us self-test (TCLK 8 MHz) and every bench shortened with it; default reltol where it
        holds; the sign-off's processor time recorded bench by bench.
-     - doc/runtimes.md: 258 processor-minutes and 36.5 minutes on 8 cores (353 before KLU, the
-       5 ns threshold step and its shorter search), over the 180 budgeted: chip needs reltol 1e-4
-       and takes 28-35 min a corner; out of reach while chip runs the sequencer as transistors at
+     - doc/runtimes.md: 260 processor-minutes and 41.2 minutes on 8 cores with the blocks drawn
+       (258 before them, 353 before KLU, the 5 ns threshold step and its shorter search), over the
+       180 budgeted: chip needs reltol 1e-4 and takes 26-31 min a corner; out of reach while chip runs the sequencer as transistors at
        every corner (doc/runtimes.md gives the analysis; ci_budget in signoff/pending).
    * - F3
      - benches/edges.sp printed overlap_ns = 0 and skew_ns from a transient that had stopped early.
@@ -187,13 +187,14 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - Shorter fixed prefixes (chip: VDDH 1 us ahead of VDDL, reset by 2 us), the shorter test,
        single-core times recorded.
-     - doc/runtimes.md, from the sign-off run: not met, 258 processor-minutes (ci_budget in
+     - doc/runtimes.md, from the sign-off run: not met, 260 processor-minutes (ci_budget in
        signoff/pending, with the analysis of why).
    * - R15
      - The SNS settling rule was the 2 MHz one: 9.6 pF at wcs left 5.9 mV after a 1 us SENSE.
      - minor
      - SNS and REF decoupling 3.07 pF each (about 85 ns with everything on SNS at wcs).
-     - settle row: 0.321 mV at slow, 0.074 mV at slow_cold (wcs); thr trip 9.81-10.25 uA.
+     - settle row: 0.385 mV at slow, 0.097 mV at slow_cold (wcs); thr trip 9.92-10.22 uA (sign-off
+       run with fa, rsense and cmp extracted; 0.321 mV, 0.074 mV and 9.81-10.25 uA on the schematics).
    * - R16
      - Through d_cosim the function rows would not measure the sequencer's transistors.
      - serious
@@ -211,7 +212,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - minor
      - The CI row restated with chip on transistors; the d_cosim view puts on CMP the Liberty input
        capacitance of the cells it drives (13.3 fF with wiring, build/seq/seq_cosim.spice).
-     - The chip bench costs 28-35 min a corner, not 6 (doc/runtimes.md, R14). The estimate's
+     - The chip bench costs 26-31 min a corner, not 6 (doc/runtimes.md, R14). The estimate's
        30 s a simulated us was measured on the earlier bench, whose TCLK ran at 2 MHz and only from
        8.5 us: most of the 14 us measured had no clock edge. At 8 MHz and reltol 1e-4 a TCLK
        half-cycle of the transistor sequencer takes about 125 time points.

@@ -49,7 +49,7 @@ bcs).
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
-| function_typ, function: chip.errors (0) | 0 | 0 | 0 | CHIPFAST | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us) |
+| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us) |
 | rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.809-0.817 ns | 0.566-0.570 ns | edges bench |
 | fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.739-0.749 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
 | skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | edges bench (four identical slices and wires, no mismatch: 0 by symmetry) |
@@ -88,7 +88,7 @@ a short bench at the four corners. Figures from the same sign-off run.
 | block | area (BLOCK.area_um2) | matching drawn | own row (limit) | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
 | fa | 7331.8 um2 (about 132 x 56 um) | input pair M1/M2 common-centroid, D ABBA ABBA ABBA D in 10 um fingers; mirror M3/M4 D ABBA D and cascodes A BB A, dummies tied; VREF divider of 12 equal 48 um rppd segments with end dummies; guard rings | fa_offset: systematic offset in closed loop (<= 1 mV) | 0.035 mV | 0.046 mV | 0.051 mV | 0.026 mV |
-| rsense | 9597.8 um2 (142.4 x 67.4 um) | RS and RR as 8 straight 19.25 um segments each, D ABBA ABBA ABBA ABBA D (common centroid), end dummies; CS and CR two 32 um squares each, mirror images; MPB and MPBD alike; guard rings | rsense_match: abs(V(SNS) - V(REF)) / RR at 20 uA each, 30 mismatch samples at each corner (<= 0.1 uA) | RSTYP | RSSLOW | RSSC | RSFAST |
+| rsense | 9597.8 um2 (142.4 x 67.4 um) | RS and RR as 8 straight 19.25 um segments each, D ABBA ABBA ABBA ABBA D (common centroid), end dummies; CS and CR two 32 um squares each, mirror images; MPB and MPBD alike; guard rings | rsense_match: abs(V(SNS) - V(REF)) / RR at 20 uA each, 30 mismatch samples at each corner (<= 0.1 uA) | 0.068 uA (worst of 30; rms 0.029) | 0.069 uA (0.029) | 0.068 uA (0.029) | 0.068 uA (0.029) |
 | cmp | 2308.6 um2 (31.6 x 72 um) | input pair 2 x 2 common-centroid (dummy A B dummy over dummy B A dummy); latch, resets and integration caps mirror-symmetric about the pair's axis; guard rings | decide: wrong decisions of five at +/-3 mV around REF (0) | 0 | 0 | 0 | 0 |
 
 Pictures, generated from the GDS by layout/png.py (`make pngs`): doc/layout_fa.png,
@@ -101,10 +101,11 @@ Two commands do all the set-up on a fresh machine of this project's kind (the ED
 SG13G2 kit under $PDK_ROOT and `signoff` come with the machine; `.ci/run` checks them and installs
 the Debian packages the build uses):
 
-    make typ     # builds every netlist and the sequencer, runs the whole circuit at typical
+    make typ     # builds every netlist, the sequencer and the layouts, runs the whole circuit at typical
                  # (the chip bench, the sequencer as transistors; about 30 min) and prints its figures
     make test    # builds, runs the project's own tests, then `signoff run` on each configuration
-                 # (about 40 min on 8 cores; doc/runtimes.md)
+                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; about 41 min
+                 # on 8 cores; doc/runtimes.md)
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges (doc/crossings.md).

@@ -1,31 +1,36 @@
 # Run times of the sign-off
 
 Processor time of each bench at each corner, from one whole sign-off run: `bash .ci/run` in a clean
-clone under `/usr/bin/time` (it runs `make test`: the project's own tests, then `signoff run
-signoff/orislicedrive.toml`), on this project's 8-core machine on 2026-12-21 from 10:53, one ngspice
-thread a run and eight runs at once. Each figure is ngspice's own "Total analysis time" of the run's
-transient (`rusage time` in the deck; for thr, the sum over its steps), read from the run logs in
-build/signoff/orislicedrive/spec/. loop, offset and settle print no such line; their figures are
-from earlier `signoff sim` runs and marked "about". The architecture budgets the whole of CI at 180
-processor-minutes, so that it ends within about 100 minutes on a 2-core machine.
+clone of the commit that drew fa, rsense and cmp into every bench (it runs `make test`: the project's
+own tests, then `signoff run` on signoff/cmp.toml, fa.toml, orislicedrive.toml and rsense.toml), on
+this project's 8-core machine on 2026-12-21 from 14:27, one ngspice thread a run and eight runs at
+once. Each figure is ngspice's own "Total analysis time" of the run's transient (`rusage time` in the
+deck; for thr, the sum over its steps), read from the run logs in build/signoff/orislicedrive/spec/.
+loop, offset and settle print no such line; their figures are from `signoff sim` runs and marked
+"about". The architecture budgets the whole of CI at 180 processor-minutes, so that it ends within
+about 100 minutes on a 2-core machine.
 
 | bench | typ | slow | slow_cold | fast | sum | budget | what runs, and its settings |
 |---|---|---|---|---|---|---|---|
-| chip | 31.3 min | 28.4 min | 32.1 min | 34.4 min | 126.2 min | 8 min a corner | whole circuit, sequencer as transistors, 11.35 us, gear, reltol 1e-4, KLU, 2 ns, a breakpoint every 1 us |
-| thr | 11.2 min (8 samples, 36 steps) | 11.6 min (35 steps) | 15.6 min (35 steps) | 13.8 min (39 steps) | 52.2 min | 1.2 min a sample (38 min) | one 2.8 us self-test of G0 a step, sequencer in d_cosim, KLU, 5 ns |
-| modes | 9.6 min | 8.7 min | 10.3 min | 9.9 min | 38.6 min | 5 min a corner | 21.1 us, three tests, sequencer in d_cosim, KLU, 2 ns |
-| powerup | 4.7 min | 4.3 min | 8.2 min | 8.2 min | 25.2 min | 3 min a corner | 7 us, VDDL lost and ramped back, reltol 1e-4, 2 ns |
-| edges | 1.8 min | 1.6 min | 3.7 min | 2.5 min | 9.6 min | 3 min a corner | drive path, 2.2 us, 2 ns |
-| power | 1.9 min | | | | 1.9 min | 3 min | 2.5 us at code 3 |
-| loop | about 0.3 min | about 0.3 min | about 0.3 min | about 0.4 min | about 1.3 min | 4 min | three AC sweeps |
+| chip | 28.2 min | 26.0 min | 28.5 min | 31.1 min | 113.8 min | 8 min a corner | whole circuit, sequencer as transistors, 11.35 us, gear, reltol 1e-4, KLU, 2 ns, a breakpoint every 1 us at the half microseconds |
+| thr | 11.7 min (8 samples, 36 steps) | 10.6 min (35 steps) | 13.4 min (35 steps) | 14.7 min (37 steps) | 50.4 min | 1.2 min a sample (38 min) | one 2.8 us self-test of G0 a step, sequencer in d_cosim, KLU, 5 ns |
+| modes | 9.9 min | 8.9 min | 9.7 min | 9.7 min | 38.2 min | 5 min a corner | 21.1 us, three tests, sequencer in d_cosim, KLU, 2 ns |
+| powerup | 4.0 min | 3.3 min | 13.0 min | 12.8 min | 33.1 min | 3 min a corner | 7 us, VDDL lost and ramped back, reltol 1e-4, 2 ns |
+| edges | 1.6 min | 1.3 min | 6.0 min | 4.7 min | 13.6 min | 3 min a corner | drive path, 2.2 us, 2 ns |
+| power | 2.1 min | | | | 2.1 min | 3 min | 2.5 us at code 3 |
+| loop | about 0.7 min | about 0.7 min | about 0.7 min | about 0.7 min | about 2.8 min | 4 min | three AC sweeps (42 s of wall time for the four corners at once in `signoff sim`) |
 | offset | about 1 min (30 samples) | | | | about 1 min | 10 min | a 4.5 us transient a sample |
 | settle, and the planted fault's reruns | about 0.1 min each | | | | about 0.8 min | | 5.25 us of the force loop |
+| drawn blocks: cmp.toml, fa.toml, rsense.toml | | | | | about 1.5 min | | DRC (KLayout, one thread) 8, 6 and 10 s; LVS and extraction 1 s each; own rows 11, 2 and 9 s of wall time (cmp_decide 9 s a corner; rsense_match 120 operating points); fa's layout fault 3 s |
 | **sum of the benches** | | | | | **about 257 min** | 180 | |
 
-The whole of `.ci/run` took 258 processor-minutes (15429 s of user and 61 s of system time) and 36.5
-minutes on the eight cores; on 2 cores it would take over two hours. The first whole run of the day,
-before the changes below, took 353 processor-minutes and about 90 minutes; a run between, with KLU
-but without the chip bench's breakpoints, took 265 and 37.7 (its chip run at fast stopped at 9.05 us).
+The whole of `.ci/run` took 260 processor-minutes (15514 s of user and 67 s of system time) and 41.2
+minutes on the eight cores; on 2 cores it would take over two hours. The run before it, the same
+but for the chip bench's breakpoints (on the whole microseconds), took 221 processor-minutes and
+37.1 minutes, because its chip run at fast stopped at 8.05 us after 13 min (doc/failures.md). The
+last run before the layouts took 258 processor-minutes and 36.5 minutes: the extracted blocks cost
+little over all (chip 114 against 126 min, thr 50 against 52, but powerup 33 against 25 and edges 14
+against 10, most at slow_cold and fast).
 
 ## What changed, and what it saved
 
@@ -40,12 +45,15 @@ but without the chip bench's breakpoints, took 265 and 37.7 (its chip run at fas
 - The chip bench's breakpoint every 1 us, with which it ends at every corner (doc/failures.md),
   costs little: 126 min over the four corners against 120 in the run without them, whose run at
   fast stopped at 9.05 us after 20 min.
+- With fa, rsense and cmp extracted, the breakpoints on the whole microseconds stopped the chip run
+  at fast at 8.05 us; moved to the half microseconds they end at every corner (doc/failures.md), at
+  26-31 min a corner.
 
 ## Why the budget is out of reach
 
 The chip bench alone takes about two thirds of the budget: its transistor sequencer needs reltol
 1e-4 (at the default it stops ngspice at TCLK edges at every corner; doc/failures.md lists about
-twenty-five settings tried), and a corner costs 28-35 min of CPU against the 8 budgeted. The budget's
+twenty-five settings tried), and a corner costs 26-31 min of CPU against the 8 budgeted. The budget's
 figure came from a run of the earlier chip bench measured at about 30 s a simulated microsecond; in
 that bench TCLK ran at 2 MHz and only from 8.5 us, so most of the 14 us it measured had no clock
 edge. At 8 MHz the first 4 us of today's bench (the supply and reset prefix, then 1.95 us of TCLK)
@@ -57,7 +65,7 @@ tried, none that reached the end lowered it further than KLU did. The PWM phase
 from 10 us to the end took 690 of 1781 s at typ in a plain run with KLU, and the edges bench, the
 same drive path, takes over 400 time points a PWM edge at reltol 1e-4 whether the source's edge is
 0.3 or 1 ns (at typ with KLU: 12240 against 12403 points in 2.2 us). With chip at about 30 min a corner, the
-four corners fill 126 of the 180 minutes before thr (52), modes (39) and the rest. The whole
+four corners fill 114 of the 180 minutes before thr (50), modes (38) and the rest. The whole
 sign-off therefore stays over budget while the function rows run the sequencer as transistors at
 every corner (architecture, R16 and R17); it stands in signoff/pending (ci_budget).
 
