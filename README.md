@@ -49,7 +49,7 @@ bcs).
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
-| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us) |
+| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us at the half microseconds) |
 | rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.809-0.817 ns | 0.566-0.570 ns | edges bench |
 | fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.739-0.749 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
 | skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | edges bench (four identical slices and wires, no mismatch: 0 by symmetry) |
