@@ -58,7 +58,7 @@ typ: all
 test: all selftest
 	@echo "== open items (signoff/pending)"; grep -v '^#' signoff/pending | grep .
 	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
+	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
