@@ -25,7 +25,10 @@ about 100 minutes on a 2-core machine.
 | **sum of the benches** | | | | | **about 257 min** | 180 | |
 
 The whole of `.ci/run` took 260 processor-minutes (15514 s of user and 67 s of system time) and 41.2
-minutes on the eight cores; on 2 cores it would take over two hours. The run before it, the same
+minutes on the eight cores; on 2 cores it would take over two hours. A second run, of the commit
+that only moved the drawn blocks' corners into signoff/drawn.limits.toml, gave the same figures in
+270 processor-minutes and 42.9 minutes (chip 29.6, 27.2, 30.5 and 32.0 min): the times vary by some
+4% from run to run on this machine. The run before it, the same
 but for the chip bench's breakpoints (on the whole microseconds), took 221 processor-minutes and
 37.1 minutes, because its chip run at fast stopped at 8.05 us after 13 min (doc/failures.md). The
 last run before the layouts took 258 processor-minutes and 36.5 minutes: the extracted blocks cost
