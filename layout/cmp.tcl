@@ -1,6 +1,9 @@
 # cmp: the StrongARM comparator (xschem/cmp.sch), drawn in Magic for IHP SG13G2.
 # Run by `make build/gds/cmp.gds` (magic -dnull -noconsole -rcfile <kit magicrc> layout/cmp.tcl, in
 # build/layout/cmp/); writes cmp.gds in the current folder.
+# Sizes are the schematic's, each with its reason beside the device there; this script only splits
+# them into fingers (as said at each place line) and places them, and LVS holds the two views to the
+# same sizes.
 #
 # Floorplan, bottom to top, mirror-symmetric about x = 0 (left half: D1, ON, ONB; right half: D2, OP, OPB):
 #   CD1 | CD2        the two 11.5 x 11.5 um cap_cmim side by side; top plates (TopMetal1) to D1/D2

@@ -1,6 +1,9 @@
 # fa: the force amplifier (xschem/fa.sch) drawn in Magic on IHP SG13G2.
 # Run by `make build/gds/fa.gds` (magic -dnull -noconsole -rcfile <kit magicrc>) in build/layout/fa/;
 # writes fa.gds there, to which layout/extblock.py adds the rppd EXTBlock layer.
+# Sizes are the schematic's, each with its reason beside the device there; this script only splits
+# them into fingers and segments (as said at each place line) and places them, and LVS holds the two
+# views to the same sizes.
 #
 # Floorplan (x right, y up, um; the devices are the kit's gencells, each in its own guard ring):
 #   row 1 (y 0-11):   MIN, the input pair M1/M2 in one 14-finger row (w 10u, l 3u a finger):

@@ -2,6 +2,8 @@
 # and CR, the bypass switch MPB across RS with its matched dummy MPBD on REF, and BYP's inverter (MPI,
 # MNI). Schematic: xschem/rsense.sch. Run by `make build/gds/rsense.gds` (Magic, the kit's magicrc, in
 # build/layout/rsense/); layout/extblock.py then adds rppd's EXTBlock. Units are um.
+# Sizes are the schematic's, each with its reason beside the device there; this script only splits
+# them into segments and places them, and LVS holds the two views to the same sizes.
 #
 # Floorplan (x to the right, y up; the block is mirror-symmetric about x = 26.5 but for BYP/BYPB):
 #   left column   CR: two cap_cmim 32 x 32 stacked, metal5 bottom plate (VDDH), TopMetal1 top (REF)
