@@ -6,30 +6,30 @@
 //   sense:  at CCLK's rise the comparator flags the segment under test when its leak at the forced
 //           voltage exceeds the threshold, I_leak > I_TH (the reference ITREF through the matched
 //           replica); CMP follows t_cmp later and holds until the next rise.
-//   force:  a segment in TEST (TST high) is held at VFORCE = VDDH/2 by the force loop, t_force after
-//           TST rises; its output devices are both off.
-//   drive:  each slice drives its segment's gate G from VDDH (pull-up PMOS) or VSS (pull-down NMOS).
-//           An output device's current follows the square law with its saturation current I_sat
-//           and its small-signal on-resistance R_on (so V_ov = 2 I_sat R_on):
-//               I(V_ds) = I_sat (2x - x^2),  x = min(1, V_ds / V_ov)
-//           scaled by its gate drive s(t), which rises linearly from 0 to 1 over t_ramp once the
-//           device starts (its |V_gs| past 0.3 V) and drops to 0 when it turns off.
-//           The gate takes charge as a power MOSFET's gate does (the gate-charge curve): up to the
-//           Miller plateau V_pl it charges C_lo = Q_gs / V_pl; on the plateau the drain swings and
-//           the gate takes Q_gd at constant voltage; above it, C_hi. Per segment the state is its gate
-//           voltage V and the drain's progress m (0: drain high, 1: drain low, m = plateau charge / Q_gd):
-//               dQ/dt = s_pu I_pu(VDDH - V) - s_pd I_pd(V)
-//               V < V_pl: dV = dQ / C_lo;  on the plateau: dm = dQ / Q_gd;  above: dV = dQ / C_hi
-//           The curve depends on how many segments switch together (n = 1..4: they share one drain
-//           and its pull-up), so Q_gs, V_pl, Q_gd and C_hi are given per n, for rising and falling
-//           edges apart (the falling plateau sits lower).
+//   force:  a segment in TEST (TST high) has both output devices off, and the force loop holds its
+//           gate at VFORCE = VDDH/2 from t_force after TST rises.
+//   drive:  each slice drives its segment's gate from VDDH (pull-up PMOS) or VSS (pull-down NMOS).
+//           Each output device gives the current of its DC output characteristic, I_pu(V) into the
+//           gate and I_pd(V) out of it at gate voltage V (tables over 0..VDDH), scaled by its gate
+//           drive s(t), which rises linearly from 0 to 1 over t_ramp once the device starts (|V_gs|
+//           past 0.3 V) and drops to 0 when it turns off:
+//               I = s_pu I_pu(V) - s_pd I_pd(V)
+//           The segment's gate is a series resistance R_g (the kit's device model carries one)
+//           before its charge Q_g(V_i), V_i being the gate behind R_g:
+//               V = V_i + I R_g,            C_g(V_i) dV_i/dt = I,    C_g = dQ_g/dV_i
+//           Q_g(V_i) is the gate-charge curve of a segment (its Miller plateau included) while n
+//           segments switch together on the shared drain, n = 1..4, a curve for rising and one for
+//           falling edges. Within one table step the drive current is linear in V, so the first
+//           two equations give I = (A - B V_i) / (1 + B R_g) there.
 //   delays: after a PWM edge (or an enable edge) the off-going device turns off and the on-going one
-//           starts at fixed delays from the PWM edge, measured from the front end (PWM level shifter,
+//           starts at fixed delays from the edge, those of the front end (PWM level shifter,
 //           dead-time generator, tree and pre-drivers).
 //
-// Every parameter comes from block simulations of the transistors at one corner (benches/model.py
-// writes them to a file read with +model_params=FILE, lines "name value" in SI units); without
-// the file the defaults below, from the typical corner, stand.
+// Every parameter comes from block simulations of the transistors at one corner: benches/model.py
+// writes them to a file read with +model_params=FILE, lines "name value" in SI units (ipu_K, ipd_K
+// at V = K VDDH / 32, and qrNkK, qfNkK at V_i = K VDDH / 32, K = 0..32). Without the file the
+// defaults below stand: a linear 3 pF gate behind 36 ohm, driven by 18 mA devices, enough for logic
+// benches; the figures of a corner need its file.
 //
 // With +model_report the model prints one line for each gate edge it makes:
 //   model_edge seg=I dir=rise|fall n=N t_cmd=T delay_s=D t1090_s=R
@@ -58,35 +58,37 @@ module orislicedrive_model (
   output logic MASK3,
   output logic DONE
 );
-  // ---------------- parameters (SI units; defaults: typical corner) ----------------
+  // ---------------- parameters (SI units; defaults for logic benches) ----------------
+  localparam int NK = 32;       // table steps over 0..VDDH
   real vddh        = 3.3;       // V
   real vforce      = 1.65;      // V, the force loop's VREF = VDDH/2
   real t_force     = 0.4e-6;    // s, TST rise to the gate at VFORCE
   real ith_ua      = 10.0;      // uA, leak threshold
   real t_cmp       = 30e-9;     // s, CCLK rise to CMP
-  real td_pdoff_r  = 2.2e-9;    // s, PWM rise to the pull-down off
-  real td_puon_r   = 3.8e-9;    // s, PWM rise to the pull-up starting
+  real td_pdoff_r  = 2.8e-9;    // s, PWM rise to the pull-down off
+  real td_puon_r   = 4.3e-9;    // s, PWM rise to the pull-up starting
   real tr_pu       = 0.3e-9;    // s, pull-up gate drive ramp
-  real td_puoff_f  = 2.0e-9;    // s, PWM fall to the pull-up off
-  real td_pdon_f   = 3.6e-9;    // s, PWM fall to the pull-down starting
-  real tr_pd       = 0.2e-9;    // s, pull-down gate drive ramp
-  real isat_pu     = 40e-3;     // A
-  real ron_pu      = 30.0;      // ohm
-  real isat_pd     = 60e-3;     // A
-  real ron_pd      = 20.0;      // ohm
-  real qgs_r[1:4], vpl_r[1:4], qgd_r[1:4], chi_r[1:4];  // rising gate-charge curve per n
-  real qgs_f[1:4], vpl_f[1:4], qgd_f[1:4], chi_f[1:4];  // falling
-  real dt          = 1e-12;     // s, integration step
+  real td_puoff_f  = 2.4e-9;    // s, PWM fall to the pull-up off
+  real td_pdon_f   = 4.2e-9;    // s, PWM fall to the pull-down starting
+  real tr_pd       = 0.3e-9;    // s, pull-down gate drive ramp
+  real rg          = 36.0;      // ohm, gate resistance of a segment
+  real ipu[0:NK], ipd[0:NK];    // A, drive currents at V = K VDDH / NK
+  real qr[1:4][0:NK], qf[1:4][0:NK];  // C, gate charge at V_i = K VDDH / NK, n segments switching
+  real dt          = 2e-12;     // s, integration step: a whole number of ps, the timescale's precision
 
   initial begin
-    for (int n = 1; n <= 4; n++) begin
-      qgs_r[n] = 2.0e-12;  vpl_r[n] = 1.2;  qgd_r[n] = 3.0e-12;  chi_r[n] = 2.5e-12;
-      qgs_f[n] = 2.0e-12;  vpl_f[n] = 1.1;  qgd_f[n] = 3.0e-12;  chi_f[n] = 2.5e-12;
+    for (int k = 0; k <= NK; k++) begin
+      ipu[k] = 18e-3 * (1.0 - real'(k) / NK);
+      ipd[k] = 18e-3 * real'(k) / NK;
+      for (int n = 1; n <= 4; n++) begin
+        qr[n][k] = 3e-12 * vddh * real'(k) / NK;
+        qf[n][k] = qr[n][k];
+      end
     end
   end
 
-  // +model_params=FILE: one "name value" a line; '#' starts a comment line. An unknown name stops
-  // the run, so that a misspelt parameter is never silently left at its default.
+  // +model_params=FILE: one "name value" a line. An unknown name or an unreadable line stops the run,
+  // so that no parameter is silently left at its default.
   initial begin : read_params
     string path, name;
     real value;
@@ -99,8 +101,8 @@ module orislicedrive_model (
       end
       while (!$feof(fd)) begin
         got = $fscanf(fd, "%s %f\n", name, value);
-        if (got == 2 && name.substr(0, 0) != "#") set_param(name, value);
-        else if (got > 0 && name.substr(0, 0) != "#") begin
+        if (got == 2) set_param(name, value);
+        else if (got != -1) begin
           $display("model: unreadable line in %s near '%s'", path, name);
           $fatal(1);
         end
@@ -110,41 +112,27 @@ module orislicedrive_model (
   end
 
   task automatic set_param(input string name, input real value);
-    case (name)
-      "vddh":       vddh = value;
-      "vforce":     vforce = value;
-      "t_force":    t_force = value;
-      "ith_ua":     ith_ua = value;
-      "t_cmp":      t_cmp = value;
-      "td_pdoff_r": td_pdoff_r = value;
-      "td_puon_r":  td_puon_r = value;
-      "tr_pu":      tr_pu = value;
-      "td_puoff_f": td_puoff_f = value;
-      "td_pdon_f":  td_pdon_f = value;
-      "tr_pd":      tr_pd = value;
-      "isat_pu":    isat_pu = value;
-      "ron_pu":     ron_pu = value;
-      "isat_pd":    isat_pd = value;
-      "ron_pd":     ron_pd = value;
-      default: begin
-        // per-n gate-charge figures: qgs_r1 .. chi_f4
-        bit known = 1'b0;
-        for (int n = 1; n <= 4; n++) begin
-          if (name == $sformatf("qgs_r%0d", n)) begin qgs_r[n] = value; known = 1'b1; end
-          if (name == $sformatf("vpl_r%0d", n)) begin vpl_r[n] = value; known = 1'b1; end
-          if (name == $sformatf("qgd_r%0d", n)) begin qgd_r[n] = value; known = 1'b1; end
-          if (name == $sformatf("chi_r%0d", n)) begin chi_r[n] = value; known = 1'b1; end
-          if (name == $sformatf("qgs_f%0d", n)) begin qgs_f[n] = value; known = 1'b1; end
-          if (name == $sformatf("vpl_f%0d", n)) begin vpl_f[n] = value; known = 1'b1; end
-          if (name == $sformatf("qgd_f%0d", n)) begin qgd_f[n] = value; known = 1'b1; end
-          if (name == $sformatf("chi_f%0d", n)) begin chi_f[n] = value; known = 1'b1; end
-        end
-        if (!known) begin
-          $display("model: unknown parameter %s", name);
-          $fatal(1);
-        end
-      end
-    endcase
+    int n, k;
+    if      (name == "vddh")       vddh = value;
+    else if (name == "vforce")     vforce = value;
+    else if (name == "t_force")    t_force = value;
+    else if (name == "ith_ua")     ith_ua = value;
+    else if (name == "t_cmp")      t_cmp = value;
+    else if (name == "td_pdoff_r") td_pdoff_r = value;
+    else if (name == "td_puon_r")  td_puon_r = value;
+    else if (name == "tr_pu")      tr_pu = value;
+    else if (name == "td_puoff_f") td_puoff_f = value;
+    else if (name == "td_pdon_f")  td_pdon_f = value;
+    else if (name == "tr_pd")      tr_pd = value;
+    else if (name == "rg")         rg = value;
+    else if ($sscanf(name, "ipu_%d", k) == 1 && k >= 0 && k <= NK) ipu[k] = value;
+    else if ($sscanf(name, "ipd_%d", k) == 1 && k >= 0 && k <= NK) ipd[k] = value;
+    else if ($sscanf(name, "qr%dk%d", n, k) == 2 && n >= 1 && n <= 4 && k >= 0 && k <= NK) qr[n][k] = value;
+    else if ($sscanf(name, "qf%dk%d", n, k) == 2 && n >= 1 && n <= 4 && k >= 0 && k <= NK) qf[n][k] = value;
+    else begin
+      $display("model: unknown parameter %s", name);
+      $fatal(1);
+    end
   endtask
 
   // ---------------- the sequencer, as designed ----------------
@@ -200,17 +188,7 @@ module orislicedrive_model (
     end
   end
 
-  // Square-law output device current at V_ds, from I_sat and R_on.
-  function automatic real i_dev(input real vds, input real isat, input real ron);
-    real vov, x;
-    if (vds <= 0.0) return 0.0;
-    vov = 2.0 * isat * ron;
-    x = vds / vov;
-    if (x >= 1.0) return isat;
-    return isat * (2.0 * x - x * x);
-  endfunction
-
-  real v[4], m[4], s_pu[4], s_pd[4];
+  real vi[4], v[4], ig[4], s_pu[4], s_pd[4];
   int  nsw;                      // segments switching together
   always @* nsw = $countones(en) == 0 ? 1 : $countones(en);
 
@@ -222,36 +200,57 @@ module orislicedrive_model (
 
   initial begin
     for (int i = 0; i < 4; i++) begin
-      v[i] = 0.0; m[i] = 0.0; s_pu[i] = 0.0; s_pd[i] = 1.0; edge_dir[i] = 0;
+      vi[i] = 0.0; v[i] = 0.0; ig[i] = 0.0; s_pu[i] = 0.0; s_pd[i] = 1.0; edge_dir[i] = 0;
     end
   end
 
+  // Table step holding voltage x, and the position within it.
+  function int kstep(input real x);
+    int k;
+    k = $rtoi(x / vddh * NK);
+    if (x < 0.0) k = 0;
+    if (k > NK - 1) k = NK - 1;
+    return k;
+  endfunction
+
+  // The drive current I = s_pu I_pu(V) - s_pd I_pd(V), V = V_i + I R_g: three passes, each taking
+  // the drive as linear (A - B V) within the table step of the last estimate of V.
+  function real drive_current(input int i);
+    real h, x, a, b, cur;
+    int k;
+    h = vddh / NK;
+    cur = ig[i];
+    for (int pass = 0; pass < 3; pass++) begin
+      x = vi[i] + cur * rg;
+      k = kstep(x);
+      // I(V) = I(V_k) + slope (V - V_k) within step k; A - B V with B = -slope
+      b = -(s_pu[i] * (ipu[k + 1] - ipu[k]) - s_pd[i] * (ipd[k + 1] - ipd[k])) / h;
+      a = s_pu[i] * ipu[k] - s_pd[i] * ipd[k] + b * k * h;
+      cur = (a - b * vi[i]) / (1.0 + b * rg);
+    end
+    return cur;
+  endfunction
+
   // One integration step of segment i.
-  task automatic step(input int i);
-    real dq, vold, lo, hi;
-    int n;
+  task step(input int i);
+    real vold, lo, hi, h, c;
+    int n, k;
     n = nsw;
+    h = vddh / NK;
     vold = v[i];
     // gate drives ramp toward their targets
-    s_pu[i] = pu_on[i] ? ((tr_pu > 0.0) ? ((s_pu[i] + dt / tr_pu > 1.0) ? 1.0 : s_pu[i] + dt / tr_pu) : 1.0) : 0.0;
-    s_pd[i] = pd_on[i] ? ((tr_pd > 0.0) ? ((s_pd[i] + dt / tr_pd > 1.0) ? 1.0 : s_pd[i] + dt / tr_pd) : 1.0) : 0.0;
+    s_pu[i] = !pu_on[i] ? 0.0 : (tr_pu <= 0.0 || s_pu[i] + dt / tr_pu >= 1.0) ? 1.0 : s_pu[i] + dt / tr_pu;
+    s_pd[i] = !pd_on[i] ? 0.0 : (tr_pd <= 0.0 || s_pd[i] + dt / tr_pd >= 1.0) ? 1.0 : s_pd[i] + dt / tr_pd;
     if (force_on[i]) begin
-      v[i] = vforce;
-      m[i] = 1.0;
+      vi[i] = vforce;
+      ig[i] = 0.0;
     end else begin
-      dq = (s_pu[i] * i_dev(vddh - v[i], isat_pu, ron_pu) - s_pd[i] * i_dev(v[i], isat_pd, ron_pd)) * dt;
-      if (dq > 0.0) begin
-        if (v[i] < vpl_r[n]) v[i] = v[i] + dq * vpl_r[n] / qgs_r[n];
-        else if (m[i] < 1.0) m[i] = (m[i] + dq / qgd_r[n] > 1.0) ? 1.0 : m[i] + dq / qgd_r[n];
-        else v[i] = v[i] + dq / chi_r[n];
-        if (v[i] > vddh) v[i] = vddh;
-      end else if (dq < 0.0) begin
-        if (v[i] > vpl_f[n]) v[i] = v[i] + dq / chi_f[n];
-        else if (m[i] > 0.0) m[i] = (m[i] + dq / qgd_f[n] < 0.0) ? 0.0 : m[i] + dq / qgd_f[n];
-        else v[i] = v[i] + dq * vpl_f[n] / qgs_f[n];
-        if (v[i] < 0.0) v[i] = 0.0;
-      end
+      ig[i] = (s_pu[i] == 0.0 && s_pd[i] == 0.0) ? 0.0 : drive_current(i);
+      k = kstep(vi[i]);
+      c = ig[i] >= 0.0 ? (qr[n][k + 1] - qr[n][k]) / h : (qf[n][k + 1] - qf[n][k]) / h;
+      vi[i] = vi[i] + ig[i] * dt / c;
     end
+    v[i] = vi[i] + ig[i] * rg;
     // crossings, interpolated within the step
     lo = 0.1 * vddh; hi = 0.9 * vddh;
     if (vold < lo && v[i] >= lo) begin t10[i] = t_cross(vold, v[i], lo); edge_dir[i] = 1; end
@@ -273,16 +272,16 @@ module orislicedrive_model (
   endtask
 
   // Time (s) at which the step from a to b crossed level c, the step ending now.
-  function automatic real t_cross(input real a, input real b, input real c);
+  function real t_cross(input real a, input real b, input real c);
     return $realtime * 1e-9 - dt + dt * (c - a) / (b - a);
   endfunction
 
-  // A gate is at rest when its drives are settled and it sits within 0.1 mV of where they hold it.
-  function automatic bit at_rest(input int i);
+  // A gate is at rest when its drives are settled and it sits within 1 mV of where they hold it.
+  function bit at_rest(input int i);
     if (force_on[i]) return v[i] == vforce;
     if (pu_on[i] && pd_on[i]) return 1'b0;
-    if (pu_on[i]) return s_pu[i] == 1.0 && vddh - v[i] < 1e-4 && m[i] == 1.0;
-    if (pd_on[i]) return s_pd[i] == 1.0 && v[i] < 1e-4 && m[i] == 0.0;
+    if (pu_on[i]) return s_pu[i] == 1.0 && vddh - v[i] < 1e-3;
+    if (pd_on[i]) return s_pd[i] == 1.0 && v[i] < 1e-3;
     return 1'b1;                 // both off: the gate holds its charge
   endfunction
 
@@ -295,7 +294,7 @@ module orislicedrive_model (
       for (int i = 0; i < 4; i++) if (!at_rest(i)) busy = 1'b1;
       if (!busy) @(pu_on or pd_on or force_on);
       #(dt * 1e9);
-      for (int i = 0; i < 4; i++) step(i);
+      for (int i = 0; i < 4; i++) if (!at_rest(i)) step(i);
       G0 = v[0]; G1 = v[1]; G2 = v[2]; G3 = v[3];
     end
   end

@@ -1,0 +1,91 @@
+* model front: from a PWM edge to the output devices' gate drives (the model's delays and ramps)
+*
+* The drive path below the sequencer (osd_core, every block of it as in the IP), all four slices
+* enabled, PWM at 10 MHz through 500 ohm; the segment gates held at VDDH/2 by a source, so that the
+* pre-drivers see a fixed output and the times depend on the front end alone. Slice 0 is measured
+* on the first PWM period. A device counts as on when |Vgs| > 0.3 V (the architecture's rule), and
+* its gate drive as full when its gate is within 10% of the rail. Printed (seconds):
+*   td_pdoff_r  PWM rise (VDDL/2) to the pull-down off      td_puon_r   ... to the pull-up starting
+*   tr_pu       pull-up starting to its gate at 10% of VDDH
+*   td_puoff_f  PWM fall to the pull-up off                 td_pdon_f   ... to the pull-down starting
+*   tr_pd       pull-down starting to its gate at 90% of VDDH
+* Each figure is printed only when its measures succeeded and the transient reached its end.
+* benches/model.py supplies the models, the cells and the levels above them.
+
+.csparam vdd_c={vdd}
+.csparam vddl_c={vddl}
+vdh VDDH 0 pwl(0 0 0.05u 0 0.3u {vdd})
+vdl VDDL 0 pwl(0 0 0.05u 0 0.3u {vddl})
+* Bench currents: ideal sources with 100 Mohm of output resistance, ramped with VDDH.
+ibias VDDH IBIAS pwl(0 0 0.05u 0 0.3u 10u)
+ribias VDDH IBIAS 100meg
+itref ITREF 0 pwl(0 0 0.05u 0 0.3u 10u)
+ritref ITREF 0 100meg
+vpwm pwm_s 0 pulse(0 {vddl} 0.5u 0.3n 0.3n 49.7n 100n)
+rpwm pwm_s PWM 500
+* EN0..EN3 from 0.4 us, driven as the sequencer's output cells drive them; TST, FEN, BYP, CCLK low.
+ven en_s 0 pwl(0 0 0.4u 0 0.401u {vddl})
+xben EN en_s VDDL 0 sg13g2_buf_2
+xtie LO VDDL 0 sg13g2_tielo
+cpin_pwm PWM 0 20f
+cpin_ibias IBIAS 0 20f
+cpin_itref ITREF 0 20f
+xc PWM EN EN EN EN LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 VDDH VDDL 0 osd_core
+ccmp CMPL 0 10f
+bhalf HALF 0 v = v(VDDH)/2
+vg0 G0 HALF 0
+vg1 G1 HALF 0
+vg2 G2 HALF 0
+vg3 G3 HALF 0
+
+.control
+set num_threads=1
+save v(PWM) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn)
+tran 0.02n 0.6u 0 2n
+rusage time
+let tend = time[length(time)-1]
+if tend < 0.599u
+  echo "model front: the transient stopped at $&tend s; no figure"
+else
+  let vh = vdd_c
+  let mid = vddl_c/2
+  let gp10 = 0.1*vh
+  let gn90 = 0.9*vh
+  let vsg = v(VDDH) - v(xc.xs0.gp)
+  let vgs = v(xc.xs0.gn)
+  let ok = 1
+  let t_pr = -1
+  meas tran t_pr when v(PWM)=$&mid td=0.49u rise=1
+  let t_pdoff = -1
+  meas tran t_pdoff when vgs=0.3 td=0.49u fall=1
+  let t_puon = -1
+  meas tran t_puon when vsg=0.3 td=0.49u rise=1
+  let t_gp10 = -1
+  meas tran t_gp10 when v(xc.xs0.gp)=$&gp10 td=0.49u fall=1
+  let t_pf = -1
+  meas tran t_pf when v(PWM)=$&mid td=0.54u fall=1
+  let t_puoff = -1
+  meas tran t_puoff when vsg=0.3 td=0.54u fall=1
+  let t_pdon = -1
+  meas tran t_pdon when vgs=0.3 td=0.54u rise=1
+  let t_gn90 = -1
+  meas tran t_gn90 when vgs=$&gn90 td=0.54u rise=1
+  if t_pr < 0 | t_pdoff < 0 | t_puon < 0 | t_gp10 < 0 | t_pf < 0 | t_puoff < 0 | t_pdon < 0 | t_gn90 < 0
+    echo "model front: a measure failed; no figure"
+  else
+    let td_pdoff_r = t_pdoff - t_pr
+    let td_puon_r = t_puon - t_pr
+    let tr_pu = t_gp10 - t_puon
+    let td_puoff_f = t_puoff - t_pf
+    let td_pdon_f = t_pdon - t_pf
+    let tr_pd = t_gn90 - t_pdon
+    echo "td_pdoff_r = $&td_pdoff_r"
+    echo "td_puon_r = $&td_puon_r"
+    echo "tr_pu = $&tr_pu"
+    echo "td_puoff_f = $&td_puoff_f"
+    echo "td_pdon_f = $&td_pdon_f"
+    echo "tr_pd = $&tr_pd"
+  end
+end
+.endc
+.end
