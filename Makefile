@@ -4,6 +4,8 @@
 #   make typ        the whole circuit at typical: signoff runs the chip bench and prints its figures
 #   make test       the project's own tests (measurements, logic), then signoff run on each configuration
 #   make crossings  each block's shortest bench at the crossings, outside CI (doc/crossings.md)
+#   make flow       the sequencer through the kit's stock OpenROAD flow into build/flow/, then timed at
+#                   slow and fast (flow/seq_flow.py; signoff runs the same script as the bench seq_flow)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -52,6 +54,12 @@ include rtl/seq.mk
 # its figures (chip.errors is function_typ's figure).
 typ: all
 	signoff sim signoff/orislicedrive.toml chip --corner typ
+
+# The sequencer through the kit's stock OpenROAD flow (flow/config.mk, flow/seq.sdc), by hand: the
+# script runs the flow into build/flow/ on 2 cores, times the routed design and prints its figures.
+.PHONY: flow
+flow:
+	python3 flow/seq_flow.py
 
 # The project's own tests, then the sign-off of each configuration (its last line is the verdict;
 # only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure stands in signoff/pending).

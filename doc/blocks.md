@@ -57,4 +57,6 @@ through it (doc/failures.md, benches).
 rtl/seq.sv, module seq, scalar ports: TCLK RST_N TEST_EN CODE0 CODE1 CMP, outputs EN0..EN3,
 TST0..TST3, FEN, BYP, CCLK, MASK0..MASK3, DONE. Synthesised onto sg13g2_stdcell into
 build/seq/seq.v (gate level) and build/seq/seq.spice (.subckt seq with those ports, then VDDL VSS,
-its cells the kit's transistor netlists).
+its cells the kit's transistor netlists). Its layout comes from the kit's stock OpenROAD flow
+(flow/config.mk, flow/seq.sdc, run by flow/seq_flow.py: `make flow`, and the bench seq_flow), which
+synthesises rtl/seq.sv itself; the layout is judged there and is not simulated.

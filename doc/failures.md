@@ -152,6 +152,24 @@ cmp:
   case-sensitive) did not show it. Fix: inner wires are c_NAME, and scripts/seq_views.py stops on any
   two nets that differ only in case.
 
+## seq (the stock OpenROAD flow, flow/)
+
+- **Output delays ate the bounds of the unclocked paths.** The first flow/seq.sdc gave every output a
+  TCLK output delay of 105 ns (a 20 ns budget) and bounded TEST_EN, RST_N and CODE to the outputs by
+  set_max_delay 20; OpenSTA subtracts the output delay from such a bound, and those paths read -85.8
+  ns of slack (OpenSTA on the project's own netlist, before any flow run). Fix: the outputs carry no
+  output delay, only set_max_delay 20 to every output, which times the registered outputs from
+  TCLK's rise and the gated ones from their inputs.
+- **Hold allowance of jitter.** With 0.25 ns of clock uncertainty on hold as well as setup, the flow
+  added some 34 delay buffers for hold (66 timing-repair buffers against 32). Jitter does not move
+  a flop against another on the same edge: hold keeps 0.05 ns.
+- **Synthesis's delay target read as 0.** The platform takes ABC's target from a line 'set clk_period'
+  or a literal -period in the SDC; the SDC named its variable otherwise, and ABC ran with -D 0. Fix:
+  the variable is clk_period. The netlist came out the same on this block.
+- **A minute on one short.** With the platform's placement density (0.65) the cells sat packed in
+  the core's middle and the detailed router spent a minute of its 117 s on one stubborn short. Fix:
+  PLACE_DENSITY 0.4, detailed route 36 s.
+
 ## Benches and simulation
 
 - **Probes through an instance lost their hierarchy once cmp was drawn.** With cmp's layout key set,

@@ -35,6 +35,12 @@ last run before the layouts took 258 processor-minutes and 36.5 minutes: the ext
 little over all (chip 114 against 126 min, thr 50 against 52, but powerup 33 against 25 and edges 14
 against 10, most at slow_cold and fast).
 
+The flow bench seq_flow (the sequencer through the stock OpenROAD flow and its own timing at slow
+and fast, flow/seq_flow.py) was not in that run. Two runs of `signoff sim signoff/orislicedrive.toml
+seq_flow` on 2026-12-21, on this machine shared with other work, took 2.3 and 2.5 minutes of wall
+time and 2.9 and 3.0 processor-minutes (user and system time of the command and its children, from
+/usr/bin/time; the flow runs on 2 cores), with the same figures.
+
 ## What changed, and what it saved
 
 - KLU in the chip, modes and threshold-step decks (ngspice here uses Sparse unless told). The chip
