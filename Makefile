@@ -4,6 +4,7 @@
 #   make typ        the whole circuit at typical: signoff runs the chip bench and prints its figures
 #   make test       the project's own tests (measurements, logic), then signoff run on each configuration
 #   make crossings  each block's shortest bench at the crossings, outside CI (doc/crossings.md)
+#   make plots      the datasheet's curves (doc/curve_*.png) from a sign-off run, outside CI
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -68,6 +69,23 @@ test: all selftest
 selftest: seq
 	$(MAKE) seq_smoke
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# The datasheet's curves, outside CI: doc/plots.py reads a signoff run folder (PLOTS_FROM: the whole
+# run that `signoff run signoff/orislicedrive.toml` leaves, or several `signoff sim` folders) and
+# writes doc/curve_*.png, each naming PLOTS_RUN. matplotlib comes from PyPI into a virtual
+# environment under build/ (Debian's python3-venv must be installed).
+PLOTS_VENV := build/plots-venv
+PLOTS_FROM ?= build/signoff/orislicedrive
+PLOTS_RUN ?= the sign-off run in $(PLOTS_FROM)
+.PHONY: plots
+plots: $(PLOTS_VENV)/installed
+	$(PLOTS_VENV)/bin/python doc/plots.py $(PLOTS_FROM) --run "$(PLOTS_RUN)"
+
+$(PLOTS_VENV)/installed:
+	rm -rf $(PLOTS_VENV)
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet matplotlib==3.11.2
+	touch $@
 
 # Crossings, outside CI: each block's shortest bench at the crossings that the specification's ranges
 # allow, and the block benches at the four locked corners beside them. One line a run; decks and logs

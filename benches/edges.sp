@@ -135,6 +135,12 @@ let dly = (m_out_r - m_in_r)*1e9
 let dist = ((m_out_f - m_out_r) - (m_in_f - m_in_r))*1e9
 echo "pwm_delay_ns = $&dly"
 echo "pwm_distortion_ns = $&dist"
+
+* Waveforms for the datasheet's plots (doc/plots.py), written into the run folder: the gates and, for
+* slice 0, its output devices' gate drives. No figure above reads them.
+set wr_singlescale
+set wr_vecnames
+wrdata edges_wave.txt v(G0) v(G1) v(G2) v(G3) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn)
 end
 .endc
 .end

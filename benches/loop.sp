@@ -85,6 +85,10 @@ foreach il 1e-9 10e-6 20e-6
   let tl = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
+  * The loop gain's curve for the datasheet's plot (doc/plots.py), into the run folder; no figure reads it.
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_ileak_{$il}.txt tdb tph
   let ugf = 0
   let phu = 1000
   meas ac ugf when tdb=0 fall=1

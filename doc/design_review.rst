@@ -91,7 +91,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - minor
      - The limit stands; the datasheet states it. Gate lengths 0.6 um (NMOS) and 0.5 um (PMOS) or more
        on devices whose gate sees 3.3 V.
-     - Datasheet operating conditions (not written yet).
+     - doc/datasheet.md, Operating conditions: states that 3.6 V exceeds the 3.3 V maximum of the kit's hv
+       model header, while the specification's range stands; the fast corner runs at 3.6 V.
    * - R12
      - An lv NMOS under an hv cascode weakens ls_up at slow_cold.
      - minor

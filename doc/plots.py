@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+"""The datasheet's curves (doc/*.png) from signoff's run folders; it draws and computes no figure.
+
+    python3 doc/plots.py [FOLDER ...] [--out doc]      (`make plots` runs it in build/plots-venv)
+
+Each FOLDER is what `signoff run` or `signoff sim` leaves (default build/signoff/orislicedrive):
+FOLDER/spec/values.csv, and each run's folder FOLDER/spec/BENCH/CORNER[_sample_N]/. A plot takes its
+data from the first FOLDER that holds its bench: the waveforms that benches/edges.sp and
+benches/loop.sp write with wrdata, and the figures in values.csv (threshold, offset, phase margin),
+which are drawn as printed. Anything missing or garbled stops the script with an error.
+"""
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["typ", "slow", "slow_cold", "fast"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# The PWM periods in which benches/edges.sp measures CODE 0..3: rise at TP, fall at TP + 50 ns.
+EDGES_TP_US = [1.2, 1.5, 1.8, 2.1]
+# The leaks of benches/loop.sp, in the order it runs them (its foreach), and the names of its files.
+LOOP_LEAKS = [("1e-9", "no leak (1 nA)"), ("10e-6", "10 uA"), ("20e-6", "20 uA")]
+# The specification's limits (signoff/orislicedrive.limits.toml), drawn as lines.
+THRESHOLD_LIMITS_UA = (8.0, 12.0)
+OFFSET_LIMIT_MV = 6.0
+OFFSET_STRETCH_MV = 3.0
+PHASE_MARGIN_MIN_DEG = 55.0
+ON_LEVEL_V = 0.3  # a device counts as on when |Vgs| > 0.3 V (doc/blocks.md)
+EDGE_WINDOW_S = 9e-9  # drawn after each PWM edge: the level shifter, dead time and the gate's edge
+
+
+class PlotDataError(Exception):
+    """A run folder, file or line that the plots need is missing or unreadable."""
+
+
+def read_values(path):
+    """The rows of signoff's spec/values.csv as (row, where, value) with value a float."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotDataError(f"{path}: no such file")
+    with path.open(newline="") as f:
+        lines = list(csv.reader(f))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise PlotDataError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise PlotDataError(f"{path}:{number}: {len(line)} fields, expected {len(VALUES_HEADER)}")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise PlotDataError(f"{path}:{number}: the value {line[2]!r} is not a number") from None
+        rows.append((line[0], line[1], value))
+    return rows
+
+
+def values_at(rows, row, where):
+    """The values of ROW at WHERE (a corner, or a corner and sample as signoff names it), in file order."""
+    found = [value for name, place, value in rows if name == row and place == where]
+    if not found:
+        raise PlotDataError(f"values.csv has no value of row {row} at {where}")
+    return found
+
+
+def sample_values(rows, row, corner):
+    """The values of ROW over the samples at CORNER: the places CORNER or CORNER_sample_N."""
+    pattern = re.compile(rf"{re.escape(corner)}(_sample_\d+)?")
+    found = [value for name, place, value in rows if name == row and pattern.fullmatch(place)]
+    if not found:
+        raise PlotDataError(f"values.csv has no value of row {row} at {corner}")
+    return found
+
+
+def read_wrdata(path):
+    """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames: {name: list}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotDataError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise PlotDataError(f"{path}: fewer than two data lines")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise PlotDataError(f"{path}: repeated column names {names}")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise PlotDataError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise PlotDataError(f"{path}:{number}: a field is not a number") from None
+        for name, value in zip(names, numbers):
+            columns[name].append(value)
+    scale = columns[names[0]]
+    if any(b < a for a, b in zip(scale, scale[1:])):
+        raise PlotDataError(f"{path}: the scale {names[0]} falls")
+    return columns
+
+
+def column(columns, name, path):
+    if name not in columns:
+        raise PlotDataError(f"{path}: no column {name}")
+    return columns[name]
+
+
+def bench_folder(folders, bench):
+    """The first folder whose spec/ holds runs of BENCH."""
+    for folder in folders:
+        if (Path(folder) / "spec" / bench).is_dir():
+            return Path(folder)
+    raise PlotDataError(f"no folder of {', '.join(map(str, folders))} holds spec/{bench}/")
+
+
+def window(time, values, start, stop):
+    """The points of (time, values) from START to STOP (seconds), time in ns from START."""
+    pairs = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    if len(pairs) < 2:
+        raise PlotDataError(f"fewer than two points between {start} and {stop} s")
+    return [(t - start) * 1e9 for t, _ in pairs], [v for _, v in pairs]
+
+
+def plot_edges(plt, folders, out, run):
+    """Gates of the enabled segments at each code (typ), and G0 at code 3 at each corner."""
+    folder = bench_folder(folders, "edges")
+    waves = {}
+    for corner in CORNERS:
+        path = folder / "spec" / "edges" / corner / "edges_wave.txt"
+        waves[corner] = (path, read_wrdata(path))
+    fig, axes = plt.subplots(2, 2, figsize=(7.2, 5.2), sharey="row")
+    # wide to narrow, so that the codes' curves, which coincide, stay apart to the eye
+    codes = [("#9ecae1", "-"), ("#fd8d3c", "--"), ("#31a354", "-."), ("k", ":")]
+    path, data = waves["typ"]
+    time = column(data, "time", path)
+    for code, tp in enumerate(EDGES_TP_US):
+        for seg in range(code + 1):
+            g = column(data, f"v(G{seg})", path)
+            for ax, start in ((axes[0][0], tp * 1e-6), (axes[0][1], tp * 1e-6 + 50e-9)):
+                t, v = window(time, g, start, start + EDGE_WINDOW_S)
+                ax.plot(t, v, color=codes[code][0], ls=codes[code][1], lw=3.2 - 0.7 * code,
+                        label=f"code {code}" if seg == 0 else None)
+    styles = {"typ": "k-", "slow": "b--", "slow_cold": "c-.", "fast": "r:"}
+    for corner in CORNERS:
+        path, data = waves[corner]
+        time = column(data, "time", path)
+        g = column(data, "v(G0)", path)
+        for ax, start in ((axes[1][0], EDGES_TP_US[3] * 1e-6), (axes[1][1], EDGES_TP_US[3] * 1e-6 + 50e-9)):
+            t, v = window(time, g, start, start + EDGE_WINDOW_S)
+            ax.plot(t, v, styles[corner], lw=1.2, label=corner)
+    axes[0][0].set_title("rise, typ: the enabled gates at each code", fontsize=9)
+    axes[0][1].set_title("fall, typ", fontsize=9)
+    axes[1][0].set_title("rise, G0 at code 3, each corner", fontsize=9)
+    axes[1][1].set_title("fall, G0 at code 3", fontsize=9)
+    for row in axes:
+        row[0].set_ylabel("V(G) [V]")
+    for ax in axes[1]:
+        ax.set_xlabel("ns after the PWM period's edge")
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    axes[1][0].legend(fontsize=7, loc="lower right")
+    return finish(plt, fig, [*axes[0], *axes[1]], f"Gate edges (edges bench), {run}", out / "curve_edges.png")
+
+
+def plot_deadtime(plt, folders, out, run):
+    """Slice 0's output devices' gate drives around both edges of code 0's period, each corner."""
+    folder = bench_folder(folders, "edges")
+    fig, axes = plt.subplots(1, 2, figsize=(7.2, 3.8), sharey=True)
+    colors = {"typ": "k", "slow": "tab:blue", "slow_cold": "tab:cyan", "fast": "tab:red"}
+    for corner in CORNERS:
+        path = folder / "spec" / "edges" / corner / "edges_wave.txt"
+        data = read_wrdata(path)
+        time = column(data, "time", path)
+        vddh = column(data, "v(VDDH)", path)
+        vsg = [h - p for h, p in zip(vddh, column(data, "v(xc.xs0.gp)", path))]
+        vgs = column(data, "v(xc.xs0.gn)", path)
+        tp = EDGES_TP_US[0] * 1e-6
+        for ax, start in ((axes[0], tp), (axes[1], tp + 50e-9)):
+            t, pu = window(time, vsg, start, start + 8e-9)
+            ax.plot(t, pu, color=colors[corner], lw=1.2, label=f"{corner}")
+            t, pd = window(time, vgs, start, start + 8e-9)
+            ax.plot(t, pd, color=colors[corner], lw=1.2, ls="--")
+    for ax, title in zip(axes, ["PWM rise: pull-down off, then pull-up on",
+                                "PWM fall: pull-up off, then pull-down on"]):
+        ax.axhline(ON_LEVEL_V, color="gray", lw=0.8)
+        ax.set_title(title, fontsize=9)
+        ax.set_xlabel("ns after the PWM edge (slice 0, code 0)", fontsize=8)
+    axes[0].set_ylabel("|Vgs| of the output device [V]", fontsize=8)
+    axes[1].legend(fontsize=7, loc="center right", title="solid: pull-up VDDH - V(GP)\n"
+                   "dashed: pull-down V(GN)", title_fontsize=6)
+    axes[0].text(0.2, ON_LEVEL_V + 0.05, "on above 0.3 V", fontsize=7, color="gray")
+    return finish(plt, fig, axes, f"Dead time (edges bench), {run}", out / "curve_deadtime.png")
+
+
+def plot_threshold(plt, folders, out, run):
+    """The trip currents of every sample at each corner against the limits."""
+    rows = read_values(bench_folder(folders, "thr") / "spec" / "values.csv")
+    fig, ax = plt.subplots(figsize=(5.6, 3.4))
+    for x, corner in enumerate(CORNERS):
+        trips = sample_values(rows, "threshold", corner)
+        offsets = [x + (i - (len(trips) - 1) / 2) * 0.04 for i in range(len(trips))]
+        ax.plot(offsets, trips, "o", ms=4, mfc="none", color="tab:blue")
+        ax.text(x, THRESHOLD_LIMITS_UA[0] + 0.3, f"{len(trips)} values", ha="center", fontsize=7)
+    ax.set_xticks(range(len(CORNERS)), CORNERS)
+    ax.axhline(THRESHOLD_LIMITS_UA[0], color="tab:red", lw=1, ls="--")
+    ax.axhline(THRESHOLD_LIMITS_UA[1], color="tab:red", lw=1, ls="--")
+    ax.set_ylim(THRESHOLD_LIMITS_UA[0] - 0.5, THRESHOLD_LIMITS_UA[1] + 0.5)
+    ax.set_ylabel("trip current [uA]")
+    return finish(plt, fig, [ax], f"Leak threshold, each mismatch sample (thr bench; limits 8-12 uA)\n{run}",
+                  out / "curve_threshold.png")
+
+
+def plot_offset(plt, folders, out, run):
+    """The force loop's offset over the mismatch samples at typ, against the limit."""
+    rows = read_values(bench_folder(folders, "offset") / "spec" / "values.csv")
+    vos = sample_values(rows, "offset", "typ")
+    fig, ax = plt.subplots(figsize=(5.6, 3.0))
+    ax.hist(vos, bins=[x * 0.25 for x in range(-16, 17)], color="tab:blue", alpha=0.8)
+    for limit, style in ((OFFSET_LIMIT_MV, "--"), (OFFSET_STRETCH_MV, ":")):
+        ax.axvline(limit, color="tab:red", lw=1, ls=style)
+        ax.axvline(-limit, color="tab:red", lw=1, ls=style)
+    ax.set_xlim(-OFFSET_LIMIT_MV - 1, OFFSET_LIMIT_MV + 1)
+    ax.set_xlabel("V_os [mV] (limit 6 mV dashed, stretch 3 mV dotted, on |mean| + 3 sigma)")
+    ax.set_ylabel("samples")
+    return finish(plt, fig, [ax], f"Force-loop offset, {len(vos)} values at typ (offset bench)\n{run}",
+                  out / "curve_offset.png")
+
+
+def plot_loop(plt, folders, out, run):
+    """The force loop's loop gain and phase at each corner and leak, with the printed phase margins."""
+    folder = bench_folder(folders, "loop")
+    rows = read_values(folder / "spec" / "values.csv")
+    fig, axes = plt.subplots(2, 4, figsize=(9.6, 4.6), sharex=True, sharey="row")
+    colors = ["tab:blue", "tab:orange", "tab:green"]
+    for c, corner in enumerate(CORNERS):
+        margins = values_at(rows, "phase_margin", corner)
+        if len(margins) != len(LOOP_LEAKS):
+            raise PlotDataError(f"values.csv: {len(margins)} phase margins at {corner}, expected "
+                                f"{len(LOOP_LEAKS)} (one a leak)")
+        for (leak, label), color, margin in zip(LOOP_LEAKS, colors, margins):
+            path = folder / "spec" / "loop" / corner / f"loop_ileak_{leak}.txt"
+            data = read_wrdata(path)
+            f = column(data, "frequency", path)
+            axes[0][c].semilogx(f, column(data, "tdb", path), color=color, lw=1.1,
+                                label=f"{label}: PM {margin:.1f} deg")
+            axes[1][c].semilogx(f, column(data, "tph", path), color=color, lw=1.1)
+        axes[0][c].axhline(0, color="gray", lw=0.8)
+        axes[1][c].axhline(PHASE_MARGIN_MIN_DEG - 180, color="tab:red", lw=0.8, ls="--")
+        axes[0][c].set_title(corner, fontsize=9)
+        axes[0][c].legend(fontsize=6, loc="lower left")
+        axes[1][c].set_xlabel("Hz")
+    axes[0][0].set_ylabel("|T| [dB]")
+    axes[1][0].set_ylabel("phase of T [deg]")
+    axes[1][0].text(2e2, PHASE_MARGIN_MIN_DEG - 180 + 8, "PM 55 deg", fontsize=7, color="tab:red")
+    return finish(plt, fig, [*axes[0], *axes[1]],
+                  f"Force-loop gain (loop bench, Tian's probe at fa's input; PM from values.csv), {run}",
+                  out / "curve_loop.png", labelsize=7)
+
+
+def finish(plt, fig, axes, title, path, labelsize=8):
+    """Grid, tick labels and title on every plot alike, then the PNG."""
+    for ax in axes:
+        ax.grid(alpha=0.3)
+        ax.tick_params(labelsize=labelsize)
+    fig.suptitle(title, fontsize=8)
+    fig.tight_layout()
+    return save(fig, path, plt)
+
+
+def save(fig, path, plt):
+    """Writes the PNG in 128 colours (a few tens of kB); its text chunks say that doc/plots.py made it."""
+    import io
+    from PIL import Image, PngImagePlugin
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=110)
+    plt.close(fig)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=128)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "doc/plots.py (make plots)")
+    info.add_text("Description", "Generated by doc/plots.py from signoff run folders; do not edit.")
+    image.save(path, optimize=True, pnginfo=info)
+    return path
+
+
+PLOTS = {"edges": plot_edges, "deadtime": plot_deadtime, "threshold": plot_threshold,
+         "offset": plot_offset, "loop": plot_loop}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folders", nargs="*", default=["build/signoff/orislicedrive"],
+                        help="signoff run folders (default build/signoff/orislicedrive)")
+    parser.add_argument("--out", default="doc", help="folder for the PNGs (default doc)")
+    parser.add_argument("--run", default="", help="words naming the run, printed on each plot")
+    parser.add_argument("--only", nargs="*", choices=sorted(PLOTS), help="these plots only")
+    args = parser.parse_args(argv)
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    run = args.run or "from " + ", ".join(args.folders)
+    out = Path(args.out)
+    try:
+        for name in args.only or PLOTS:
+            print(f"plots: {PLOTS[name](plt, args.folders, out, run)}")
+    except PlotDataError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

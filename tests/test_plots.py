@@ -1,0 +1,123 @@
+"""Tests of what the datasheet's plot generator (doc/plots.py) reads: signoff's values.csv and ngspice's
+wrdata files, on made-up text with known contents. No plot is drawn (matplotlib is not needed)."""
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import plots  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+phase_margin,typ,90.8888,deg,schematic
+phase_margin,typ,98.405,deg,schematic
+phase_margin,typ,102.23,deg,schematic
+phase_margin,fast,85.341,deg,schematic
+threshold,typ_sample_1,10.1821,uA,schematic
+threshold,typ_sample_2,9.9512,uA,schematic
+threshold,slow_sample_1,10.05,uA,schematic
+threshold,typ2_sample_1,11.5,uA,schematic
+offset,typ,-0.61,mV,schematic
+"""
+
+WRDATA = """ time              v(G0)             v(xc.xs0.gp)
+ 0.0000000000e+00  0.0000000000e+00  3.3000000000e+00
+ 1.0000000000e-09  1.6500000000e+00  1.0000000000e+00
+ 2.0000000000e-09  3.3000000000e+00  0.0000000000e+00
+"""
+
+
+class Files(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.dir = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, name, text):
+        path = self.dir / name
+        path.write_text(text)
+        return path
+
+
+class Values(Files):
+    def test_rows_in_file_order(self):
+        rows = plots.read_values(self.write("values.csv", VALUES))
+        self.assertEqual(plots.values_at(rows, "phase_margin", "typ"), [90.8888, 98.405, 102.23])
+        self.assertEqual(plots.values_at(rows, "phase_margin", "fast"), [85.341])
+
+    def test_samples_of_one_corner_only(self):
+        rows = plots.read_values(self.write("values.csv", VALUES))
+        self.assertEqual(plots.sample_values(rows, "threshold", "typ"), [10.1821, 9.9512])
+        self.assertEqual(plots.sample_values(rows, "threshold", "slow"), [10.05])
+        self.assertEqual(plots.sample_values(rows, "offset", "typ"), [-0.61])
+
+    def test_absent_row_or_corner_fails(self):
+        rows = plots.read_values(self.write("values.csv", VALUES))
+        with self.assertRaises(plots.PlotDataError):
+            plots.values_at(rows, "phase_margin", "slow")
+        with self.assertRaises(plots.PlotDataError):
+            plots.sample_values(rows, "threshold", "fast")
+        with self.assertRaises(plots.PlotDataError):
+            plots.sample_values(rows, "dead_time", "typ")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(plots.PlotDataError):
+            plots.read_values(self.dir / "none.csv")
+
+    def test_garbled_files_fail(self):
+        for text in ["", "row,where,value\nrise,typ,1\n", VALUES + "rise,typ,0.7x,ns,schematic\n",
+                     VALUES + "rise,typ,0.7\n"]:
+            with self.assertRaises(plots.PlotDataError, msg=text[-30:]):
+                plots.read_values(self.write("values.csv", text))
+
+
+class Wrdata(Files):
+    def test_known_columns(self):
+        data = plots.read_wrdata(self.write("w.txt", WRDATA))
+        self.assertEqual(list(data), ["time", "v(G0)", "v(xc.xs0.gp)"])
+        self.assertEqual(data["time"], [0.0, 1e-9, 2e-9])
+        self.assertEqual(data["v(G0)"], [0.0, 1.65, 3.3])
+        self.assertEqual(data["v(xc.xs0.gp)"], [3.3, 1.0, 0.0])
+
+    def test_window_in_ns_from_its_start(self):
+        data = plots.read_wrdata(self.write("w.txt", WRDATA))
+        t, v = plots.window(data["time"], data["v(G0)"], 1e-9, 2e-9)
+        self.assertEqual(v, [1.65, 3.3])
+        self.assertAlmostEqual(t[0], 0.0)
+        self.assertAlmostEqual(t[1], 1.0)
+        with self.assertRaises(plots.PlotDataError):
+            plots.window(data["time"], data["v(G0)"], 5e-9, 6e-9)
+
+    def test_missing_file_or_column_fails(self):
+        with self.assertRaises(plots.PlotDataError):
+            plots.read_wrdata(self.dir / "none.txt")
+        data = plots.read_wrdata(self.write("w.txt", WRDATA))
+        with self.assertRaises(plots.PlotDataError):
+            plots.column(data, "v(G1)", "w.txt")
+
+    def test_garbled_files_fail(self):
+        lines = WRDATA.splitlines()
+        for text in ["", lines[0] + "\n" + lines[1] + "\n",
+                     WRDATA + " 3.0e-09  1.0\n",
+                     WRDATA + " 3.0e-09  1.0  nan?\n",
+                     WRDATA + " 1.5e-09  1.0  1.0\n"]:
+            with self.assertRaises(plots.PlotDataError, msg=text[-30:]):
+                plots.read_wrdata(self.write("w.txt", text))
+
+
+class Folders(Files):
+    def test_first_folder_holding_the_bench(self):
+        (self.dir / "a" / "spec" / "edges").mkdir(parents=True)
+        (self.dir / "b" / "spec" / "loop").mkdir(parents=True)
+        (self.dir / "c" / "spec" / "loop").mkdir(parents=True)
+        folders = [self.dir / "a", self.dir / "b", self.dir / "c"]
+        self.assertEqual(plots.bench_folder(folders, "loop"), self.dir / "b")
+        self.assertEqual(plots.bench_folder(folders, "edges"), self.dir / "a")
+        with self.assertRaises(plots.PlotDataError):
+            plots.bench_folder(folders, "thr")
+
+
+if __name__ == "__main__":
+    unittest.main()
