@@ -6,14 +6,18 @@
 Each FOLDER is what `signoff run` or `signoff sim` leaves (default build/signoff/orislicedrive):
 FOLDER/spec/values.csv, and each run's folder FOLDER/spec/BENCH/CORNER[_sample_N]/. A plot takes its
 data from the first FOLDER that holds its bench: the waveforms that benches/edges.sp and
-benches/loop.sp write with wrdata, and the figures in values.csv (threshold, offset, phase margin),
-which are drawn as printed. Anything missing or garbled stops the script with an error.
+benches/loop.sp write with wrdata, the figures in values.csv (threshold samples, phase margins, the
+offset's mean -/+ 3 sigma) and the offset samples' printed vos_mv (values.csv holds only their
+statistic), each drawn as printed. Anything missing or garbled stops the script with an error.
 """
 import argparse
 import csv
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import thr  # noqa: E402  (its reader of 'NAME = number' lines)
 
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -64,12 +68,47 @@ def values_at(rows, row, where):
 
 
 def sample_values(rows, row, corner):
-    """The values of ROW over the samples at CORNER: the places CORNER or CORNER_sample_N."""
-    pattern = re.compile(rf"{re.escape(corner)}(_sample_\d+)?")
+    """The values of ROW over the mismatch samples at CORNER (places 'CORNER sample N'), in file order."""
+    pattern = re.compile(rf"{re.escape(corner)} sample \d+")
     found = [value for name, place, value in rows if name == row and pattern.fullmatch(place)]
     if not found:
-        raise PlotDataError(f"values.csv has no value of row {row} at {corner}")
+        raise PlotDataError(f"values.csv has no sample of row {row} at {corner}")
     return found
+
+
+def statistic_bounds(rows, row, corner):
+    """A 3-sigma row's two values at CORNER (place 'CORNER, 3sigma of N samples'): mean - 3 sigma and
+    mean + 3 sigma, as signoff wrote them."""
+    pattern = re.compile(rf"{re.escape(corner)}, 3sigma of \d+ samples")
+    found = [value for name, place, value in rows if name == row and pattern.fullmatch(place)]
+    if len(found) != 2:
+        raise PlotDataError(f"values.csv has {len(found)} values of row {row}'s 3-sigma bounds at {corner}")
+    return found
+
+
+def printed_value(path, name):
+    """The number on the one line 'NAME = number' of a run's log (read as thr's steps are read)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotDataError(f"{path}: no such file")
+    try:
+        return thr.read_value(path.read_text(), name)
+    except thr.StepFailed as error:
+        raise PlotDataError(f"{path}: {error}") from None
+
+
+def sample_runs(folder, bench, corner):
+    """The run folders of BENCH's mismatch samples at CORNER (CORNER_sample_N), in sample order."""
+    runs = {}
+    for run in (Path(folder) / "spec" / bench).glob(f"{corner}_sample_*"):
+        number = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", run.name)
+        if number:
+            runs[int(number.group(1))] = run
+    if not runs:
+        raise PlotDataError(f"{folder}/spec/{bench}/ has no run {corner}_sample_N")
+    if sorted(runs) != list(range(1, len(runs) + 1)):
+        raise PlotDataError(f"{folder}/spec/{bench}/: samples {sorted(runs)} are not 1..{len(runs)}")
+    return [runs[n] for n in sorted(runs)]
 
 
 def read_wrdata(path):
@@ -158,7 +197,7 @@ def plot_edges(plt, folders, out, run):
         ax.set_xlabel("ns after the PWM period's edge")
     axes[0][0].legend(fontsize=7, loc="lower right")
     axes[1][0].legend(fontsize=7, loc="lower right")
-    return finish(plt, fig, [*axes[0], *axes[1]], f"Gate edges (edges bench), {run}", out / "curve_edges.png")
+    return finish(plt, fig, [*axes[0], *axes[1]], "Gate edges (edges bench)", run, out / "curve_edges.png")
 
 
 def plot_deadtime(plt, folders, out, run):
@@ -188,7 +227,7 @@ def plot_deadtime(plt, folders, out, run):
     axes[1].legend(fontsize=7, loc="center right", title="solid: pull-up VDDH - V(GP)\n"
                    "dashed: pull-down V(GN)", title_fontsize=6)
     axes[0].text(0.2, ON_LEVEL_V + 0.05, "on above 0.3 V", fontsize=7, color="gray")
-    return finish(plt, fig, axes, f"Dead time (edges bench), {run}", out / "curve_deadtime.png")
+    return finish(plt, fig, axes, "Dead time (edges bench)", run, out / "curve_deadtime.png")
 
 
 def plot_threshold(plt, folders, out, run):
@@ -205,23 +244,29 @@ def plot_threshold(plt, folders, out, run):
     ax.axhline(THRESHOLD_LIMITS_UA[1], color="tab:red", lw=1, ls="--")
     ax.set_ylim(THRESHOLD_LIMITS_UA[0] - 0.5, THRESHOLD_LIMITS_UA[1] + 0.5)
     ax.set_ylabel("trip current [uA]")
-    return finish(plt, fig, [ax], f"Leak threshold, each mismatch sample (thr bench; limits 8-12 uA)\n{run}",
+    return finish(plt, fig, [ax], "Leak threshold, each mismatch sample (thr bench; limits 8-12 uA)", run,
                   out / "curve_threshold.png")
 
 
 def plot_offset(plt, folders, out, run):
-    """The force loop's offset over the mismatch samples at typ, against the limit."""
-    rows = read_values(bench_folder(folders, "offset") / "spec" / "values.csv")
-    vos = sample_values(rows, "offset", "typ")
+    """The force loop's offset of each mismatch sample at typ (each run's printed vos_mv), with the
+    row's mean -/+ 3 sigma from values.csv and the limits. values.csv holds only the row's statistic,
+    so the samples come from the runs' logs."""
+    folder = bench_folder(folders, "offset")
+    bounds = statistic_bounds(read_values(folder / "spec" / "values.csv"), "offset", "typ")
+    vos = [printed_value(r / "run.log", "vos_mv") for r in sample_runs(folder, "offset", "typ")]
     fig, ax = plt.subplots(figsize=(5.6, 3.0))
     ax.hist(vos, bins=[x * 0.25 for x in range(-16, 17)], color="tab:blue", alpha=0.8)
     for limit, style in ((OFFSET_LIMIT_MV, "--"), (OFFSET_STRETCH_MV, ":")):
         ax.axvline(limit, color="tab:red", lw=1, ls=style)
         ax.axvline(-limit, color="tab:red", lw=1, ls=style)
+    for bound in bounds:
+        ax.axvline(bound, color="k", lw=1.2)
     ax.set_xlim(-OFFSET_LIMIT_MV - 1, OFFSET_LIMIT_MV + 1)
-    ax.set_xlabel("V_os [mV] (limit 6 mV dashed, stretch 3 mV dotted, on |mean| + 3 sigma)")
+    ax.set_xlabel("V_os [mV]; black: mean -/+ 3 sigma (values.csv); red: limit 6 mV (dashed), stretch 3 mV "
+                  "(dotted)", fontsize=7)
     ax.set_ylabel("samples")
-    return finish(plt, fig, [ax], f"Force-loop offset, {len(vos)} values at typ (offset bench)\n{run}",
+    return finish(plt, fig, [ax], f"Force-loop offset, {len(vos)} samples at typ (offset bench)", run,
                   out / "curve_offset.png")
 
 
@@ -252,16 +297,16 @@ def plot_loop(plt, folders, out, run):
     axes[1][0].set_ylabel("phase of T [deg]")
     axes[1][0].text(2e2, PHASE_MARGIN_MIN_DEG - 180 + 8, "PM 55 deg", fontsize=7, color="tab:red")
     return finish(plt, fig, [*axes[0], *axes[1]],
-                  f"Force-loop gain (loop bench, Tian's probe at fa's input; PM from values.csv), {run}",
+                  "Force-loop gain (loop bench, Tian's probe at fa's input; PM from values.csv)", run,
                   out / "curve_loop.png", labelsize=7)
 
 
-def finish(plt, fig, axes, title, path, labelsize=8):
-    """Grid, tick labels and title on every plot alike, then the PNG."""
+def finish(plt, fig, axes, title, run, path, labelsize=8):
+    """Grid, tick labels, and the title over the run's name, on every plot alike; then the PNG."""
     for ax in axes:
         ax.grid(alpha=0.3)
         ax.tick_params(labelsize=labelsize)
-    fig.suptitle(title, fontsize=8)
+    fig.suptitle(f"{title}\n{run}", fontsize=8)
     fig.tight_layout()
     return save(fig, path, plt)
 

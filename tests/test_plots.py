@@ -13,11 +13,15 @@ phase_margin,typ,90.8888,deg,schematic
 phase_margin,typ,98.405,deg,schematic
 phase_margin,typ,102.23,deg,schematic
 phase_margin,fast,85.341,deg,schematic
-threshold,typ_sample_1,10.1821,uA,schematic
-threshold,typ_sample_2,9.9512,uA,schematic
-threshold,slow_sample_1,10.05,uA,schematic
-threshold,typ2_sample_1,11.5,uA,schematic
-offset,typ,-0.61,mV,schematic
+threshold,typ sample 1,10.1821,uA,schematic
+threshold,typ sample 2,9.9512,uA,schematic
+threshold,slow sample 1,10.05,uA,schematic
+threshold,slow_cold sample 1,11.5,uA,schematic
+threshold,typ,7.0,uA,schematic
+offset,"typ, 3sigma of 30 samples",-1.9504,mV,schematic
+offset,"typ, 3sigma of 30 samples",1.9086,mV,schematic
+offset_stretch,"typ, 3sigma of 30 samples",-1.9504,mV,schematic
+offset_stretch,"typ, 3sigma of 30 samples",1.9086,mV,schematic
 """
 
 WRDATA = """ time              v(G0)             v(xc.xs0.gp)
@@ -51,7 +55,16 @@ class Values(Files):
         rows = plots.read_values(self.write("values.csv", VALUES))
         self.assertEqual(plots.sample_values(rows, "threshold", "typ"), [10.1821, 9.9512])
         self.assertEqual(plots.sample_values(rows, "threshold", "slow"), [10.05])
-        self.assertEqual(plots.sample_values(rows, "offset", "typ"), [-0.61])
+        self.assertEqual(plots.sample_values(rows, "threshold", "slow_cold"), [11.5])
+
+    def test_three_sigma_bounds_of_one_row(self):
+        rows = plots.read_values(self.write("values.csv", VALUES))
+        self.assertEqual(plots.statistic_bounds(rows, "offset", "typ"), [-1.9504, 1.9086])
+        with self.assertRaises(plots.PlotDataError):
+            plots.statistic_bounds(rows, "offset", "slow")
+        one = VALUES.replace('offset,"typ, 3sigma of 30 samples",1.9086,mV,schematic\n', "")
+        with self.assertRaises(plots.PlotDataError):
+            plots.statistic_bounds(plots.read_values(self.write("one.csv", one)), "offset", "typ")
 
     def test_absent_row_or_corner_fails(self):
         rows = plots.read_values(self.write("values.csv", VALUES))
@@ -105,6 +118,33 @@ class Wrdata(Files):
                      WRDATA + " 1.5e-09  1.0  1.0\n"]:
             with self.assertRaises(plots.PlotDataError, msg=text[-30:]):
                 plots.read_wrdata(self.write("w.txt", text))
+
+
+class Logs(Files):
+    def test_the_one_printed_value(self):
+        log = self.write("run.log", "vos_mv_x = 3\ninfo: vos_mv = 9\nvos_mv = -0.664\nib2_diff_ua = 0.01\n")
+        self.assertEqual(plots.printed_value(log, "vos_mv"), -0.664)
+        self.assertEqual(plots.printed_value(log, "ib2_diff_ua"), 0.01)
+
+    def test_missing_repeated_or_garbled_value_fails(self):
+        for text in ["ib2_diff_ua = 0.01\n", "vos_mv = 1\nvos_mv = 2\n", "vos_mv = 1.2.3\n"]:
+            with self.assertRaises(plots.PlotDataError, msg=text):
+                plots.printed_value(self.write("run.log", text), "vos_mv")
+        with self.assertRaises(plots.PlotDataError):
+            plots.printed_value(self.dir / "none.log", "vos_mv")
+
+    def test_sample_runs_in_number_order(self):
+        for name in ["typ_sample_1", "typ_sample_2", "typ_sample_10", "typ_sample_3", "typ_sample_4",
+                     "typ_sample_5", "typ_sample_6", "typ_sample_7", "typ_sample_8", "typ_sample_9",
+                     "slow_cold_sample_1", "typ"]:
+            (self.dir / "spec" / "offset" / name).mkdir(parents=True)
+        runs = plots.sample_runs(self.dir, "offset", "typ")
+        self.assertEqual([r.name for r in runs], [f"typ_sample_{n}" for n in range(1, 11)])
+        with self.assertRaises(plots.PlotDataError):
+            plots.sample_runs(self.dir, "offset", "fast")
+        (self.dir / "spec" / "offset" / "typ_sample_12").mkdir()
+        with self.assertRaises(plots.PlotDataError):
+            plots.sample_runs(self.dir, "offset", "typ")
 
 
 class Folders(Files):

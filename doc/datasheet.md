@@ -68,12 +68,12 @@ protection are part of the IP: the benches put 20 fF of pad, ESD and wiring on e
 |---|---|---|---|---|---|
 | VDDH | 3.0 | 3.3 | 3.6 | V | see the note on 3.6 V below |
 | VDDL | 1.08 | 1.2 | 1.32 | V | either supply may come up first; lvok holds every slice OFF while VDDL is low |
-| temperature | -40 | 25 | 125 | C | junction |
+| temperature | -40 | 25 | 125 | C | the simulation temperature of the devices |
 | TCLK | 1 | 8 | 8 | MHz | the self-test counts cycles: 61 TCLK cycles (rtl/seq.sv), 7.6 us at 8 MHz (under 8 us), 61 us at 1 MHz |
 | IBIAS | | 10 | | uA | into the pin |
 | ITREF | | 10 | | uA | drawn out of the pin; sets the leak threshold (nominally a leak of ITREF at VDDH/2) |
 | PWM frequency | | 10 | | MHz | the frequency at which edges and power are characterised; no limit is specified |
-| load | | | | | the specification's bench load: each segment an sg13_hv_nmos of w = 1000 um, l = 0.6 um (100 fingers) with a 1.2 ohm, 80 fF gate strap; the four drains joined and pulled up to VDDH through 500 ohm (benches/bench_load.spice) |
+| load | | | | | the specification's bench load (benches/bench_load.spice): each segment an sg13_hv_nmos of w = 1000 um, l = 0.6 um (100 fingers of 10 um), sources at VSS, the four drains joined and pulled up to a drain supply at VDDH through 500 ohm. Between each slice and its segment the IP's own wire model puts a 1.2 ohm, 80 fF gate strap (spice/orislicedrive.spice) |
 
 Corners at which every figure below was simulated (signoff/orislicedrive.limits.toml): typ (tt,
 3.3 / 1.2 V, 25 C), slow (ss, 3.0 / 1.08 V, 125 C, resistors, capacitors and bipolars wcs),
@@ -136,18 +136,19 @@ an error when DONE is not high 64 TCLK cycles (8 us) after TEST_EN rose, and it 
 corner in R1.
 
 The offset row's statistic is that of the specification (30 samples at typ); the run's summary
-gives its mean and sigma, not the samples' extremes, which curve_offset.png draws. The threshold's
-mismatch samples include the comparator's and the sense resistors' mismatch; the figures of the
-drawn blocks alone are in the README's Layout table.
+gives its mean and sigma, and signoff's values.csv its mean - 3 sigma and mean + 3 sigma, not the
+samples' extremes, which curve_offset.png draws. The threshold's mismatch samples include the
+comparator's and the sense resistors' mismatch; the figures of the drawn blocks alone are in the
+README's Layout table.
 
 ## Curves
 
 The curves are drafts: they come from `signoff sim` runs of this page's branch (the circuits of
 commit 71020e1, with the `wrdata` lines that benches/edges.sp and benches/loop.sp now carry), run on
-2026-12-21 with the faster ngspice build (FARM_NGSPICE=1, the same figures): edges and loop at the
-four corners, thr at the four corners with 8 samples, offset at typ with 30 samples. They are to be
-regenerated from the next whole sign-off run (`make plots`). The benches' sources are as in the
-table above.
+2026-12-21 with the faster ngspice build (FARM_NGSPICE=1): edges and loop at the four corners, thr
+at the four corners with 8 samples, offset at typ with 30 samples. These runs printed the figures of
+R1 to the digits that the table gives. The curves are to be regenerated from the next whole sign-off
+run (`make plots`). The benches' sources are as in the table above.
 
 **Gate edges per code** (doc/curve_edges.png). Top: the gates of the enabled segments at codes 0-3
 (typical corner) in the PWM period in which edges measures each code; the curves of all codes and
@@ -170,9 +171,11 @@ thr command bench, fa, rsense and cmp extracted, the sequencer in d_cosim.
 
 ![leak threshold](curve_threshold.png)
 
-**Force-loop offset** (doc/curve_offset.png). The offset of each of the 30 mismatch samples at typ
-(values.csv of the offset run), against the limit of 6 mV and the stretch goal of 3 mV, which the
-specification applies to abs(mean) + 3 sigma. Source: offset bench, fa and rsense extracted.
+**Force-loop offset** (doc/curve_offset.png). The offset of each of the 30 mismatch samples at typ,
+as each sample's run printed it (vos_mv in its log: values.csv holds only the row's statistic),
+with the row's mean - 3 sigma and mean + 3 sigma from values.csv (black), against the limit of 6 mV
+and the stretch goal of 3 mV (red), which the specification applies to abs(mean) + 3 sigma. Source:
+offset bench, fa and rsense extracted.
 
 ![offset](curve_offset.png)
 
