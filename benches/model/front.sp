@@ -1,9 +1,9 @@
 * model front: from a PWM edge to the output devices' gate drives (the model's delays and ramps)
 *
-* The drive path below the sequencer (osd_core, every block of it as in the IP), all four slices
-* enabled, PWM at 10 MHz through 500 ohm; the segment gates held at VDDH/2 by a source, so that the
+* The drive path below the sequencer (osd_core, every block of it as in the IP), its supplies up by
+* 60 ns, all four slices enabled, PWM at 10 MHz through 500 ohm from 0.15 us; the segment gates held at VDDH/2 by a source, so that the
 * pre-drivers see a fixed output and the times depend on the front end alone. Slice 0 is measured
-* on the first PWM period. A device counts as on when |Vgs| > 0.3 V (the architecture's rule), and
+* on the second PWM period (the first, 90 ns after the supplies, comes some 1 ns late at typical). A device counts as on when |Vgs| > 0.3 V (the architecture's rule), and
 * its gate drive as full when its gate is within 10% of the rail. Printed (seconds):
 *   td_pdoff_r  PWM rise (VDDL/2) to the pull-down off      td_puon_r   ... to the pull-up starting
 *   tr_pu       pull-up starting to its gate at 10% of VDDH
@@ -14,17 +14,17 @@
 
 .csparam vdd_c={vdd}
 .csparam vddl_c={vddl}
-vdh VDDH 0 pwl(0 0 0.05u 0 0.3u {vdd})
-vdl VDDL 0 pwl(0 0 0.05u 0 0.3u {vddl})
+vdh VDDH 0 pwl(0 0 10n 0 60n {vdd})
+vdl VDDL 0 pwl(0 0 10n 0 60n {vddl})
 * Bench currents: ideal sources with 100 Mohm of output resistance, ramped with VDDH.
-ibias VDDH IBIAS pwl(0 0 0.05u 0 0.3u 10u)
+ibias VDDH IBIAS pwl(0 0 10n 0 60n 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.05u 0 0.3u 10u)
+itref ITREF 0 pwl(0 0 10n 0 60n 10u)
 ritref ITREF 0 100meg
-vpwm pwm_s 0 pulse(0 {vddl} 0.5u 0.3n 0.3n 49.7n 100n)
+vpwm pwm_s 0 pulse(0 {vddl} 0.15u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
-* EN0..EN3 from 0.4 us, driven as the sequencer's output cells drive them; TST, FEN, BYP, CCLK low.
-ven en_s 0 pwl(0 0 0.4u 0 0.401u {vddl})
+* EN0..EN3 from 0.1 us, driven as the sequencer's output cells drive them; TST, FEN, BYP, CCLK low.
+ven en_s 0 pwl(0 0 0.1u 0 0.101u {vddl})
 xben EN en_s VDDL 0 sg13g2_buf_2
 xtie LO VDDL 0 sg13g2_tielo
 cpin_pwm PWM 0 20f
@@ -41,10 +41,10 @@ vg3 G3 HALF 0
 .control
 set num_threads=1
 save v(PWM) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn)
-tran 0.02n 0.6u 0 2n
+tran 0.02n 0.35u 0 2n
 rusage time
 let tend = time[length(time)-1]
-if tend < 0.599u
+if tend < 0.349u
   echo "model front: the transient stopped at $&tend s; no figure"
 else
   let vh = vdd_c
@@ -55,21 +55,21 @@ else
   let vgs = v(xc.xs0.gn)
   let ok = 1
   let t_pr = -1
-  meas tran t_pr when v(PWM)=$&mid td=0.49u rise=1
+  meas tran t_pr when v(PWM)=$&mid td=0.24u rise=1
   let t_pdoff = -1
-  meas tran t_pdoff when vgs=0.3 td=0.49u fall=1
+  meas tran t_pdoff when vgs=0.3 td=0.24u fall=1
   let t_puon = -1
-  meas tran t_puon when vsg=0.3 td=0.49u rise=1
+  meas tran t_puon when vsg=0.3 td=0.24u rise=1
   let t_gp10 = -1
-  meas tran t_gp10 when v(xc.xs0.gp)=$&gp10 td=0.49u fall=1
+  meas tran t_gp10 when v(xc.xs0.gp)=$&gp10 td=0.24u fall=1
   let t_pf = -1
-  meas tran t_pf when v(PWM)=$&mid td=0.54u fall=1
+  meas tran t_pf when v(PWM)=$&mid td=0.29u fall=1
   let t_puoff = -1
-  meas tran t_puoff when vsg=0.3 td=0.54u fall=1
+  meas tran t_puoff when vsg=0.3 td=0.29u fall=1
   let t_pdon = -1
-  meas tran t_pdon when vgs=0.3 td=0.54u rise=1
+  meas tran t_pdon when vgs=0.3 td=0.29u rise=1
   let t_gn90 = -1
-  meas tran t_gn90 when vgs=$&gn90 td=0.54u rise=1
+  meas tran t_gn90 when vgs=$&gn90 td=0.29u rise=1
   if t_pr < 0 | t_pdoff < 0 | t_puon < 0 | t_gp10 < 0 | t_pf < 0 | t_puoff < 0 | t_pdon < 0 | t_gn90 < 0
     echo "model front: a measure failed; no figure"
   else

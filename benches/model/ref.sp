@@ -1,31 +1,31 @@
 * model ref: the transistors' gate edges at each code, against which the model is judged
 *
 * The drive path below the sequencer (osd_core) with the bench load, as in the edges bench, but one
-* PWM period a code: EN0 from 0.8 us, PWM at 10 MHz from 1 us, then EN1, EN2 and EN3 raised one by one
-* while PWM is low, so that code c (CODE+1 segments) is measured on the PWM period starting at
-* tp = 1.1 + 0.1 c us. For each code and enabled segment s it prints, when every measure succeeded
-* and the transient reached its end:
+* PWM period a code: supplies up by 60 ns, EN0 from 0.1 us, PWM at 10 MHz from 0.15 us, then EN1,
+* EN2 and EN3 raised one by one while PWM is low, so that code c (CODE+1 segments) is measured on the
+* PWM period starting at tp = 0.25 + 0.1 c us. For each code and enabled segment s it prints, when
+* every measure succeeded and the transient reached its end:
 *   ref c s trise tfall delay_r delay_f
 * trise and tfall 10-90% (seconds), delay_r and delay_f from PWM's VDDL/2 crossing to the gate's
 * VDDH/2 crossing. benches/model.py supplies the models, the cells and the levels above them.
 
 .csparam vdd_c={vdd}
 .csparam vddl_c={vddl}
-vdh VDDH 0 pwl(0 0 0.1u 0 0.6u {vdd})
-vdl VDDL 0 pwl(0 0 0.1u 0 0.6u {vddl})
+vdh VDDH 0 pwl(0 0 10n 0 60n {vdd})
+vdl VDDL 0 pwl(0 0 10n 0 60n {vddl})
 vdrn VDRN 0 {vdd}
 * Bench currents: ideal sources with 100 Mohm of output resistance, ramped with VDDH.
-ibias VDDH IBIAS pwl(0 0 0.1u 0 0.6u 10u)
+ibias VDDH IBIAS pwl(0 0 10n 0 60n 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
+itref ITREF 0 pwl(0 0 10n 0 60n 10u)
 ritref ITREF 0 100meg
-* PWM through 500 ohm, 0.3 ns edges, first rise at 1 us; EN1..EN3 rise at 1.175, 1.275, 1.375 us.
-vpwm pwm_s 0 pulse(0 {vddl} 1u 0.3n 0.3n 49.7n 100n)
+* PWM through 500 ohm, 0.3 ns edges, first rise at 0.15 us; EN1..EN3 rise at 0.325, 0.425, 0.525 us.
+vpwm pwm_s 0 pulse(0 {vddl} 0.15u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
-ven0 en0_s 0 pwl(0 0 0.8u 0 0.801u {vddl})
-ven1 en1_s 0 pwl(0 0 1.175u 0 1.176u {vddl})
-ven2 en2_s 0 pwl(0 0 1.275u 0 1.276u {vddl})
-ven3 en3_s 0 pwl(0 0 1.375u 0 1.376u {vddl})
+ven0 en0_s 0 pwl(0 0 0.1u 0 0.101u {vddl})
+ven1 en1_s 0 pwl(0 0 0.325u 0 0.326u {vddl})
+ven2 en2_s 0 pwl(0 0 0.425u 0 0.426u {vddl})
+ven3 en3_s 0 pwl(0 0 0.525u 0 0.526u {vddl})
 xben0 EN0 en0_s VDDL 0 sg13g2_buf_2
 xben1 EN1 en1_s VDDL 0 sg13g2_buf_2
 xben2 EN2 en2_s VDDL 0 sg13g2_buf_2
@@ -42,10 +42,10 @@ xload G0 G1 G2 G3 VDRN 0 bench_load
 .control
 set num_threads=1
 save v(G0) v(G1) v(G2) v(G3) v(PWM)
-tran 0.02n 1.5u 0 2n
+tran 0.02n 0.65u 0 2n
 rusage time
 let tend = time[length(time)-1]
-if tend < 1.49u
+if tend < 0.649u
   echo "model ref: the transient stopped at $&tend s; no figure"
 else
   let vh = vdd_c
@@ -55,7 +55,7 @@ else
   let pmid = vddl_c/2
   let c = 0
   while c < 4
-    let tp = 1.1u + c*0.1u
+    let tp = 0.25u + c*0.1u
     let t0 = tp - 5n
     let tf0 = tp + 45n
     let m_pr = -1
