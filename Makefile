@@ -63,10 +63,9 @@ test: all selftest
 	  signoff run $$config || exit 1; \
 	done
 
-# The project's own tests: the sequencer's smoke bench in Icarus (RTL and gate level), and the tests
-# of the measurement code that the benches use beyond ngspice's .meas.
-selftest: seq
-	$(MAKE) seq_smoke
+# The project's own tests: those of the measurement code that the benches use beyond ngspice's .meas.
+# (The sequencer's bench, seq_tb, is a bench of signoff/orislicedrive.toml; `make seq_tb` runs it alone.)
+selftest:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Crossings, outside CI: each block's shortest bench at the crossings that the specification's ranges

@@ -31,9 +31,11 @@ what that run gave; "not run yet" means the covering run is written but its resu
        or stop the drive.
      - serious
      - EN = DONE & ~TEST_EN & sel(CODE, MASK), combinational; the synchroniser only starts a test.
-     - modes bench phase B (TCLK stopped after DONE, TEST_EN toggled) and tb/seq_smoke.sv. Result:
-       the smoke bench passes on the RTL and the gate-level netlist (48 checks each); modes.errors 0
-       at all four corners (sign-off run).
+     - modes bench phase B (TCLK stopped after DONE, TEST_EN toggled) and the sequencer's bench
+       tb/seq_tb.sv (cases "TCLK stopped low/high after DONE": EN and DONE 1 ps after each TEST_EN
+       edge, the gates within 15 ns). Result: those cases pass on the RTL and the gate-level netlist
+       (and passed in the smoke bench it replaced, 48 checks each); modes.errors 0 at all four corners
+       (sign-off run).
    * - R3
      - The self-test forced masked segments on (MASK reset to 1111; a retest forced G1 again).
      - serious
@@ -109,16 +111,18 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - The synchroniser and edge-detect flops are cleared asynchronously while TEST_EN is low.
      - modes bench phases B-C (TCLK stopped with TEST_EN high, TEST_EN lowered, then raised with
-       TCLK restarted: a second test runs) and tb/seq_smoke.sv. Result: smoke bench passes; modes.errors
-       0 at all four corners.
+       TCLK restarted: a second test runs) and tb/seq_tb.sv (the same sequence, the second test
+       compared cycle by cycle). Result: that case passes on the RTL and the netlist; modes.errors 0
+       at all four corners.
    * - S3
      - DONE still shows the last test's result when a retest is requested; a controller waiting for
        DONE lowers TEST_EN before the test has started.
      - serious
      - DONE pin = done & (~TEST_EN | finished), finished cleared asynchronously while TEST_EN is low
        and set when a test ends; EN keeps the internal done.
-     - modes bench: DONE must read 0 50 ns after each TEST_EN rise; tb/seq_smoke.sv. Result: smoke
-       bench passes; modes.errors 0 at all four corners.
+     - modes bench: DONE must read 0 50 ns after each TEST_EN rise; tb/seq_tb.sv: DONE 0 1 ps after
+       every TEST_EN rise of its self-tests. Result: that check passes in every test on the RTL and the
+       netlist; modes.errors 0 at all four corners.
    * - S4
      - lvok releases the slices before the level shifters can overwrite their power-up state: on a
        slow VDDL ramp a latch at 1 stays live while the hv pull-down has little overdrive.
@@ -133,7 +137,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - serious
      - TST, FEN, BYP and CCLK are gated combinationally with TEST_EN, as EN is.
      - modes bench phase D (TCLK stopped in SENSE, TEST_EN lowered: every gate below 0.3 V) and
-       tb/seq_smoke.sv. Result: smoke bench passes; modes.errors 0 at all four corners.
+       tb/seq_tb.sv (TCLK stopped in CHARGE, TEST_EN lowered: TST, FEN, BYP, CCLK low 1 ps later).
+       Result: that case passes on the RTL and the netlist; modes.errors 0 at all four corners.
    * - F1
      - chip and modes stopped before their end ('timestep too small') at every corner tried, so
        function_typ, function and modes were unmet.

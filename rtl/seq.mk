@@ -2,7 +2,8 @@
 # the project's root; PDK_ROOT and PDK come from the Makefile).
 #   make seq            seq.v (gate level, an output cell on each port), seq.spice (.subckt seq as the
 #                       kit's cells), seq_cosim.vvp and seq_cosim.spice (d_cosim wrapper)
-#   make seq_smoke      tb/seq_smoke.sv in Icarus on the RTL and on the gate-level netlist
+#   make seq_tb         the sequencer's bench in Icarus (benches/seq_tb.py: tb/seq_tb.sv around the model
+#                       and the reset test tb/seq_reset.sv, each on the RTL and on seq.v), into build/seq/tb/
 SEQ_DIR   := build/seq
 SEQ_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 SEQ_LIB   := $(SEQ_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -10,7 +11,7 @@ SEQ_CELLV := $(SEQ_CELLS)/verilog/sg13g2_stdcell.v $(SEQ_CELLS)/verilog/sg13g2_u
 SEQ_CELLSP := $(SEQ_CELLS)/spice/sg13g2_stdcell.spice
 SEQ_IVFLAGS := -g2012
 
-.PHONY: seq seq_smoke seq_smoke_rtl seq_smoke_gate
+.PHONY: seq seq_tb
 seq: $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq.spice $(SEQ_DIR)/seq_cosim.vvp $(SEQ_DIR)/seq_cosim.spice
 
 # Yosys: seq_core.v (the logic) and seq.v (with one sg13g2_buf_2 on each output); abc needs TMPDIR.
@@ -33,16 +34,6 @@ $(SEQ_DIR)/seq_cosim.vvp: $(SEQ_DIR)/seq_core.v $(SEQ_CELLV)
 $(SEQ_DIR)/seq_cosim.spice: $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v scripts/seq_views.py scripts/wirecap.py $(SEQ_LIB)
 	python3 scripts/seq_views.py cosim $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq_core.v '$$ROOT/$(SEQ_DIR)/seq_cosim.vvp' $(SEQ_LIB) $@
 
-# Smoke bench: the same bench on the RTL and on the synthesised netlist with the cells' models.
-seq_smoke: seq_smoke_rtl seq_smoke_gate
-
-seq_smoke_rtl: tb/seq_smoke.sv rtl/seq.sv
-	@mkdir -p $(SEQ_DIR)
-	iverilog $(SEQ_IVFLAGS) -o $(SEQ_DIR)/smoke_rtl.vvp -s seq_smoke tb/seq_smoke.sv rtl/seq.sv \
-	  >$(SEQ_DIR)/smoke_rtl.iverilog.log 2>&1 || (cat $(SEQ_DIR)/smoke_rtl.iverilog.log; exit 1)
-	vvp -n $(SEQ_DIR)/smoke_rtl.vvp
-
-seq_smoke_gate: tb/seq_smoke.sv $(SEQ_DIR)/seq.v
-	iverilog $(SEQ_IVFLAGS) -o $(SEQ_DIR)/smoke_gate.vvp -s seq_smoke tb/seq_smoke.sv $(SEQ_DIR)/seq.v $(SEQ_CELLV) \
-	  >$(SEQ_DIR)/smoke_gate.iverilog.log 2>&1 || (cat $(SEQ_DIR)/smoke_gate.iverilog.log; exit 1)
-	vvp -n $(SEQ_DIR)/smoke_gate.vvp
+# The sequencer's bench, as signoff runs it (bench seq_tb): prints failures = N and unknown_outputs = N.
+seq_tb: seq
+	python3 benches/seq_tb.py

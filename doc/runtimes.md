@@ -74,3 +74,24 @@ every corner (architecture, R16 and R17); it stands in signoff/pending (ci_budge
 
 The figures are CPU times of runs that shared eight cores with seven others: single-core runs on an
 idle machine are somewhat shorter.
+
+## The sequencer's bench (seq_tb)
+
+`python3 benches/seq_tb.py`, as signoff runs it (bench seq_tb; `make seq_tb` runs it alone), on this
+project's 8-core machine on 2026-12-21 at 19:46, beside other jobs (load average 3 to 4), one process
+at a time, FARM_NGSPICE=0 (the bench runs no ngspice): 37 s of wall time, 36 s of user CPU. Each
+run's time is its compile (iverilog) and its run (vvp), as the script prints it:
+
+| run | what runs | time |
+|---|---|---|
+| bench_rtl | tb/seq_tb.sv around the model with rtl/seq.sv: 644 us simulated, 4183 checks | 6.2 s |
+| bench_gate | the same with build/seq/seq.v and the kit's cell models | 13.6 s |
+| reset_rtl | tb/seq_reset.sv, 324 instances of rtl/seq.sv | 2.5 s |
+| reset_gate | the same with build/seq/seq.v (324 x 152 cells; about 6 s of it is the compile) | 14.7 s |
+
+Two more runs, `make seq_tb` and `signoff sim signoff/orislicedrive.toml seq_tb`, took about 28 and 30 s. The gate-level bench takes
+longer with the model as it stands than it would with the model's faults M1 and M2 fixed (5.2 s in
+a scratch copy of the model with them fixed, doc/failures.md): while both devices of a slice are on,
+the model's integrator never rests. The bench sets the model's integration step to 20 ps; at the
+model's own 1 ps, vvp alone took 110 s (RTL) and 165 s (gate level), with the same checks failing
+and the same messages but for the depth of one dip (0.505 V at 1 ps, 0.567 V at 20 ps).
