@@ -156,34 +156,50 @@ module orislicedrive_model (
   always @(posedge CCLK) CMP <= #(t_cmp * 1e9) (i_test_ua > ith_ua);
 
   // ---------------- drive: gate of each segment ----------------
-  // on[i]: the slice's pull-up is asked for (EN and PWM high, not in TEST); the device events
-  // follow it at the front end's delays.
+  // on[i]: the slice's pull-up is asked for (EN and PWM high, not in TEST). The device events follow
+  // each change of it (or of TST) at the front end's delays. A device turns off whenever its turn-off
+  // lands; a start lands only if no later change has come since (a pulse shorter than the delays is
+  // lost, as in the front end) and the other device is off (the slice's interlock); the force only
+  // if TST is still high.
   wire [3:0] on = en & {4{PWM}} & ~tst;
   logic [3:0] pu_on = 4'b0000;   // pull-up driven (its gate drive ramping up or full)
   logic [3:0] pd_on = 4'b1111;   // pull-down driven
   logic [3:0] force_on = 4'b0000;
+  int  gen[4] = '{0, 0, 0, 0};   // changes of each slice's command so far
   real t_cmd[4];                 // time of the command edge behind each segment's current edge
 
+  task automatic pd_off_at(input int i, input int g, input real d);
+    #(d * 1e9) if (gen[i] == g) pd_on[i] = 1'b0;
+  endtask
+  task automatic pu_start_at(input int i, input int g, input real d);
+    #(d * 1e9) if (gen[i] == g && on[i] && !pd_on[i]) pu_on[i] = 1'b1;
+  endtask
+  task automatic pu_off_at(input int i, input real d);
+    #(d * 1e9) if (!on[i]) pu_on[i] = 1'b0;
+  endtask
+  task automatic pd_start_at(input int i, input int g, input real d);
+    #(d * 1e9) if (gen[i] == g && !on[i] && !tst[i] && !pu_on[i]) pd_on[i] = 1'b1;
+  endtask
+  task automatic force_at(input int i, input int g, input real d);
+    #(d * 1e9) if (gen[i] == g && tst[i]) force_on[i] = 1'b1;
+  endtask
+
   for (genvar i = 0; i < 4; i++) begin : g_cmd
-    always @(on[i]) begin
+    always @(on[i] or tst[i]) begin
+      gen[i] = gen[i] + 1;
       t_cmd[i] = $realtime * 1e-9;
-      if (on[i]) begin
-        pd_on[i] <= #(td_pdoff_r * 1e9) 1'b0;
-        pu_on[i] <= #(td_puon_r * 1e9) 1'b1;
-      end else begin
-        pu_on[i] <= #(td_puoff_f * 1e9) 1'b0;
-        if (!tst[i]) pd_on[i] <= #(td_pdon_f * 1e9) 1'b1;
-      end
-    end
-    // TEST: both devices off at once, the gate forced t_force later; out of TEST the slice is OFF.
-    always @(tst[i]) begin
       if (tst[i]) begin
-        pd_on[i] <= 1'b0;
-        pu_on[i] <= 1'b0;
-        force_on[i] <= #(t_force * 1e9) 1'b1;
+        // TEST: both devices off at once, the gate forced t_force later
+        pd_on[i] = 1'b0;
+        pu_on[i] = 1'b0;
+        fork force_at(i, gen[i], t_force); join_none
       end else begin
-        force_on[i] <= 1'b0;
-        pd_on[i] <= #(td_pdon_f * 1e9) 1'b1;
+        force_on[i] = 1'b0;
+        if (on[i]) begin
+          fork pd_off_at(i, gen[i], td_pdoff_r); pu_start_at(i, gen[i], td_puon_r); join_none
+        end else begin
+          fork pu_off_at(i, td_puoff_f); pd_start_at(i, gen[i], td_pdon_f); join_none
+        end
       end
     end
   end

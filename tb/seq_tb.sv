@@ -23,24 +23,21 @@
 // '=', so that the command bench reads exactly one figure. A run that does not reach its end (the
 // time-out below, in simulated time) stops with $fatal, so that no figure is printed.
 //
-// Listed misses: two cases fail on the model as it stands and count in failures (doc/failures.md,
-// "The model and the sequencer's bench"). Both come from the model's device events being transport
-// delays (nonblocking assignments with an intra-assignment delay), which a later command does not
-// cancel. They run last, each under a name that starts "listed miss":
-//   M1  an EN pulse shorter than 1.8 ns (the pull-up's start, 3.8 ns after the rise, lands after its
-//       stop, 2.0 ns after the fall): CODE 0 to 3 at 49 ns into the 50 ns PWM high leaves the pull-up
-//       and pull-down of slices 1-3 both on until 2.2 ns after the next PWM rise; TEST_EN falling
-//       0.5 ns before PWM falls, after a test at CODE 3, does the same to all four slices.
+// Cases of two faults this bench found in the model (doc/failures.md, "The model and the sequencer's
+// bench"), both mended there: its device events were transport delays, which a later command did not
+// cancel. They run last, each under a name that starts "model fault":
+//   M1  an EN pulse shorter than 1.8 ns: CODE 0 to 3 at 49 ns into the 50 ns PWM high left the
+//       pull-up and pull-down of slices 1-3 both on; TEST_EN falling 0.5 ns before PWM falls, after a
+//       test at CODE 3, did the same to all four slices.
 //   M2  TST high for less than t_force (400 ns): an abort at rise 6 (165 ns into CHARGE of segment 0)
-//       lets the force land after TST has fallen, and G0 stays at VFORCE with the slice OFF.
+//       let the force land after TST had fallen, and G0 stayed at VFORCE with the slice OFF.
 // In the gate-level run the zero-delay netlist also pulses an EN for zero time where two CODE bits
-// change at once, which shows M1 in some CODE-change cases. With a copy of the model whose starting
-// events check the command when they land, every case passes on both views.
+// change at once, which showed M1 in some CODE-change cases.
 //
-// +model_dt=S sets the model's integration step (its variable dt, 1 ps in the model) to S seconds;
+// +model_dt=S sets the model's integration step (its variable dt, 2 ps in the model) to S seconds;
 // the bench sets 20 ps unless told. The shortest time constant of the model's default parameters is
-// 36 ps (the pull-down's R_on, 20 ohm, times the gate capacitance below the plateau, 1.8 pF), against
-// which a 20 ps explicit step stays stable and without overshoot, and the bench judges the gates only
+// some 0.66 ns (the gate's 3 pF behind its 36 ohm and a driver of 18 mA at full swing, 183 ohm),
+// against which a 20 ps explicit step stays stable and without overshoot, and the bench judges the gates only
 // against 0.3 V, VFORCE and VDDH with nanoseconds of margin. A run at +model_dt=1e-12 takes about
 // twenty times as long; its result is recorded in doc/runtimes.md.
 `timescale 1ns / 1ps
@@ -81,7 +78,7 @@ module seq_tb;
   real vddh, vforce;  // read from the model once its parameters stand
 
   // ---------------- failures ----------------
-  int    failures = 0, checks = 0, listed = 0;
+  int    failures = 0, checks = 0, in_model_faults = 0;
   string scen = "power-on";
   bit    watch_x = 1'b0;  // outputs must be known from the end of the first reset
 
@@ -807,32 +804,32 @@ module seq_tb;
       end
     end
 
-    // ---- listed misses: cases that fail on the model as it stands (see the header) ----
-    begin : listed_misses
+    // ---- the cases of the model's faults M1 and M2 (see the header) ----
+    begin : model_fault_cases
       int failed_before;
       failed_before = failures;
-      test_from_reset("listed miss M1: CODE 0 to 3 at 49 ns into PWM high, MASK 0000",
+      test_from_reset("model fault M1: CODE 0 to 3 at 49 ns into PWM high, MASK 0000",
                       0.0, 0.0, 0.0, 0.0, 4'b0000, 20.0);
       end_test();
       code_change(0, 3, 49.0);
       // The same with TEST_EN falling 0.5 ns before PWM does, after a test (drive at CODE 3).
-      scen = "listed miss M1: TEST_EN low 0.5 ns before PWM falls, MASK 0000";
+      scen = "model fault M1: TEST_EN low 0.5 ns before PWM falls, MASK 0000";
       run_test(4'b0000, 30.0);
       @(posedge PWM);
       #(PWM_HALF - 0.5) TEST_EN = 1'b0;
       #(SETTLE);
       check(DONE === 1'b1 && en === 4'b1111, "TEST_EN low after the test: DONE and drive at once");
       drive_period(3);
-      scen = "listed miss M2: abort at rise 6 from reset";
+      scen = "model fault M2: abort at rise 6 from reset";
       reset_ip();
       set_code(3);
       set_leaks(20.0, 20.0, 20.0, 20.0);
       abort_at(6, 4'b1111);
-      scen = "test after the listed miss M2";
+      scen = "test after the model fault M2 case";
       set_leaks(0.0, 20.0, 0.0, 5.0);
       run_test(4'b0010, 50.0);
       end_test();
-      listed = failures - failed_before;
+      in_model_faults = failures - failed_before;
     end
 
     // ---- the end ----
@@ -841,8 +838,8 @@ module seq_tb;
     #(SETTLE);
     check(mask === 4'b0 && DONE === 1'b0 && en === 4'b0, "RST_N clears MASK and DONE at once");
     #(200.0);
-    $display("seq_tb: %0d checks, %0d failed (%0d in the listed misses), %.1f us simulated",
-             checks, failures, listed, $realtime / 1000.0);
+    $display("seq_tb: %0d checks, %0d failed (%0d in the model fault cases), %.1f us simulated",
+             checks, failures, in_model_faults, $realtime / 1000.0);
     $display("failures = %0d", failures);
     $finish;
   end

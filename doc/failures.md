@@ -301,34 +301,31 @@ cmp:
 
 ## The model and the sequencer's bench
 
-Found by the sequencer's bench (tb/seq_tb.sv) around the model (model/orislicedrive.sv), whose file
-belongs to the model's owner: reported there, not changed here. Both come from the model's device
-events being transport delays (nonblocking assignments with an intra-assignment delay), which a
-later command does not cancel. In a scratch copy of the model whose starting events check the
-command when they land (a pull-up starts only if its slice is still on and its pull-down off, a
-pull-down only if the slice is still off and its pull-up off, the force only if TST is still high),
-the bench gave 0 failures on the RTL and on the netlist.
+Found by the sequencer's bench (tb/seq_tb.sv) around the model (model/orislicedrive.sv). Both came
+from the model's device events being transport delays (nonblocking assignments with an
+intra-assignment delay), which a later command did not cancel. Fix, for both: each slice's command
+changes count up a number; a start lands only if no change came after it and the other device is off
+(the slice's own interlock does this in the circuit), the force only if TST is still high; a turn-off
+always lands. With it the bench gives 0 failures on the RTL and on the netlist; its cases stay in it,
+last, named "model fault".
 
-- **M1, open: an EN pulse shorter than 1.8 ns leaves both output devices of its slice on.** The
-  pull-up's start, 3.8 ns after the command's rise, lands after its stop, 2.0 ns after the fall; the
-  pull-down's start, 3.6 ns after the fall, then joins it. Case: MASK 0000, CODE 0 to 3 at 49 ns into
-  the 50 ns PWM high (1 ns before PWM falls): G1-G3 rise to 3.30 V, then sit at 1.01 V with both
+- **M1: an EN pulse shorter than 1.8 ns left both output devices of its slice on.** The
+  pull-up's start, 3.8 ns after the command's rise, landed after its stop, 2.0 ns after the fall; the
+  pull-down's start, 3.6 ns after the fall, then joined it. Case: MASK 0000, CODE 0 to 3 at 49 ns into
+  the 50 ns PWM high (1 ns before PWM falls): G1-G3 rose to 3.30 V, then sat at 1.01 V with both
   devices on for 98.6 ns, until 2.2 ns after the next PWM rise. TEST_EN falling 0.5 ns before PWM
-  falls, after a test at CODE 3, does the same to all four slices. In the gate-level run the zero-delay
+  falls, after a test at CODE 3, did the same to all four slices. In the gate-level run the zero-delay
   netlist pulses an EN for zero time where two CODE bits change at once (CODE 1 to 2, 2 to 1), which
-  the model takes as such a pulse: a deselected gate stays at 1.01 V, or a gate that stays selected
-  drops to 0.51 V (0.57 V at the bench's 20 ps step) and sits at 1.01 V. Fix, for the model's owner:
-  a start that checks the command when it lands, as in the scratch copy above (the slice's own
-  interlock does this in the circuit).
-- **M2, open: a TST pulse shorter than t_force (400 ns) leaves its gate forced with the slice OFF.**
-  The force scheduled at TST's rise lands after TST has fallen and holds the gate at VFORCE until TST
-  next falls. Case: an abort at TCLK rise 6 of a test from reset (TEST_EN falls 165 ns into CHARGE of
-  segment 0): G0 stays at 1.650 V with DONE low and nothing driving. Fix, for the model's owner: a
-  force that checks TST when it lands.
+  the model took as such a pulse.
+- **M2: a TST pulse shorter than t_force (400 ns) left its gate forced with the slice OFF.**
+  The force scheduled at TST's rise landed after TST had fallen and held the gate at VFORCE until TST
+  next fell. Case: an abort at TCLK rise 6 of a test from reset (TEST_EN falls 165 ns into CHARGE of
+  segment 0): G0 stayed at 1.650 V with DONE low and nothing driving.
 - **The model's 1 ps integration step made the bench slow**: each PWM period with gates switching
-  costs about 1500 steps of all four segments, 0.26 s of Icarus. Fix: the bench sets the model's step
-  to 20 ps (its shortest time constant is 36 ps); at 1 ps the same checks failed, with the same
-  messages but for the depth of one dip (doc/runtimes.md).
+  cost about 1500 steps of all four segments, 0.26 s of Icarus. Fix: the bench sets the model's step
+  to 20 ps (the shortest time constant of the model's default parameters is some 0.66 ns). At 1 ps, with
+  the model as it was before M1 and M2 were mended, the same checks failed with the same messages but
+  for the depth of one dip; the mended model was not run at 1 ps (doc/runtimes.md).
 - **Icarus 13 traps met on the way:** it stops with an assertion (elab_expr.cc) on a member of a
   packed struct read straight from an array element (the bench copies the element first); it refuses
   `return` in a function that a fork-join_none block calls (the bench's gate() assigns its name);
