@@ -6,7 +6,7 @@
 * (1.4 ns after PDON fell: at 0.4 ns the pull-down was still on at typical), each of the n gates takes a constant current i0 until it reaches VDDH (a gate-charge test: some
 * 10 pC, 0.7 ns), holds, and from 4.2 ns gives i0 back until it reaches 0 V; the current falls
 * smoothly to zero within some 10 mV of the rail. Written to qg.txt (wrdata, every time point, at
-* most 5 ps apart): time, V(G0) (g0) and the current into G0 (iq). benches/model.py supplies
+* most 10 ps apart): time, V(G0) (g0) and the current into G0 (iq). benches/model.py supplies
 * .param n, the models, the cells and the levels above them.
 
 .param i0=15m
@@ -41,7 +41,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(G0) i(vq0)
-tran 1p 5.3n 0 5p
+tran 1p 5.3n 0 10p
 let tend = time[length(time)-1]
 if tend < 5.29n
   echo "model qg: the transient stopped at $&tend s"
