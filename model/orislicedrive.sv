@@ -25,11 +25,15 @@
 //           starts at fixed delays from the edge, those of the front end (PWM level shifter,
 //           dead-time generator, tree and pre-drivers).
 //
-// Every parameter comes from block simulations of the transistors at one corner: benches/model.py
-// writes them to a file read with +model_params=FILE, lines "name value" in SI units (ipu_K, ipd_K
-// at V = K VDDH / 32, and qrNkK, qfNkK at V_i = K VDDH / 32, K = 0..32). Without the file the
-// defaults below stand: a linear 3 pF gate behind 36 ohm, driven by 18 mA devices, enough for logic
-// benches; the figures of a corner need its file.
+// The parameters of the drive and of the threshold come from block simulations of the transistors at
+// one corner: benches/model.py writes them to a file read with +model_params=FILE, lines "name value"
+// in SI units (ipu_K, ipd_K at V = K VDDH / 32, and qrNkK, qfNkK at V_i = K VDDH / 32, K = 0..32).
+// Two timing constants of the self-test are fixed design values, not simulated: t_force (under the
+// 0.5 us of CHARGE at 8 MHz, in which the settle bench brings the gate under test to VREF) and
+// t_cmp (under one TCLK cycle, within which the comparator answers: doc/crossings.md); no figure that
+// the model's bench compares depends on them. Without the file the defaults below stand: a linear
+// 3 pF gate behind 36 ohm, driven by 18 mA devices, enough for logic benches; the figures of a corner
+// need its file.
 //
 // With +model_report the model prints one line for each gate edge it makes:
 //   model_edge seg=I dir=rise|fall n=N t_cmd=T delay_s=D t1090_s=R
