@@ -31,19 +31,31 @@ Outputs: the four segment gates G[3:0], the fault mask MASK[3:0] and DONE.
 Blocks, ports and conventions: doc/blocks.md. Leaf cells are xschem schematics (xschem/), the levels
 above hand-written SPICE (spice/), the sequencer synthesisable SystemVerilog (rtl/seq.sv), the
 benches plain ngspice decks (benches/). The design review and its cases: doc/design_review.rst;
-design failures met on the way: doc/failures.md.
+design failures met on the way: doc/failures.md. The datasheet (pins, operating conditions,
+characteristics with their sources, curves, the model, and what changed from the silicon carbide
+design): doc/datasheet.md.
+
+A real-number SystemVerilog model of the IP, model/orislicedrive.sv, runs the sequencer's own RTL
+with the analog part as its equations (doc/blocks.md, Model): per code the delay and 10-90% rise and
+fall of each enabled gate, from each segment's leak the mask and DONE. Its parameters come from
+block runs at each corner (the bench model, benches/model.py), which also compares its rise time
+with the transistors'. The sequencer's self-checking bench (tb/seq_tb.sv) and reset test
+(tb/seq_reset.sv) run around it in Icarus, on the RTL and on the synthesised netlist; the sequencer's
+layout comes from the kit's stock OpenROAD flow (flow/).
 
 ## Results
 
-All figures below are from ngspice runs. fa, rsense and cmp are drawn (see Layout below), and every
+All figures below are from ngspice runs, but for the logic rows (Icarus) and the flow rows (OpenROAD). fa, rsense and cmp are drawn (see Layout below), and every
 bench simulates them as Magic extracts them from their GDS (capacitance only); the other leaf cells
 (ls_up, lvok, deadtime, slice, bias, ls_dn) and the sequencer's transistor netlist are schematics,
-every net with its estimated wiring capacitance (doc/blocks.md). Nothing comes from a model yet. The
+every net with its estimated wiring capacitance (doc/blocks.md); the model row compares the model
+with those transistors, and the logic and flow rows come from Icarus and OpenROAD. The
 offset and threshold rows, which the specification puts on extracted transistors, are met with fa,
 rsense and cmp extracted; bias (which sets I_B2 and I_B2') and the slice are schematics in those
 benches too, so signoff's table says "met on the schematic" for every row. Unless a cell says
-otherwise the figures come from one whole sign-off run (`bash .ci/run` in a clean clone, which runs
-`make test`) on this project's 8-core machine on 2026-12-21, at the locked corners (typ: tt 3.3/1.2 V
+otherwise the figures come from one whole sign-off run, R2 (`bash .ci/run` in a clean clone of commit
+3be585c, which runs `make test`, with the stock ngspice), on this project's 8-core machine on
+2026-12-21, at the locked corners (typ: tt 3.3/1.2 V
 25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast: ff 3.6/1.32 V -40 C,
 bcs).
 
@@ -60,18 +72,27 @@ bcs).
 | 20 uA flagged / 5 uA not, 8 samples | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | 8 of 8 / 8 of 8 | as above |
 | phase margin (>= 55 deg), leak 0/10/20 uA | 90.9-102.2 deg | 94.5-107.1 deg | 88.0-98.0 deg | 85.3-98.2 deg | loop bench with slice 0 in TEST ("no leak" is 1 nA; at fast the operating point converges by ngspice's transient fallback) |
 | power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW | | | | power bench |
+| model_rise: model.trise_err_pct (<= 15%), each code | 2.16-2.41% | 2.47-2.58% | 1.86-2.46% | 1.84-2.25% | model command bench: the model's parameters from block runs at the corner, against the drive path's transistors at each code (rise 0.760-0.761 ns at typ, model 0.742-0.744); also printed: falls within 5.1-12.1%, delays within 3.0% |
 | modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
 | powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | 0 | powerup bench (reltol 1e-4) |
 | settle.settle_mv (project row, <= 2 mV) | 0.099 mV | 0.385 mV | 0.097 mV | 0.016 mV | settle bench, FB from 0 V |
 | settle.slew_vus (project row, >= 6 V/us) | 14.6 | 13.1 | 13.1 | 16.3 | settle bench |
-| model, sequencer bench, flow rows | not built | | | | |
+| logic_bench: seq_tb.failures (0) | 0 | | | | seq_tb command bench in Icarus: tb/seq_tb.sv around the model, 4183 checks (every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high), on the RTL and the netlist |
+| logic_reset: seq_tb.unknown_outputs (0) | 0 | | | | same bench: tb/seq_reset.sv, 324 power-on combinations of the inputs, RTL and netlist |
+| flow_route: seq_flow.route_violations (0) | 0 | | | | seq_flow command bench: the kit's stock OpenROAD flow on seq (rtl/seq.sv read by slang), DRC and antenna check of the final layout with fill cells, and the router's own count; 183 cells, 2780 um2 |
+| flow_setup, flow_hold: seq_flow.setup_slack_ns, .hold_slack_ns (>= 0) | 18.03 ns, 0.13 ns | | | | same bench: worst of slow (setup) and fast (hold), OpenSTA one corner at a time on the final layout with the flow's extracted parasitics, TCLK 125 ns and a 5% derate |
 
 Before the blocks were drawn (the same benches on their schematics with estimated wire loads) the
 offset was 2.83 mV (sigma 0.88 mV), the threshold 9.81-10.25 uA, settle at most 0.321 mV and the
-phase margin 82.2-102.8 deg. Also printed, for the design review: the force amplifier's systematic
+phase margin 82.2-102.8 deg. The run before R2 (R1, commit 71020e1, with the model, logic and flow
+rows pending) gave every other row the same figures. Also printed, for the design review: the force amplifier's systematic
 offset (fa's own row below); the gates under test in the chip bench's last SENSE cycle within
-4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold and 2.5 mV at fast. The planted faults: fa's Miller capacitor at its old size (schematic and layout
-alike) fails the settle row, and an input-pair dummy of fa left floating fails fa's LVS. Crossings
+4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold and 2.5 mV at fast. The planted faults, each caught in R2: fa's Miller capacitor at its old size
+(schematic and layout alike) fails the settle row (4.08 mV at typ); an input-pair dummy of fa left
+floating fails fa's LVS; the gate straps estimated for 3 mm of wire instead of 300 um fail the
+model's row (19.99-23.51%), the transistors' rise slowing by a quarter while the model neglects the
+strap; the sequencer's drive selection counting masked segments too fails logic_bench (350 failed
+checks). Crossings
 beyond the locked corners: doc/crossings.md (one block, lvok, misses there). Run times:
 doc/runtimes.md.
 
@@ -104,13 +125,19 @@ the Debian packages the build uses):
     make typ     # builds every netlist, the sequencer and the layouts, runs the whole circuit at typical
                  # (the chip bench, the sequencer as transistors; about 30 min) and prints its figures
     make test    # builds, runs the project's own tests, then `signoff run` on each configuration
-                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; about 41 min
-                 # on 8 cores; doc/runtimes.md)
+                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; 53 min and
+                 # 319 processor-minutes on 8 cores in R2; doc/runtimes.md)
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges (doc/crossings.md).
+ranges (doc/crossings.md); `make seq_tb` runs the sequencer's bench and reset test alone, `make flow`
+the sequencer through the stock OpenROAD flow into build/flow/, and `make plots` draws the
+datasheet's curves (doc/curve_*.png) from a sign-off run's folder (PLOTS_FROM, default
+build/signoff/orislicedrive; PLOTS_RUN names the run), with matplotlib installed from PyPI into
+build/plots-venv.
 
 `signoff` is the project's sign-off tool, which the project needs and does not contain (`signoff
 help`). The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending with its reason; CI passes on it,
-but it is not a sign-off.
+but it is not a sign-off. In R2 every configuration ended SIGNOFF PASS, while signoff/pending still
+holds two of the project's own rows that no check of signoff judges: lvok's crossing and the CI
+budget (319 processor-minutes and 53 minutes against 230 and 40).

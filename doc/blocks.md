@@ -60,3 +60,22 @@ build/seq/seq.v (gate level) and build/seq/seq.spice (.subckt seq with those por
 its cells the kit's transistor netlists). Its layout comes from the kit's stock OpenROAD flow
 (flow/config.mk, flow/seq.sdc, run by flow/seq_flow.py: `make flow`, and the bench seq_flow), which
 synthesises rtl/seq.sv itself; the layout is judged there and is not simulated.
+
+## Model
+
+model/orislicedrive.sv, module orislicedrive_model: a real-number SystemVerilog model of the IP for
+Icarus. Ports: PWM, CODE0, CODE1, TEST_EN, TCLK, RST_N (logic), LEAK0_UA..LEAK3_UA (real: each
+segment's gate leak at the forced voltage, uA), G0..G3 (real: gate voltages), MASK0..MASK3, DONE.
+It instantiates rtl/seq.sv as it is; around it, the comparator flags the segment under test when its
+leak exceeds the threshold, the force loop holds a segment in TEST at VDDH/2, and each slice drives
+its gate by the equations in the model's header: the output devices' DC characteristics scaled by a
+linear gate-drive ramp, into the segment's gate resistance and gate-charge curve (per number of
+segments switching together), after the front end's delays. Its parameters come from block runs at
+one corner (benches/model.py, the bench model: benches/model/front.sp, iv.sp, zg.sp, qg.sp, sense.sp),
+which also runs the transistors' drive path at each code (benches/model/ref.sp) and prints
+model.trise_err_pct, one value a code. The model neglects the gate strap between a slice and its
+segment (1.2 ohm and 80 fF against the segment's own 36 ohm and some 3 pF): the planted fault
+tests/faults/gate_strap_3mm.patch makes it ten times longer, which the model's row catches.
+With +model_report it prints one line for each gate edge (delay and 10-90% time); tb/model_codes.sv
+drives it through a self-test and every code for the bench; tb/seq_tb.sv is the sequencer's bench
+around it.

@@ -1,45 +1,54 @@
 # Run times of the sign-off
 
-Processor time of each bench at each corner, from one whole sign-off run: `bash .ci/run` in a clean
-clone of the commit that drew fa, rsense and cmp into every bench (it runs `make test`: the project's
-own tests, then `signoff run` on signoff/cmp.toml, fa.toml, orislicedrive.toml and rsense.toml), on
-this project's 8-core machine on 2026-12-21 from 14:27, one ngspice thread a run and eight runs at
-once. Each figure is ngspice's own "Total analysis time" of the run's transient (`rusage time` in the
-deck; for thr, the sum over its steps), read from the run logs in build/signoff/orislicedrive/spec/.
-loop, offset and settle print no such line; their figures are from `signoff sim` runs and marked
-"about". The architecture budgets the whole of CI at 180 processor-minutes, so that it ends within
-about 100 minutes on a 2-core machine.
+Processor time of each bench at each corner, from one whole sign-off run, R2: `bash .ci/run` in a
+clean clone of commit 3be585c (the model, the sequencer's bench and flow, and the last planted faults
+in; it runs `make test`: the project's own tests, then `signoff run` on signoff/cmp.toml, fa.toml,
+orislicedrive.toml and rsense.toml), with FARM_NGSPICE=0 (the stock ngspice that CI runs), on this
+project's 8-core machine on 2026-12-21 from 20:00, one ngspice thread a run and eight runs at once.
+For the decks each figure is ngspice's own "Total analysis time" of the run's transient (`rusage
+time` in the deck; for thr, the sum over its steps), read from the run logs in
+build/signoff/orislicedrive/spec/. loop, settle and the command benches model, seq_tb and seq_flow
+print no such total: their figures are the wall time of each run from its first file to its last in
+its run folder (the runs are single-threaded but seq_flow, which runs the flow on 2 cores), marked
+"wall"; offset's samples are too short to time so, and its figure is from an earlier `signoff sim`
+run, marked "about". The architecture's CI row budgets the whole of `.ci/run` at 230
+processor-minutes and 40 minutes on 8 cores.
 
-| bench | typ | slow | slow_cold | fast | sum | budget | what runs, and its settings |
-|---|---|---|---|---|---|---|---|
-| chip | 28.2 min | 26.0 min | 28.5 min | 31.1 min | 113.8 min | 8 min a corner | whole circuit, sequencer as transistors, 11.35 us, gear, reltol 1e-4, KLU, 2 ns, a breakpoint every 1 us at the half microseconds |
-| thr | 11.7 min (8 samples, 36 steps) | 10.6 min (35 steps) | 13.4 min (35 steps) | 14.7 min (37 steps) | 50.4 min | 1.2 min a sample (38 min) | one 2.8 us self-test of G0 a step, sequencer in d_cosim, KLU, 5 ns |
-| modes | 9.9 min | 8.9 min | 9.7 min | 9.7 min | 38.2 min | 5 min a corner | 21.1 us, three tests, sequencer in d_cosim, KLU, 2 ns |
-| powerup | 4.0 min | 3.3 min | 13.0 min | 12.8 min | 33.1 min | 3 min a corner | 7 us, VDDL lost and ramped back, reltol 1e-4, 2 ns |
-| edges | 1.6 min | 1.3 min | 6.0 min | 4.7 min | 13.6 min | 3 min a corner | drive path, 2.2 us, 2 ns |
-| power | 2.1 min | | | | 2.1 min | 3 min | 2.5 us at code 3 |
-| loop | about 0.7 min | about 0.7 min | about 0.7 min | about 0.7 min | about 2.8 min | 4 min | three AC sweeps (42 s of wall time for the four corners at once in `signoff sim`) |
-| offset | about 1 min (30 samples) | | | | about 1 min | 10 min | a 4.5 us transient a sample |
-| settle, and the planted fault's reruns | about 0.1 min each | | | | about 0.8 min | | 5.25 us of the force loop |
-| drawn blocks: cmp.toml, fa.toml, rsense.toml | | | | | about 1.5 min | | DRC (KLayout, one thread) 8, 6 and 10 s; LVS and extraction 1 s each; own rows 11, 2 and 9 s of wall time (cmp_decide 9 s a corner; rsense_match 120 operating points); fa's layout fault 3 s |
-| **sum of the benches** | | | | | **about 257 min** | 180 | |
+| bench | typ | slow | slow_cold | fast | sum | what runs, and its settings |
+|---|---|---|---|---|---|---|
+| chip | 30.9 min | 28.2 min | 32.1 min | 34.0 min | 125.2 min | whole circuit, sequencer as transistors, 11.35 us, gear, reltol 1e-4, KLU, 2 ns, a breakpoint every 1 us at the half microseconds |
+| thr | 16.8 min (8 samples, 36 steps) | 15.7 min (35 steps) | 16.7 min (35 steps) | 17.5 min (37 steps) | 66.7 min | one 2.8 us self-test of G0 a step, sequencer in d_cosim, KLU, 5 ns |
+| modes | 10.2 min | 9.6 min | 10.2 min | 10.2 min | 40.2 min | 21.1 us, three tests, sequencer in d_cosim, KLU, 2 ns |
+| powerup | 4.4 min | 4.2 min | 12.3 min | 12.2 min | 33.1 min | 7 us, VDDL lost and ramped back, reltol 1e-4, 2 ns |
+| edges | 1.9 min | 1.7 min | 6.2 min | 4.8 min | 14.6 min | drive path, 2.2 us, 2 ns |
+| model | 1.5 min wall | 1.4 min wall | 4.5 min wall | 3.7 min wall | 11.1 min | block runs (front 0.35 us, iv, zg, sense, four gate-charge tests of 5.3 ns), the model in Icarus (some 5 s), the drive path's reference (0.65 us); front and reference alone: 1.0, 0.9, 4.0 and 3.2 min of analysis |
+| power | 1.9 min | | | | 1.9 min | 2.5 us at code 3 |
+| loop | 0.4 min wall | 0.2 min wall | 0.2 min wall | 0.7 min wall | 1.5 min | three AC sweeps |
+| offset | about 1 min (30 samples) | | | | about 1 min | a 4.5 us transient a sample |
+| settle | 0.1 min wall | 0.1 min wall | 0.1 min wall | 0.1 min wall | 0.4 min | 5.25 us of the force loop |
+| seq_tb | 1.0 min wall | | | | 1.0 min | Icarus: the bench around the model on the RTL (25.0 s) and the netlist (25.2 s), the reset test (1.9 and 7.8 s), compiles included |
+| seq_flow | 1.6 min wall | | | | about 3 min | the stock OpenROAD flow on 2 cores and its own timing at slow and fast (2.9 and 3.0 processor-minutes in two `signoff sim` runs) |
+| planted faults | | | | | about 12.5 min | 423 s of wall time: settle at four corners (fa's Miller capacitor), seq_tb (the drive selection), model at four corners (the gate straps, about 11 min) |
+| drawn blocks: cmp.toml, fa.toml, rsense.toml | | | | | about 1.5 min | DRC (KLayout, one thread) 9, 8 and 10 s; LVS and extraction 1 s each; own rows 11, 2 and 9 s of wall time; fa's layout fault 3 s |
+| **sum of the benches** | | | | | **about 314 min** | |
 
-The whole of `.ci/run` took 260 processor-minutes (15514 s of user and 67 s of system time) and 41.2
-minutes on the eight cores; on 2 cores it would take over two hours. A second run, of the commit
-that only moved the drawn blocks' corners into signoff/drawn.limits.toml, gave the same figures in
-270 processor-minutes and 42.9 minutes (chip 29.6, 27.2, 30.5 and 32.0 min): the times vary by some
-4% from run to run on this machine. The run before it, the same
-but for the chip bench's breakpoints (on the whole microseconds), took 221 processor-minutes and
-37.1 minutes, because its chip run at fast stopped at 8.05 us after 13 min (doc/failures.md). The
-last run before the layouts took 258 processor-minutes and 36.5 minutes: the extracted blocks cost
-little over all (chip 114 against 126 min, thr 50 against 52, but powerup 33 against 25 and edges 14
-against 10, most at slow_cold and fast).
+The whole of `.ci/run` took 319 processor-minutes (19031 s of user and 85 s of system time, from
+/usr/bin/time) and 52.9 minutes on the eight cores, against the 230 and 40 of the architecture's CI
+row; the build and the project's own tests take the remaining 5 or so. The new parts cost about 29
+processor-minutes: the model 11.1, its planted fault's reruns about 11, seq_tb 1 and its fault 1,
+seq_flow about 3. thr took 66.7 min for the same 143 steps that took 50.4 min (145 steps) in R1,
+and chip 125.2 against 113.8: the same decks and circuits; the cause of the difference was not
+looked into beyond that (the runs share the machine's memory with seven others). The wall time grew
+by 11.7 minutes: powerup at slow_cold and fast (12 min each) started 33 minutes into the IP's
+configuration, after the chip runs, and the planted faults (7 minutes) run after every bench.
 
-The flow bench seq_flow (the sequencer through the stock OpenROAD flow and its own timing at slow
-and fast, flow/seq_flow.py) was not in that run. Two runs of `signoff sim signoff/orislicedrive.toml
-seq_flow` on 2026-12-21, on this machine shared with other work, took 2.3 and 2.5 minutes of wall
-time and 2.9 and 3.0 processor-minutes (user and system time of the command and its children, from
-/usr/bin/time; the flow runs on 2 cores), with the same figures.
+R1, the run before (commit 71020e1 on 2026-12-21 from 14:27, the same benches but model, seq_tb and
+seq_flow, whose rows were pending), took 260 processor-minutes (15514 s of user and 67 s of system
+time) and 41.2 minutes; a second run of an earlier commit with the same circuits gave the same figures
+in 270 processor-minutes and 42.9 minutes. R1's benches: chip 28.2, 26.0, 28.5 and 31.1 min (113.8);
+thr 11.7, 10.6, 13.4 and 14.7 (50.4, 145 steps); modes 9.9, 8.9, 9.7 and 9.7 (38.2); powerup 4.0,
+3.3, 13.0 and 12.8 (33.1); edges 1.6, 1.3, 6.0 and 4.7 (13.6); power 2.1. The run before the
+layouts took 258 processor-minutes and 36.5 minutes.
 
 ## What changed, and what it saved
 
@@ -74,30 +83,30 @@ tried, none that reached the end lowered it further than KLU did. The PWM phase
 from 10 us to the end took 690 of 1781 s at typ in a plain run with KLU, and the edges bench, the
 same drive path, takes over 400 time points a PWM edge at reltol 1e-4 whether the source's edge is
 0.3 or 1 ns (at typ with KLU: 12240 against 12403 points in 2.2 us). With chip at about 30 min a corner, the
-four corners fill 114 of the 180 minutes before thr (50), modes (38) and the rest. The whole
-sign-off therefore stays over budget while the function rows run the sequencer as transistors at
-every corner (architecture, R16 and R17); it stands in signoff/pending (ci_budget).
+four corners fill 114-125 of the 230 minutes before thr (50-67), modes (38-40), powerup (33) and the
+rest (R1, R2). The whole sign-off therefore stays over budget while the function rows run the
+sequencer as transistors at every corner (architecture, R16 and R17) and chip, modes, powerup and thr
+keep their present length; the trims the architecture's CI row names (chip's drive phase, modes'
+and powerup's PWM, thr's probes) are not made yet. It stands in signoff/pending (ci_budget).
 
 The figures are CPU times of runs that shared eight cores with seven others: single-core runs on an
 idle machine are somewhat shorter.
 
 ## The sequencer's bench (seq_tb)
 
-`python3 benches/seq_tb.py`, as signoff runs it (bench seq_tb; `make seq_tb` runs it alone), on this
-project's 8-core machine on 2026-12-21 at 19:46, beside other jobs (load average 3 to 4), one process
-at a time, FARM_NGSPICE=0 (the bench runs no ngspice): 37 s of wall time, 36 s of user CPU. Each
-run's time is its compile (iverilog) and its run (vvp), as the script prints it:
+`python3 benches/seq_tb.py`, as signoff runs it (bench seq_tb; `make seq_tb` runs it alone). In R2
+it took 1.0 min of wall time; each run's time is its compile (iverilog) and its run (vvp), as the
+script prints it:
 
-| run | what runs | time |
-|---|---|---|
-| bench_rtl | tb/seq_tb.sv around the model with rtl/seq.sv: 644 us simulated, 4183 checks | 6.2 s |
-| bench_gate | the same with build/seq/seq.v and the kit's cell models | 13.6 s |
-| reset_rtl | tb/seq_reset.sv, 324 instances of rtl/seq.sv | 2.5 s |
-| reset_gate | the same with build/seq/seq.v (324 x 152 cells; about 6 s of it is the compile) | 14.7 s |
+| run | what runs | R2 | first runs |
+|---|---|---|---|
+| bench_rtl | tb/seq_tb.sv around the model with rtl/seq.sv: 644 us simulated, 4183 checks | 25.0 s | 6.2 s |
+| bench_gate | the same with build/seq/seq.v and the kit's cell models | 25.2 s | 13.6 s |
+| reset_rtl | tb/seq_reset.sv, 324 instances of rtl/seq.sv | 1.9 s | 2.5 s |
+| reset_gate | the same with build/seq/seq.v (324 x 152 cells; about 6 s of it is the compile) | 7.8 s | 14.7 s |
 
-Two more runs, `make seq_tb` and `signoff sim signoff/orislicedrive.toml seq_tb`, took about 28 and 30 s. The gate-level bench takes
-longer with the model as it stands than it would with the model's faults M1 and M2 fixed (5.2 s in
-a scratch copy of the model with them fixed, doc/failures.md): while both devices of a slice are on,
-the model's integrator never rests. The bench sets the model's integration step to 20 ps; at the
-model's own 1 ps, vvp alone took 110 s (RTL) and 165 s (gate level), with the same checks failing
-and the same messages but for the depth of one dip (0.505 V at 1 ps, 0.567 V at 20 ps).
+The first runs (on 2026-12-21 at 19:46, beside other jobs) had the model's first version, whose
+gates moved by a constant-capacitance equation and which had the faults M1 and M2 (doc/failures.md);
+the present model solves its drive current through the gate resistance at every step of a moving
+gate; the benches around it took two to four times as long in R2 (not profiled further). The bench sets the model's integration step to
+20 ps; at the first version's own 1 ps, vvp alone took 110 s (RTL) and 165 s (gate level).
