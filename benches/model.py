@@ -74,6 +74,13 @@ def read_columns(path, names):
     return columns
 
 
+def require_done(log, name):
+    """A deck that writes a table ends its log with 'model NAME: done' only when it wrote the table;
+    without that line the table may be missing or left from another run."""
+    if not re.search(rf"(?m)^model {re.escape(name)}: done\s*$", log):
+        raise BenchError(f"{name}: the deck did not end with 'model {name}: done'")
+
+
 def iv_tables(columns, vdd):
     """The pull-up's and pull-down's currents at V = k VDDH / NK, k = 0..NK, from iv.sp's sweep."""
     g, ipu, ipd = columns["g"], columns["ipu"], columns["ipd"]
@@ -262,7 +269,7 @@ def main():
 
     params = {"vddh": vdd, "vforce": vdd / 2}
     params.update(read_figures(deck("front"), ["td_pdoff_r", "td_puon_r", "tr_pu", "td_puoff_f", "td_pdon_f", "tr_pd"]))
-    deck("iv")
+    require_done(deck("iv"), "iv")
     ipu, ipd = iv_tables(read_columns(folder / "iv.txt", ["g", "ipu", "ipd"]), vdd)
     rg = read_figures(deck("zg"), ["rg"])["rg"]
     params["rg"] = rg
@@ -271,7 +278,9 @@ def main():
         params[f"ipu_{k}"] = ipu[k]
         params[f"ipd_{k}"] = ipd[k]
     for n in range(1, 5):
-        run_ngspice(folder, f"qg{n}", deck_text(root, "qg", header, netlist, f".param n={n}"))
+        # every n writes qg.txt afresh: the one of the n before must not stand in for it
+        (folder / "qg.txt").unlink(missing_ok=True)
+        require_done(run_ngspice(folder, f"qg{n}", deck_text(root, "qg", header, netlist, f".param n={n}")), "qg")
         (folder / f"qg{n}.txt").write_bytes((folder / "qg.txt").read_bytes())
         cols = read_columns(folder / f"qg{n}.txt", ["time", "g0", "iq"])
         for name, rising in (("qr", True), ("qf", False)):

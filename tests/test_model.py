@@ -23,6 +23,15 @@ class ReadFigures(unittest.TestCase):
             model.read_figures("rg = nanny\n", ["rg"])
 
 
+class RequireDone(unittest.TestCase):
+    def test_present_absent_other_deck(self):
+        model.require_done("noise\nmodel qg: done\n", "qg")
+        with self.assertRaises(model.BenchError):
+            model.require_done("model qg: the transient stopped at 3e-09 s\n", "qg")
+        with self.assertRaises(model.BenchError):
+            model.require_done("model iv: done\n", "qg")
+
+
 class ReadColumns(unittest.TestCase):
     def write(self, text):
         folder = tempfile.mkdtemp()

@@ -3,12 +3,16 @@
 * The bench load (four segments on one drain, pulled up to VDRN through 500 ohm) and four slices.
 * The first n slices are in DRIVE with both output devices off (PUON low; PDON high until 1.1 ns, so
 * that each gate starts at 0 V), the others OFF, holding their gates low as in the IP. From 2.5 ns
-* (1.4 ns after PDON fell: at 0.4 ns the pull-down was still on at typical), each of the n gates takes a constant current i0 until it reaches VDDH (a gate-charge test: some
-* 10 pC, 0.7 ns), holds, and from 4.2 ns gives i0 back until it reaches 0 V; the current falls
-* smoothly to zero within some 10 mV of the rail. Written to qg.txt (wrdata, every time point, at
+* (1.4 ns after PDON fell: at 0.4 ns the pull-down was still on at typical), each of the n gates
+* takes a constant current i0 until it reaches VDDH (a gate-charge test: some 10 pC, 0.7 ns), holds,
+* and from 4.2 ns gives i0 back until it reaches 0 V; the current falls smoothly to zero within some
+* 10 mV of the rail. Written to qg.txt (wrdata, every time point, at
 * most 10 ps apart): time, V(G0) (g0) and the current into G0 (iq). benches/model.py supplies
 * .param n, the models, the cells and the levels above them.
 
+* i0: about the pull-up's current at mid-swing (some 15 mA at typical), so that the drain moves on the
+* plateau at about the rate it does in the drive; the curve is read behind the gate resistance, which
+* takes out most of what the rate changes.
 .param i0=15m
 .param i1={n >= 2 ? i0 : 0} i2={n >= 3 ? i0 : 0} i3={n >= 4 ? i0 : 0}
 .param en1={n >= 2 ? vdd : 0} en2={n >= 3 ? vdd : 0} en3={n >= 4 ? vdd : 0}
@@ -26,6 +30,7 @@ xs0 LO PDN EN0 LO LO FB G0 VDDH 0 slice
 xs1 LO PDN EN1 LO LO FB G1 VDDH 0 slice
 xs2 LO PDN EN2 LO LO FB G2 VDDH 0 slice
 xs3 LO PDN EN3 LO LO FB G3 VDDH 0 slice
+* The force bus idle at 0 V through 1 Mohm: the test switches stay open.
 rfb FB 0 1meg
 xload G0 G1 G2 G3 VDRN 0 bench_load
 vup up 0 pwl(0 0 2.5n 0 2.55n 1 4n 1 4.05n 0)
