@@ -1,10 +1,13 @@
 * model front: from a PWM edge to the output devices' gate drives (the model's delays and ramps)
 *
 * The drive path below the sequencer (osd_core, every block of it as in the IP), its supplies up by
-* 60 ns, all four slices enabled, PWM at 10 MHz through 500 ohm from 0.15 us; the segment gates held at VDDH/2 by a source, so that the
-* pre-drivers see a fixed output and the times depend on the front end alone. Slice 0 is measured
-* on the second PWM period (the first, 90 ns after the supplies, comes some 1 ns late at typical). A device counts as on when |Vgs| > 0.3 V (the architecture's rule), and
-* its gate drive as full when its gate is within 10% of the rail. Printed (seconds):
+* 60 ns, all four slices enabled, PWM at 10 MHz through 500 ohm from 0.15 us; the segment gates held
+* at VDDH/2 by a source (a measurement stimulus, not the IP's load), so that the pre-drivers see a
+* fixed output and the times depend on the front end alone; the segments' Miller charge back into the
+* pull-up's gate is thus not in these times. Slice 0 is measured on the second PWM period (the first,
+* 90 ns after the supplies, comes some 1 ns late at typical). A device counts as on when |Vgs| > 0.3 V
+* (the architecture's rule), and its gate drive as full when its gate is within 10% of the rail.
+* Printed (seconds):
 *   td_pdoff_r  PWM rise (VDDL/2) to the pull-down off      td_puon_r   ... to the pull-up starting
 *   tr_pu       pull-up starting to its gate at 10% of VDDH
 *   td_puoff_f  PWM fall to the pull-up off                 td_pdon_f   ... to the pull-down starting
