@@ -1,8 +1,9 @@
 * chip: the whole circuit, the sequencer as transistors (figure chip.errors)
 *
 * VDDH comes up 1 us before VDDL; reset until 2 us; a self-test at TCLK 8 MHz with leaks of
-* 0/20/5/0 uA on G0..G3, FB at 0 V when FEN rises; then PWM at 10 MHz, two periods at each CODE 0..3,
-* and one CODE change while PWM is high. Errors counted (each one 1):
+* 0/20/5/0 uA on G0..G3, FB at 0 V when FEN rises; then PWM at 10 MHz, one period at each CODE 0..3,
+* one CODE change while PWM is high and the period after it, TCLK still running (the drive with the
+* clock left on). Errors counted (each one 1):
 *   - DONE not high 64 TCLK cycles (8 us) after TEST_EN rose;
 *   - each MASK bit that differs from 4'b0010 (only G1 flagged);
 *   - before TEST_EN rises (power-up and reset), each gate that exceeds 0.3 V;
@@ -10,8 +11,8 @@
 *     off (a gate under test sits at VREF by design: that is the test);
 *   - in the last SENSE cycle of each segment's test (50 ns before CCLK rises), each gate under test
 *     that is not within 50 mV of VREF;
-*   - each (code, segment) whose gate does not swing below 10% and above 90% of VDDH over the two
-*     PWM periods of its code window when it should, or exceeds 0.3 V when it should not;
+*   - each (code, segment) whose gate does not swing below 10% and above 90% of VDDH over the PWM
+*     period of its code window when it should, or exceeds 0.3 V when it should not;
 *   - each slice whose pull-up and pull-down are both on (|Vgs| > 0.3 V) at any time in the run.
 * A measure that fails voids the run (signoff), so every window measure here is a max/min/find.
 
@@ -35,8 +36,9 @@ itref ITREF 0 pwl(0 0 0.1u 0 0.6u 10u)
 ritref ITREF 0 100meg
 
 * VDDL-level inputs, each through 500 ohm with 1 ns (clock, reset, test enable) or 0.3 ns (PWM)
-* edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us, TEST_EN is high 2.1-10.15 us, PWM
-* runs at 10 MHz from 10.3 us.
+* edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us to the end, TEST_EN is high
+* 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us (rises at 10.3, 10.4, ... 10.8 us; the run ends at
+* the fall at 10.85 us).
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rrst rst_s RST_N 500
 vtclk tclk_s 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n)
@@ -45,11 +47,11 @@ vten ten_s 0 pwl(0 0 2.1u 0 2.101u {vddl} 10.15u {vddl} 10.151u 0)
 rten ten_s TEST_EN 500
 vpwm pwm_s 0 pulse(0 {vddl} 10.3u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
-* CODE (changed 25 ns after a PWM fall): 0 until 10.475 us, 1, 2 from 10.675, 3 from 10.875, then 1
-* at 11.125 us while PWM is high (11.1-11.15 us).
-vc0 c0_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.675u {vddl} 10.676u 0 10.875u 0 10.876u {vddl})
+* CODE (changed 25 ns after a PWM fall): 0 until 10.375 us, 1, 2 from 10.475, 3 from 10.575, then 1
+* at 10.725 us while PWM is high (10.7-10.75 us).
+vc0 c0_s 0 pwl(0 0 10.375u 0 10.376u {vddl} 10.475u {vddl} 10.476u 0 10.575u 0 10.576u {vddl})
 rc0 c0_s CODE0 500
-vc1 c1_s 0 pwl(0 0 10.675u 0 10.676u {vddl} 11.125u {vddl} 11.126u 0)
+vc1 c1_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.725u {vddl} 10.726u 0)
 rc1 c1_s CODE1 500
 
 * Pins: 20 fF each of pad, ESD and wiring.
@@ -82,14 +84,10 @@ save v(xdut.xc.tst_h0) v(xdut.xc.tst_h1) v(xdut.xc.tst_h2) v(xdut.xc.tst_h3) v(x
 save v(xdut.xc.xfl.vref)
 save v(xdut.xc.xs0.gp) v(xdut.xc.xs1.gp) v(xdut.xc.xs2.gp) v(xdut.xc.xs3.gp)
 save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
-* The sequencer's transistors stop ngspice at TCLK edges at the default reltol, at every corner tried
-* (doc/failures.md); reltol 1e-4 carries this deck to its end. With the Sparse solver slow_cold had
-* not finished in 90 min; with KLU every corner ends in about 30 min of CPU (doc/runtimes.md).
+* reltol 1e-4 for the transistor sequencer: looser settings stopped at TCLK edges or ended with a
+* flop flipped (doc/failures.md). KLU: Sparse had not finished slow_cold in 90 min.
 option reltol=1e-4 klu
-* A breakpoint every 1 us, at the half microseconds (a stop and a resume). Without breakpoints this
-* deck stopped at a TCLK edge at fast (9.05 us); with them on the whole microseconds it stopped at
-* fast at 8.05 us once fa, rsense and cmp were extracted; on the half microseconds it reached its end
-* at all four corners. Where a run stops is set by its time grid (doc/failures.md).
+* Breakpoints at the half microseconds, with which the run ends at every corner (doc/failures.md).
 stop when time = 0.5u
 stop when time = 1.5u
 stop when time = 2.5u
@@ -101,14 +99,14 @@ stop when time = 7.5u
 stop when time = 8.5u
 stop when time = 9.5u
 stop when time = 10.5u
-tran 0.1n 11.35u 0 2n
+tran 0.1n 10.85u 0 2n
 repeat 11
   resume
 end
 rusage time
 * Every figure only from a transient that reached its end (a partial waveform gives none).
 let tend = time[length(time)-1]
-if tend < 11.34u
+if tend < 10.84u
   echo "chip: the transient stopped at $&tend s; no figure"
 else
 
@@ -171,10 +169,10 @@ foreach s 0 1 2 3
   let k = k + 1
 end
 
-* Drive: windows of the two PWM periods of each code; one window after the change while high.
+* Drive: a window of one PWM period at each code; one from the fall after the change while high.
 * Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, then code 1 {0,2}.
-compose wstart values 10.28u 10.48u 10.68u 10.88u 11.15u
-compose wstop  values 10.48u 10.68u 10.88u 11.08u 11.35u
+compose wstart values 10.28u 10.38u 10.48u 10.58u 10.75u
+compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.85u
 compose en_all values 1 0 0 0  1 0 1 0  1 0 1 1  1 0 1 1  1 0 1 0
 let w = 0
 foreach win 0 1 2 3 4
@@ -205,7 +203,7 @@ end
 * Cross-conduction: both output devices of a slice on at any time in the run.
 foreach s 0 1 2 3
   let both = (v(VDDH) - v(xdut.xc.xs{$s}.gp) gt 0.3) * (v(xdut.xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=11.35u
+  meas tran m_both integ both from=0 to=10.85u
   let both_ns = m_both*1e9
   echo "overlap_ns_s$s = $&both_ns"
   if m_both > 0

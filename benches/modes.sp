@@ -10,7 +10,8 @@
 *      (the synchroniser was not left stuck), DONE reads 0 until it ends, G1 is never forced (stays
 *      below 0.3 V) and keeps its bit, G3 is flagged: MASK 1010.
 *   D  TEST_EN lowered and raised: a third test; in the first SENSE phase TCLK stops and TEST_EN
-*      falls: every gate goes below 0.3 V at once, DONE stays 0 and nothing drives with PWM on.
+*      falls: every gate goes below 0.3 V at once, DONE stays 0 and nothing drives with PWM on
+*      (three PWM periods, 20.3-20.6 us, the end of the run).
 * Errors counted (each one 1): a gate above 0.3 V when nothing may drive it (power-up, phase B with
 * TEST_EN high, after the abort), a gate above 0.3 V for over 10 ns while its test switch is off
 * during a test, an enabled gate that does not swing 10-90%, a disabled one above 0.3 V, a DONE or
@@ -46,9 +47,17 @@ rrst rst_s RST_N 500
 vten ten_s 0 pwl(0 0 2.1u 0 2.101u {vddl} 10.2u {vddl} 10.201u 0 10.7u 0 10.701u {vddl} 11.2u {vddl}
 + 11.201u 0 12u 0 12.001u {vddl} 18.6u {vddl} 18.601u 0 18.7u 0 18.701u {vddl} 20.2u {vddl} 20.201u 0)
 rten ten_s TEST_EN 500
-* PWM at 10 MHz, 10.25-11.85 us and 20.3-21.1 us; CODE 3 throughout.
-vpw1 pw_a 0 pulse(0 {vddl} 10.25u 0.3n 0.3n 49.7n 100n 16)
-vpw2 pwm_s pw_a pulse(0 {vddl} 20.3u 0.3n 0.3n 49.7n 100n 8)
+* PWM at 10 MHz in three bursts, CODE 3 throughout; each burst covers what a check or a mode change
+* reads, and no check reads PWM in the tests or at 11.6-20.3 us.
+*   10.45-10.9 us: the first drive window (10.4-10.6 us, TCLK stopped), the TEST_EN rise at 10.70 us
+*     (PWM falls there: the enables and PWM_H change within a few ns, which the overlap integral reads)
+*     and the first period of the quiet window (10.8-11.2 us, TEST_EN high, TCLK stopped);
+*   11.15-11.6 us: the quiet window's last period, the TEST_EN fall at 11.20 us (as PWM falls) and the
+*     second drive window (11.4-11.6 us). The quiet window's state holds between (TCLK stopped);
+*   20.3-20.6 us: the window after the abort, to the end of the run.
+vpw1 pw_a 0 pulse(0 {vddl} 10.45u 0.3n 0.3n 49.7n 100n 5)
+vpw2 pw_b pw_a pulse(0 {vddl} 11.15u 0.3n 0.3n 49.7n 100n 5)
+vpw3 pwm_s pw_b pulse(0 {vddl} 20.3u 0.3n 0.3n 49.7n 100n 3)
 rpwm pwm_s PWM 500
 vcode CODE 0 {vddl}
 
@@ -88,16 +97,16 @@ save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
 * KLU: with the Sparse solver slow_cold and fast took 1.3 to 2.4 times as long (doc/failures.md). A
 * 5 ns maximum step stopped the run at fast in the last PWM burst (doc/failures.md): 2 ns.
 option klu
-tran 0.1n 21.1u 0 2n
+tran 0.1n 20.6u 0 2n
 rusage time
 let vh = vdd_c
 let vl = vddl_c
 let errors = 0
 
 * Nothing may drive: power-up and reset (0-2.1 us), TEST_EN high with TCLK stopped (10.8-11.2 us),
-* after the abort (20.3-21.1 us, PWM running).
+* after the abort (20.3-20.6 us, PWM running).
 compose q_from values 0 10.8u 20.3u
-compose q_to values 2.1u 11.2u 21.1u
+compose q_to values 2.1u 11.2u 20.6u
 let w = 0
 foreach win 0 1 2
   let t0 = q_from[$&w]
@@ -161,8 +170,8 @@ end
 
 * DONE and MASK at their check times: after the first test (10.1 us: 1, 0010), DONE right after each
 * TEST_EN rise (10.75 and 12.05 us: 0), after the second test (18.5 us: 1, 1010), after the abort
-* (21 us: DONE 0, MASK 1010).
-compose c_t values 10.1u 10.75u 12.05u 18.5u 21u
+* (20.58 us: DONE 0, MASK 1010).
+compose c_t values 10.1u 10.75u 12.05u 18.5u 20.58u
 compose c_done values 1 0 0 1 0
 compose c_mask values 0 1 0 0  0 1 0 0  0 1 0 0  0 1 0 1  0 1 0 1
 let w = 0
@@ -191,7 +200,7 @@ end
 * Cross-conduction at any time.
 foreach s 0 1 2 3
   let both = (v(VDDH) - v(xc.xs{$s}.gp) gt 0.3) * (v(xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=21.1u
+  meas tran m_both integ both from=0 to=20.6u
   if m_both > 0
     let errors = errors + 1
     echo "modes: slice $s cross-conducts"
@@ -201,7 +210,7 @@ end
 * Printed only when the transient reached its end: a run that ngspice stopped early gives no figure
 * (the counts above would be of a partial waveform).
 let tend = time[length(time)-1]
-if tend < 21.09u
+if tend < 20.59u
   echo "modes: the transient stopped at $&tend s; no figure"
 else
   echo "errors = $&errors"

@@ -256,6 +256,16 @@ cmp:
   tolerances, by that comparison; the mechanism inside the sequencer was not traced. The case stays as the chip bench at fast (the
   function row), which at reltol 1e-4 passes WARM and the whole test with errors = 0 (sign-off run);
   no bench runs at those loose settings.
+- **A finished run can be wrong at the default reltol too: a mask flop flipped (G2).** The chip bench
+  at ngspice's default reltol, with every input of the sequencer written as a PWL with a corner every
+  0.1 ns along its 1 ns edges (so that the input edges do not stop the run), reached its end at ss,
+  125 C (typical supplies) with errors = 8: MASK1, written 1 at its WRITE edge at 6.05 us, fell to 0 at
+  7.73 us, just as CMPL fell with the next segment's decision while TCLK was high. No flop of the kit
+  changes state without a clock edge; the same deck at reltol 1e-4 ended with errors 0. (Review of the
+  four-corner sign-off, G2; run outside the project's benches, not repeated here.) Cause: the
+  integration error of the transistor sequencer at the looser tolerance. Fix: every bench with the
+  sequencer as transistors (chip) keeps reltol 1e-4, and the cost trims of the sign-off shorten what
+  the benches simulate, never their tolerances.
 - **The power-up bench stopped at the IBIAS node at fast.** Attempts, each run at
   the four corners: (1) the first version started from initial conditions (uic) with every latch at
   1 and VDDH up, and never reached its end (over 27 min of CPU a corner, 27 us at 2 ns steps; its
