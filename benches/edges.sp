@@ -4,8 +4,9 @@
 * Starts from a finished test: the drive path below the sequencer (osd_core), its EN inputs driven as
 * the sequencer's output cells drive them (sg13g2_buf_2, transistors, on VDDL) for CODE 0..3 with all
 * four segments healthy; TST, FEN, BYP and CCLK held low by a tie cell. PWM at 10 MHz; each code runs
-* three periods, changed while PWM is low, and is measured in its last period. Every figure is printed
-* only when the transient reached its end.
+* two periods, changed while PWM is low, and is measured in its second (the first brings a newly
+* enabled slice's gate and the shared drain to their periodic state). Every figure is printed only
+* when the transient reached its end.
 *   trise_ns, tfall_ns  10-90% of each enabled gate, each code (every value printed)
 *   skew_ns             per edge and code 1..3, latest minus earliest 50% crossing of enabled gates
 *   dead_ns             per enabled slice and edge: on-going device turning on (|Vgs| = 0.3 V)
@@ -29,11 +30,11 @@ ritref ITREF 0 100meg
 * PWM through 500 ohm, 0.3 ns edges; first rise at 1 us.
 vpwm pwm_s 0 pulse(0 {vddl} 1u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
-* EN0 from 0.8 us (code 0); EN1 at 1.275 us (code 1); EN2 at 1.575 us; EN3 at 1.875 us.
+* EN0 from 0.8 us (code 0); EN1 at 1.175 us (code 1); EN2 at 1.375 us; EN3 at 1.575 us.
 ven0 en0_s 0 pwl(0 0 0.8u 0 0.801u {vddl})
-ven1 en1_s 0 pwl(0 0 1.275u 0 1.276u {vddl})
-ven2 en2_s 0 pwl(0 0 1.575u 0 1.576u {vddl})
-ven3 en3_s 0 pwl(0 0 1.875u 0 1.876u {vddl})
+ven1 en1_s 0 pwl(0 0 1.175u 0 1.176u {vddl})
+ven2 en2_s 0 pwl(0 0 1.375u 0 1.376u {vddl})
+ven3 en3_s 0 pwl(0 0 1.575u 0 1.576u {vddl})
 xben0 EN0 en0_s VDDL 0 sg13g2_buf_2
 xben1 EN1 en1_s VDDL 0 sg13g2_buf_2
 xben2 EN2 en2_s VDDL 0 sg13g2_buf_2
@@ -54,17 +55,17 @@ set num_threads=1
 save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(PWM) v(xc.pwm_h)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
-tran 0.02n 2.2u 0 2n
+tran 0.02n 1.8u 0 2n
 rusage time
 let tend = time[length(time)-1]
-if tend < 2.19u
+if tend < 1.79u
   echo "edges: the transient stopped at $&tend s; no figure"
 else
 let vh = vdd_c
 let vl = vddl_c
 
 * Code c is measured in the period starting at tp[c]: rise at tp, fall at tp + 50 ns.
-compose tp values 1.2u 1.5u 1.8u 2.1u
+compose tp values 1.1u 1.3u 1.5u 1.7u
 let c = 0
 foreach code 0 1 2 3
   let t0 = tp[$&c] - 5n
@@ -118,7 +119,7 @@ end
 let ovl = 0
 foreach seg 0 1 2 3
   let both = (v(VDDH) - v(xc.xs{$seg}.gp) gt 0.3) * (v(xc.xs{$seg}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=2.2u
+  meas tran m_both integ both from=0 to=1.8u
   let ovl = ovl + m_both
 end
 let ovl_ns = ovl*1e9

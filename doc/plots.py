@@ -22,7 +22,7 @@ import thr  # noqa: E402  (its reader of 'NAME = number' lines)
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # The PWM periods in which benches/edges.sp measures CODE 0..3: rise at TP, fall at TP + 50 ns.
-EDGES_TP_US = [1.2, 1.5, 1.8, 2.1]
+EDGES_TP_US = [1.1, 1.3, 1.5, 1.7]
 # The leaks of benches/loop.sp, in the order it runs them (its foreach), and the names of its files.
 LOOP_LEAKS = [("1e-9", "no leak (1 nA)"), ("10e-6", "10 uA"), ("20e-6", "20 uA")]
 # The specification's limits (signoff/orislicedrive.limits.toml), drawn as lines.
