@@ -232,8 +232,9 @@ what that run gave; "not run yet" means the covering run is written but its resu
        OP equal (doc/failures.md).
      - cmp's own row (signoff/cmp.toml: five decisions at +/-3 mV around REF, extracted, at every
        corner): 0 wrong. One-off decks at +/-1 and +/-0.5 mV decided right at the four corners; they
-       are not in the configuration. cmp's mismatch offset is run on the schematic only
-       (benches/blocks/cmp_offset.sp), and inside the threshold row with cmp extracted.
+       are not in the configuration. cmp's mismatch offset runs on the extracted cmp in its own
+       configuration too (row cmp_offset, benches/blocks/cmp_offset.sp, 20 samples at typ): see
+       doc/blocks.md; and inside the threshold row.
    * - L2
      - Segmenting RS and RR adds resistor heads: RS is 1.2% higher drawn than in one piece (20.17
        against 19.93 kohm at typ).

@@ -168,7 +168,8 @@ from a small imbalance, so its resolution time is sensitive to the integration's
 of the same deck with +/-0.3 mV at fast and ff_hot_low (not part of `make crossings`) gave the right
 answer at both steps (decision 16.2 / 18.0 ns and 40.5 / 42.6 ns).
 
-Offset under mismatch, benches/blocks/cmp_offset.sp at typ, 20 samples (the kit's mos_tt_mismatch,
+Offset under mismatch, benches/blocks/cmp_offset.sp as it then was (a ramp; it is now a search over
+nine decisions, run by signoff/cmp.toml on the extracted cmp: doc/blocks.md) at typ, 20 samples (the kit's mos_tt_mismatch,
 res/cap/hbt typ_mismatch, `.option seed=1` ... `seed=20`, one ngspice process a sample, the header
 written by hand as scripts/crossings.py writes it, with the _mismatch sections; not part of
 `make crossings`): SNS ramps from 20 mV below REF to 20 mV above at about 1 mV a decision, and vos_mv

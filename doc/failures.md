@@ -180,6 +180,19 @@ cmp:
   else changed) the probes stayed as written. Fix: the net is CMPL in every SPICE level and bench, and
   no net is named after a drawn block. The command's behaviour is recorded here, not changed.
 
+- **cmp's offset search stopped with 'timestep too small' as the comparator decided.** The search
+  (benches/blocks/cmp_offset.sp, nine or ten decisions a run on the extracted cmp under mismatch) at
+  ngspice's default reltol (1e-3): 4 of 150 runs stopped, each 16-36 ns after a clock's rise, with
+  ngspice naming a VDDL-side node that sat within 0.1 uV of 0 V (the clock buffer's inner node, ls_up's
+  input inverter); the one-decision ramp bench before it had not shown it. Tried on the stopped runs:
+  itl4 = 50 (still stopped), a 1 ns maximum step (another sample stopped), the search's feedback cut
+  after its last step (still stopped, so the bench's behavioural sources are not the cause). Fix:
+  reltol 1e-4 in that deck; three of the stopped runs, rerun so, reached their end, and so did 100 of
+  100 runs of the final deck. Cost: twice the run time.
+- **The offset search's decisions were not monotonic by a few uV.** In 3 of 90 runs (slow and fast)
+  the comparator decided 1 at a V(SNS) - V(REF) 7.5 to 26 uV above one it had decided 0, and the post
+  script, which demanded strict order, gave no figure. Fix: an inversion up to 0.1 mV (against an
+  offset sigma of about 2 mV) is taken, and the figure is the middle of the disputed span.
 - **A bench current source at 0 A leaves its node undefined.** With IBIAS from an ideal current source
   held at 0 until VDDH was up, the chip run stopped with 'timestep too small' during the VDDH ramp.
   Fix: the bench's IBIAS and ITREF sources ramp with VDDH and have 100 Mohm of output resistance.
