@@ -39,6 +39,69 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
 | cmp | INP INN CLK OUT VDDH VSS | StrongARM comparator, hv NMOS inputs, with SR latch: at CLK's rise OUT = (V(INP) > V(INN)), held until the next rise. In the chip INP=REF, INN=SNS: OUT=1 flags a leak |
 | ls_dn | IN OUT VDDL VSS | VDDH-level IN to VDDL-level OUT of the same polarity |
 
+## Drawn blocks: their own benches
+
+fa, rsense and cmp are drawn (layout/*.tcl); each has its own configuration (signoff/fa.toml,
+rsense.toml, cmp.toml) that runs DRC, LVS, the extraction and a short bench of the block alone on its
+extracted netlist. The blocks around it in those benches are schematics with the estimated wiring
+capacitance (build/xschem/*.spice), as the IP's benches simulate them.
+
+### fa (benches/blocks/fa_offset.sp, row fa_offset)
+
+fa alone in closed loop, as the force loop uses it: INN wired to OUT (FB), SNS fed from VDDH through
+RS (rppd, 20 kohm) and its 3.1 pF, FB loaded by I_B2, a 10 uA leak at VDDH/2 and 40 fF. The tail
+current and I_B2 come from the bias cell itself (its schematic), wired as in floop and fed by the
+IBIAS pin's 10 uA; its replica sink I_B2' takes its 10 uA from a replica of REF (RR from VDDH with the
+ITREF pin's 10 uA). No mismatch: the figure is fa's systematic offset |V(INN) - V(VREF)|, averaged
+over 3.5-4.5 us of a transient (limit 1 mV at every corner).
+
+| corner | fa_offset, bias cell (mV) | before: ideal 20 and 10 uA sinks (mV) | tail / I_B2 from bias (uA) |
+|---|---|---|---|
+| typ | 0.036 | 0.035 | 19.55 / 9.97 |
+| slow | 0.049 | 0.046 | 19.44 / 10.11 |
+| slow_cold | 0.049 | 0.051 | 19.19 / 9.58 |
+| fast | 0.025 | 0.026 | 19.68 / 9.80 |
+
+Runs: `signoff sim signoff/fa.toml fa_offset --corner C` of the deck before and after the change, on
+the extracted fa (the "before" column equals run R2's figures). `signoff run signoff/fa.toml` of
+commit 6718c3e with FARM_NGSPICE=0 (2026-12-21; SIGNOFF PASS, the planted floating dummy caught by
+LVS) gave the "bias cell" column again.
+
+### cmp (benches/blocks/cmp_decide.sp, row decide; benches/blocks/cmp_offset.sp, row cmp_offset)
+
+cmp_decide: five decisions at 3 mV either side of REF, at REF = VDDH - 0.4 V and VDDH - 0.2 V, CCLK from
+a standard cell through ls_up, OUT through ls_dn into a standard-cell input; no wrong decision at any
+corner in R2.
+
+cmp_offset: the offset under the kit's mismatch models, on the extracted cmp. The same surroundings,
+with rsense's drawn decoupling (3.1 pF on REF and SNS; cmp_decide still has 9.6 pF). A
+successive-approximation search over nine decisions moves SNS (a behavioural DAC behind RS, its RC lag
+cancelled) towards the level where the decision flips; the deck prints each decision and the post
+script benches/blocks/cmp_offset.py takes the middle of the bracket between the highest V(SNS) - V(REF)
+decided 1 and the lowest decided 0 (about 0.25 mV wide; decisions inverted by up to 0.1 mV are taken,
+doc/failures.md). One run is about 10 s of ngspice (reltol 1e-4). The row: 20 samples (seeds 1-20) at
+typ, statistic mean +/- 3 sigma within +/-15 mV (architecture: |mean| + 3 sigma <= 15 mV). Without
+mismatch the search gives -0.32 mV at typ.
+
+Figures on the **extracted** cmp, from `signoff sim signoff/cmp.toml cmp_offset --corner C` with
+FARM_NGSPICE=0 (30 samples at typ and slow, 20 at slow_cold and fast; seeds 1 to N); the mean and
+sigma are worked out by hand from the mean +/- 3 sigma that signoff prints. The row itself, in
+`signoff run signoff/cmp.toml` of commit 6718c3e with FARM_NGSPICE=0 (2026-12-21; SIGNOFF PASS):
+mean +/- 3 sigma from -5.39 to +5.81 mV at typ over seeds 1-20 (mean 0.21, sigma 1.87, abs(mean) + 3
+sigma 5.81 mV), about 3.6 processor-minutes of the run's 4.8.
+
+| corner | samples | mean (mV) | sigma (mV) | abs(mean) + 3 sigma (mV) | range of the samples (mV) |
+|---|---|---|---|---|---|
+| typ | 30 | 0.27 | 2.16 | 6.74 | -3.48 to 4.67 |
+| slow | 30 | 0.25 | 2.12 | 6.62 | -3.46 to 4.67 |
+| slow_cold | 20 | 0.20 | 1.84 | 5.73 | -2.57 to 4.46 |
+| fast | 20 | 0.21 | 1.97 | 6.13 | -2.98 to 4.92 |
+| typ, schematic | 20 | 0.26 | 1.90 | 5.97 | -4.88 to 2.68 |
+
+The schematic (build/xschem/sch/cmp.spice, estimated wiring capacitance) with the former ramp bench
+(9.6 pF decoupling, 1 mV a decision, 20 samples at typ; doc/crossings.md) gave mean +0.74 mV, sigma
+1.92 mV, 6.5 mV.
+
 ## Levels above (spice/)
 
 | subcircuit | file | ports |
