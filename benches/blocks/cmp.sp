@@ -4,10 +4,11 @@
 * as CMPL, which drives a standard-cell input (sg13g2_buf_1) and 10 fF of wiring, as the sequencer's
 * input. CCLK comes from a standard cell (sg13g2_buf_2, as the sequencer's output cells) through its
 * level shifter. REF and SNS are bench sources behind the sense nodes' impedance as rsense has it now:
-* 20 kohm rppd from the source, 9.6 pF cap_cmim to VDDH, plus 20 fF of wiring. REF sits at vdd - 0.4 V.
+* 20 kohm rppd from the source, 3.1 pF cap_cmim to VDDH as rsense draws CS and CR (2 x 32 x 32 um),
+* plus 20 fF of wiring. REF sits at vdd - 0.4 V.
 * Four decisions, CCLK high for 125 ns (one TCLK cycle at 8 MHz) from 2, 3, 4 and 5.5 us, each read
 * 240 ns after the clock's rise (the sequencer's write cycle): SNS = REF + 1 mV, REF - 1 mV, REF + 1 mV,
-* then SNS stepped to 0 V at 4.25 us (1.25 us, over six time constants, before the last clock).
+* then SNS stepped to 0 V at 4.25 us (1.25 us, some twenty time constants, before the last clock).
 * The whole transient runs twice, with a maximum time step of 2 ns and of 0.2 ns: a decision that
 * changes with the time step shows as a figure off its target in one of the two runs. Per run:
 *   out_p1mv   V(CMPL)/VDDL, SNS 1 mV above REF (no flag: <= 0.1), printed for decisions 1 and 3
@@ -35,15 +36,15 @@ vck ck_s 0 pwl(0 0 2u 0 2.0003u {vddl} 2.125u {vddl} 2.1253u 0
 xbck CCLK ck_s VDDL 0 sg13g2_buf_2
 xlc CCLK CCLK_H CCLKB_H 0 VDDL VDDH 0 ls_up
 
-* REF and SNS: sources behind 20 kohm rppd with 9.6 pF to VDDH (rsense's RR/RS and decoupling)
+* REF and SNS: sources behind 20 kohm rppd with 3.1 pF to VDDH (rsense's RR/RS and decoupling)
 vref refs 0 pwl(0 0 0.1u 0 1.1u {vdd-0.4})
 xrr refs REF 0 rppd w=2u l=154u m=1 b=0
-xcr REF VDDH cap_cmim w=40u l=40u m=4
+xcr REF VDDH cap_cmim w=32u l=32u m=2
 cwref REF 0 20f
 vsns snss 0 pwl(0 0 0.1u 0 1.1u {vdd-0.4+0.001} 2.25u {vdd-0.4+0.001} 2.2503u {vdd-0.4-0.001}
 + 3.25u {vdd-0.4-0.001} 3.2503u {vdd-0.4+0.001} 4.25u {vdd-0.4+0.001} 4.2503u 0)
 xrs snss SNS 0 rppd w=2u l=154u m=1 b=0
-xcs SNS VDDH cap_cmim w=40u l=40u m=4
+xcs SNS VDDH cap_cmim w=32u l=32u m=2
 cwsns SNS 0 20f
 
 xdut REF SNS CCLK_H COUT VDDH 0 cmp

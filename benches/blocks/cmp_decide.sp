@@ -6,11 +6,11 @@
 * a leak (V(SNS) < V(REF)). Surroundings as benches/blocks/cmp.sp: CCLK from a standard cell
 * (sg13g2_buf_2, as the sequencer's output cells) through its level shifter ls_up; OUT through ls_dn
 * as CMPL into a standard-cell input (sg13g2_buf_1) and 10 fF of wiring; REF and SNS are bench sources
-* behind rsense's impedance (20 kohm rppd, 9.6 pF cap_cmim to VDDH, 20 fF of wiring), so the
-* comparator's kickback lands where it does in the circuit.
+* behind rsense's impedance (20 kohm rppd, 3.1 pF cap_cmim to VDDH as rsense draws CS and CR (2 x 32 x
+* 32 um), 20 fF of wiring), so the comparator's kickback lands where it does in the circuit.
 * Five decisions, CCLK high for 125 ns (one TCLK cycle at 8 MHz), each read 240 ns after the clock's
-* rise (the sequencer's write cycle); each input step comes 1.25 us (six time constants of the sense
-* node) before its clock, right after the previous read:
+* rise (the sequencer's write cycle); each input step comes 1.25 us (some twenty time constants of the
+* sense node) before its clock, right after the previous read:
 *   clock 2.0 us  REF = vdd - 0.4 V, SNS = REF + 3 mV   CMPL must be 0
 *   clock 3.5 us  SNS = REF - 3 mV                      CMPL must be 1
 *   clock 5.0 us  SNS = REF + 3 mV                      CMPL must be 0
@@ -43,16 +43,16 @@ vck ck_s 0 pwl(0 0 2u 0 2.0003u {vddl} 2.125u {vddl} 2.1253u 0
 xbck CCLK ck_s VDDL 0 sg13g2_buf_2
 xlc CCLK CCLK_H CCLKB_H 0 VDDL VDDH 0 ls_up
 
-* REF and SNS: sources behind 20 kohm rppd with 9.6 pF to VDDH (rsense's RR/RS and decoupling)
+* REF and SNS: sources behind 20 kohm rppd with 3.1 pF to VDDH (rsense's RR/RS and decoupling)
 vref refs 0 pwl(0 0 0.1u 0 1.1u {vdd-0.4} 5.25u {vdd-0.4} 5.2503u {vdd-0.2})
 xrr refs REF 0 rppd w=2u l=154u m=1 b=0
-xcr REF VDDH cap_cmim w=40u l=40u m=4
+xcr REF VDDH cap_cmim w=32u l=32u m=2
 cwref REF 0 20f
 vsns snss 0 pwl(0 0 0.1u 0 1.1u {vdd-0.4+0.003} 2.25u {vdd-0.4+0.003} 2.2503u {vdd-0.4-0.003}
 + 3.75u {vdd-0.4-0.003} 3.7503u {vdd-0.4+0.003} 5.25u {vdd-0.4+0.003} 5.2503u {vdd-0.2-0.003}
 + 6.75u {vdd-0.2-0.003} 6.7503u {vdd-0.2+0.003})
 xrs snss SNS 0 rppd w=2u l=154u m=1 b=0
-xcs SNS VDDH cap_cmim w=40u l=40u m=4
+xcs SNS VDDH cap_cmim w=32u l=32u m=2
 cwsns SNS 0 20f
 
 xdut REF SNS CCLK_H COUT VDDH 0 cmp

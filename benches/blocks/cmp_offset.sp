@@ -2,13 +2,12 @@
 *
 * Run with the kit's mismatch models (a [[spec]] row with samples: one seed a run); the spread over the
 * samples is the comparator's offset (architecture: |mean| + 3 sigma <= 15 mV). Without mismatch the run
-* gives the systematic part. Surroundings as benches/blocks/cmp_decide.sp, but for the decoupling: REF at
-* vdd - 0.4 V and SNS from bench sources behind rsense's impedance as rsense has it (RS and RR: rppd w=2u
-* l=154u, 20 kohm; CS and CR: 2 x cap_cmim 32 x 32 um, 3.1 pF, to VDDH; 20 fF of wiring), so the
-* comparator's kickback lands where it does in the circuit (cmp_decide still carries the 9.6 pF of an
-* earlier rsense, which damps the kickback three times more); CCLK from a standard cell (sg13g2_buf_2)
-* through its level shifter ls_up, high for 125 ns (one TCLK cycle at 8 MHz), every 250 ns from 0.75 us
-* (the supplies ramp over 0.1-0.4 us); OUT through ls_dn as CMPL into a standard-cell input
+* gives the systematic part. Surroundings as benches/blocks/cmp_decide.sp: REF at vdd - 0.4 V and SNS
+* from bench sources behind rsense's impedance as rsense has it (RS and RR: rppd w=2u l=154u, 20 kohm;
+* CS and CR: 2 x cap_cmim 32 x 32 um, 3.1 pF, to VDDH; 20 fF of wiring), so the comparator's kickback
+* lands where it does in the circuit; CCLK from a standard cell (sg13g2_buf_2) through its level
+* shifter ls_up, high for 125 ns (one TCLK cycle at 8 MHz), every 250 ns from 0.75 us (the supplies
+* ramp over 0.1-0.4 us); OUT through ls_dn as CMPL into a standard-cell input
 * (sg13g2_buf_1) and 10 fF of wiring. As in floop: INP = REF, INN = SNS, CMPL = 1 flags SNS below REF
 * (plus the offset).
 *

@@ -74,7 +74,7 @@ a standard cell through ls_up, OUT through ls_dn into a standard-cell input; no 
 corner in R2.
 
 cmp_offset: the offset under the kit's mismatch models, on the extracted cmp. The same surroundings,
-with rsense's drawn decoupling (3.1 pF on REF and SNS; cmp_decide still has 9.6 pF). A
+with rsense's drawn decoupling (3.1 pF on REF and SNS, as cmp_decide has it since it was cut from 9.6 pF). A
 successive-approximation search over nine decisions moves SNS (a behavioural DAC behind RS, its RC lag
 cancelled) towards the level where the decision flips; the deck prints each decision and the post
 script benches/blocks/cmp_offset.py takes the middle of the bracket between the highest V(SNS) - V(REF)

@@ -139,7 +139,7 @@ test switch's R_on here is with its source at vdd/2 (VREF = VDDH/2), 381 ohm at 
 
 ## cmp + ls_dn (benches/blocks/cmp.sp, benches/blocks/cmp_offset.sp)
 
-REF at vdd - 0.4 V and SNS from bench sources behind 20 kohm rppd and 9.6 pF (as rsense has them);
+REF at vdd - 0.4 V and SNS from bench sources behind 20 kohm rppd and 9.6 pF (as rsense had them then; the decks now carry its drawn 3.1 pF, not rerun at the crossings);
 CCLK from a standard cell through ls_up, high for 125 ns (one TCLK cycle at 8 MHz); CMP loaded by a
 standard-cell input. Decisions read 240 ns after CCLK's rise, as V(CMP)/VDDL: SNS 1 mV above REF
 (twice, <= 0.1), 1 mV below (>= 0.9), SNS at 0 V (>= 0.9). The deck runs the whole transient twice,
