@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 LOW_UA, HIGH_UA, RESOLUTION_UA = 5.0, 20.0, 0.1
+# Steps of one resolution from the first search test before the step doubles. The trip lay within
+# 0.2 uA of the margin's zero in each of the 32 samples at the four corners (the comparator's offset,
+# some 0.1 uA rms); four unit steps cover 0.4 uA, and the doubling after them bounds a far trip's cost.
+UNIT_STEPS = 4
 
 
 class StepFailed(Exception):
@@ -32,28 +36,34 @@ def read_step(log):
     return int(mask), read_value(log, "margin_mv")
 
 
-def search(test, low=LOW_UA, high=HIGH_UA, resolution=RESOLUTION_UA):
+def search(test, low=LOW_UA, high=HIGH_UA, resolution=RESOLUTION_UA, unit_steps=UNIT_STEPS):
     """The figures from test(ileak_ua) -> (MASK0, margin_mv), one self-test at that leak.
 
-    Returns (flag_high, flag_low, trip_ua or None). The first probe sits at the zero of the line
-    through the two sense margins (V(REF) - V(SNS), nearly linear in the leak); each next one steps
-    away from the last, on the side MASK0 points to, by the resolution twice and then by twice the
-    step before, until MASK0 changes; bisection closes what is left."""
+    Returns (flag_high, flag_low, trip_ua or None), trip_ua the middle of the two tests at most the
+    resolution apart between which MASK0 flips. The first search test sits at the zero of the line
+    through the two end tests' sense margins (V(REF) - V(SNS), linear in the leak to about 0.02 uA).
+    The trip is off that zero by the comparator's offset, which no margin shows, so each next test
+    steps by the resolution from the last, on the side MASK0 points to (unit_steps times, then
+    doubling), and bisection closes a wider bracket."""
     flag_high, margin_high = test(high)
     flag_low, margin_low = test(low)
     if not (flag_high == 1 and flag_low == 0):
         return flag_high, flag_low, None
-    lo, hi = low, high
+    lo, hi = low, high          # the highest leak not flagged, the lowest flagged
     probe = (lo + hi) / 2
     if margin_high > margin_low:
         probe = low + (high - low) * (0 - margin_low) / (margin_high - margin_low)
     steps = 0
     while lo < probe < hi and hi - lo > resolution + 1e-9:
-        step = resolution * 2 ** max(0, steps - 1)
-        if test(probe)[0]:
-            hi, probe = probe, probe - step
+        flagged = test(probe)[0]
+        if flagged:
+            hi = probe
         else:
-            lo, probe = probe, probe + step
+            lo = probe
+        if lo > low and hi < high:
+            break               # MASK0 has flipped between two search tests
+        step = resolution * 2 ** max(0, steps + 1 - unit_steps)
+        probe = probe - step if flagged else probe + step
         steps += 1
     while hi - lo > resolution + 1e-9:
         middle = (lo + hi) / 2
@@ -113,6 +123,7 @@ def main():
         return bit, margin
 
     flag20, flag5, trip = search(test)
+    print(f"thr: {next(count)} tests", flush=True)
     print(f"flag20 = {flag20}")
     print(f"flag5 = {flag5}")
     if trip is None:

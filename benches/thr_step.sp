@@ -1,28 +1,36 @@
 * thr_step: one self-test of segment 0 at one leak, the sequencer acting (run by benches/thr.py)
 *
-* The analog blocks that test G0 as transistors (below: force loop, sense resistors, comparator, slice 0
-* and the bench load), the sequencer's synthesised netlist in Icarus through d_cosim with its output cells
-* as transistors (seq_cosim). A leak on G0 alone: a resistor to VSS of (VDDH/2)/ileak, which draws
-* ileak at the forced 1.65 V (scaled with VDDH). Powers up (0.05-0.25 us), resets until 0.35 us, raises
-* TEST_EN at 0.45 us; with TCLK at 8 MHz from 0.4 us, MASK0 is written at the 18th TCLK rise after
-* TEST_EN (2 synchroniser, the start, 2 warm-up, 4 charge, 8 sense, 1 compare): 2.65 us. MASK0 is read
-* at 2.75 us and printed as mask0 (1 = flagged). FB is at 0 V when FEN rises (fa holds it there). benches/thr.py supplies the models, the cells, .param ileak and the path
-* of the compiled sequencer, and includes this file.
+* The analog blocks that test G0 as transistors (below: force loop, sense resistors, comparator,
+* slice 0 and the bench load), the sequencer's synthesised netlist in Icarus through d_cosim with its
+* output cells as transistors (seq_cosim). A leak on G0 alone: a resistor to VSS of (VDDH/2)/ileak, which
+* draws ileak at the forced 1.65 V (scaled with VDDH). Powers up (0.02-0.12 us), resets until 0.15 us,
+* raises TEST_EN at 0.25 us; with TCLK at 8 MHz from 0.2 us, FEN rises at the third TCLK rise after
+* TEST_EN (0.575 us) and MASK0 is written at the 18th (2 synchroniser, the start, 2 warm-up, 4 charge,
+* 8 sense, 1 compare): 2.45 us. MASK0 is read at 2.50 us and printed as mask0 (1 = flagged); the run
+* ends at 2.51 us. FB is at 0 V when FEN rises (fa holds it there). benches/thr.py supplies the
+* models, the cells, .param ileak and the path of the compiled sequencer, and includes this file.
+* The prefix before TEST_EN is 0.2 us shorter than it was (supplies ramped in 0.1 us instead of
+* 0.2 us, reset released 0.2 us earlier) and the run ends 50 ns after MASK0 is written instead of 150 ns:
+* the test itself, from TEST_EN to MASK0, is unchanged (doc/failures.md, the threshold step's cost).
 
-vdh VDDH 0 pwl(0 0 0.05u 0 0.25u {vdd})
-vdl VDDL 0 pwl(0 0 0.05u 0 0.25u {vddl})
+vdh VDDH 0 pwl(0 0 0.02u 0 0.12u {vdd})
+vdl VDDL 0 pwl(0 0 0.02u 0 0.12u {vddl})
 vdrn VDRN 0 {vdd}
 * Bench currents: ideal sources with 100 Mohm of output resistance, ramped with VDDH.
-ibias VDDH IBIAS pwl(0 0 0.05u 0 0.25u 10u)
+ibias VDDH IBIAS pwl(0 0 0.02u 0 0.12u 10u)
 ribias VDDH IBIAS 100meg
-itref ITREF 0 pwl(0 0 0.05u 0 0.25u 10u)
+itref ITREF 0 pwl(0 0 0.02u 0 0.12u 10u)
 ritref ITREF 0 100meg
 
-vrst rst_s 0 pwl(0 0 0.35u 0 0.351u {vddl})
+vrst rst_s 0 pwl(0 0 0.15u 0 0.151u {vddl})
 rrst rst_s RST_N 500
-vtclk tclk_s 0 pulse(0 {vddl} 0.4u 1n 1n 61.5n 125n)
+* TCLK at 8 MHz with 10 ns edges, each edge's middle where the 1 ns edges had theirs (first rise at
+* 0.2005 us, high for 62.5 ns between the middles): every pulse corner is a breakpoint after which
+* ngspice restarts from a tenth of its step; in SENSE an edge cost about 27 time points at 1 ns, 21 at
+* 10 ns.
+vtclk tclk_s 0 pulse(0 {vddl} 195.5n 10n 10n 52.5n 125n)
 rtclk tclk_s TCLK 500
-vten ten_s 0 pwl(0 0 0.45u 0 0.451u {vddl})
+vten ten_s 0 pwl(0 0 0.25u 0 0.251u {vddl})
 rten ten_s TEST_EN 500
 vpwm PWM 0 0
 vcode CODE 0 0
@@ -78,24 +86,31 @@ rleak0 G0 0 {vdd/2/ileak}
 .control
 set num_threads=1
 save v(MASK0) v(ITREF) v(xfl.sns)
-* KLU and a 5 ns maximum step: at 10.05 uA these ran to the end at all four corners with the margin
-* within 5 uV of the 2 ns, Sparse runs, 6-41% faster (doc/failures.md). No PWM edge falls in this run.
-option klu
-tran 0.1n 2.8u 0 5n
+* KLU and a 5 ns maximum step: in the deck before (gear, 1 ns TCLK edges, 2.8 us) at 10.05 uA these
+* ran to the end at all four corners with the margin within 5 uV of the 2 ns, Sparse runs, 6-41%
+* faster (doc/failures.md). No PWM edge falls in this run.
+* Trapezoidal integration here (gear elsewhere, from signoff's options): with it, the 10 ns TCLK edges
+* and the shorter run, a step takes 28% fewer Newton iterations at typ than the deck before, MASK0 the
+* same and the margin within 25 uV at 63 of the 64 tests that bracket the 32 samples' trips at the
+* four corners (the other is in doc/failures.md, the trip's numerical scatter). ngspice holds trtol
+* at 1 in a deck with XSPICE devices; raising it (xtrtol 7) turned the comparator's slow decisions at
+* slow_cold wrong and is not used (doc/failures.md, the threshold step's cost).
+option klu method=trap
+tran 0.1n 2.51u 0 5n
 rusage time
 * Figures only from a transient that reached its end (thr.py fails the step when one is missing).
 let tend = time[length(time)-1]
-if tend < 2.79u
+if tend < 2.50u
   echo "thr_step: the transient stopped at $&tend s; no figure"
 else
-  meas tran m_mask find v(MASK0) at=2.75u
+  meas tran m_mask find v(MASK0) at=2.50u
   let bit = m_mask gt vddl_c/2
   echo "mask0 = $&bit"
-* The sense margin just before CCLK rises (2.525 us): V(REF) - V(SNS), positive for a leak above the
+* The sense margin 50 ns before CCLK rises (2.325 us): V(REF) - V(SNS), positive for a leak above the
 * sense path's own trip point (the comparator's offset aside). benches/thr.py uses it to place its
 * first probe.
-  meas tran m_ref find v(ITREF) at=2.475u
-  meas tran m_sns find v(xfl.sns) at=2.475u
+  meas tran m_ref find v(ITREF) at=2.275u
+  meas tran m_sns find v(xfl.sns) at=2.275u
   let margin = (m_ref - m_sns)*1000
   echo "margin_mv = $&margin"
 end

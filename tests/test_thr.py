@@ -36,11 +36,41 @@ class Search(unittest.TestCase):
 
     def test_probe_count_follows_the_offset_from_the_estimate(self):
         # The margin's zero at 10.37: a trip within one resolution of it, on either side, takes the
-        # two end tests and two probes; 0.15 above, one more; 0.35 below, four probes (steps of 0.1,
-        # 0.1 and 0.2) and one bisection.
-        for trip, count in ((10.40, 4), (10.30, 4), (10.52, 5), (10.02, 7)):
+        # two end tests and two search tests; 0.15 above, one more; 0.25 below, four search tests
+        # (steps of 0.1 from 10.37 down to 10.07); 0.35 below, five.
+        for trip, count in ((10.40, 4), (10.30, 4), (10.52, 5), (10.12, 6), (10.02, 7)):
             calls = self.check(trip, margin_zero=10.37)
             self.assertEqual(len(calls), count, f"trip {trip}: {calls}")
+
+    def test_comparator_offset_brackets_with_the_first_two_search_tests(self):
+        # MASK0 flips 0.06 uA above the margin's zero (the comparator's offset): the tests at 20, 5,
+        # then 10.37 (not flagged) and 10.47 (flagged), and the trip reported between them.
+        calls = []
+        flag20, flag5, found = thr.search(fake_test(10.43, margin_zero=10.37, calls=calls))
+        self.assertEqual((flag20, flag5), (1, 0))
+        self.assertEqual(len(calls), 4)
+        self.assertEqual(calls[:2], [20.0, 5.0])
+        self.assertAlmostEqual(calls[2], 10.37, places=9)
+        self.assertAlmostEqual(calls[3], 10.47, places=9)
+        self.assertAlmostEqual(found, 10.42, places=9)
+        # The same offset below the zero: 10.37 flagged, 10.27 not; the trip at 10.32.
+        calls = []
+        found = thr.search(fake_test(10.31, margin_zero=10.37, calls=calls))[2]
+        self.assertEqual(len(calls), 4)
+        self.assertAlmostEqual(calls[3], 10.27, places=9)
+        self.assertAlmostEqual(found, 10.32, places=9)
+
+    def test_far_trip_steps_four_times_then_doubles_then_bisects(self):
+        # Trip 1.29 uA above the margin's zero: search tests at 10.37, 10.47, 10.57, 10.67, 10.77
+        # (four unit steps), 10.97, 11.37 (steps of 0.2 and 0.4), 12.17 (0.8, flagged), then
+        # bisection at 11.77, 11.57 and 11.67: 13 tests, the trip between 11.57 and 11.67.
+        calls = []
+        found = thr.search(fake_test(11.66, margin_zero=10.37, calls=calls))[2]
+        expected = [20.0, 5.0, 10.37, 10.47, 10.57, 10.67, 10.77, 10.97, 11.37, 12.17, 11.77, 11.57, 11.67]
+        self.assertEqual(len(calls), len(expected), calls)
+        for got, want in zip(calls, expected):
+            self.assertAlmostEqual(got, want, places=9)
+        self.assertAlmostEqual(found, 11.62, places=9)
 
     def test_comparator_offset_moves_the_trip_not_the_estimate(self):
         # MASK0 flips 0.43 uA above the margin's zero: the result follows MASK0.

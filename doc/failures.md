@@ -291,6 +291,57 @@ cmp:
   with KLU; at slow_cold, Sparse took 22.0 min in a run beside the KLU ones (plain ngspice, seven to
   ten runs sharing the eight cores). Fix: chip, modes and the threshold step select KLU in their
   decks.
+- **The threshold step's cost (review R21): trims that failed or did not pay.** A step of the deck
+  before (2.8 us) took 2467 time points, 578 rejected, and 8522 Newton iterations at typ (sample 1,
+  10.03 uA); its time points by phase: power-up and reset to 0.45 us 384, the three TCLK cycles to
+  FEN 191, WARM 245, CHARGE 519, SENSE 632, COMPARE 168, WRITE to the end 328. In SENSE, where the
+  sequencer's outputs stand still, each TCLK cycle took about 79 points against 25 at the 5 ns
+  maximum step: each edge of the TCLK pulse is two breakpoints, after each of which ngspice restarts
+  from a tenth of its step. Tried, each on that step unless said:
+  (1) `.option trtol` 1, 7 or 20: the same run to the point, since ngspice sets trtol to 1 in any
+  deck with XSPICE devices ('Reducing trtol to 1 for xspice A devices').
+  (2) `.option xtrtol=7`, which overrides that: 37% fewer iterations alone, 45% with the trims kept,
+  the margin within 26 uV of the deck before at the tests that bracket every sample's trip at typ
+  and slow; but at slow_cold sample 1 MASK0 came out 1 at 10.118 uA and 0 at 10.218 uA (the deck
+  before: 0 and 1), CMPL rising 20 ns after CCLK_H and falling back 9 ns later, and typ sample 5
+  flipped at 9.997 uA. The comparator decides slowly near its trip (CMPL 30 ns after CCLK_H at
+  slow_cold with 4.6 mV of margin, at most 2.2 mV beyond its trip), and the looser truncation error
+  spoils that race. Not used.
+  (3) TCLK as a digital source (XSPICE d_source into d_cosim, no analog TCLK): no extra points at
+  TCLK edges at all (1344 points up to 2.65 us), but ngspice stopped there, at the MASK0 write, with
+  'time reversal (2.6505e-06->2.649923e-06) in Icarus Shim VPI': the analog step that held the
+  digital event was rejected after Icarus had run past it. Not used.
+  (4) A smooth TCLK (tanh of a sine, no breakpoints): with edges of about 1 ns, 2489 points and 890
+  rejected; with edges of about 10 ns in the new deck, more iterations than its pulse (6196 against
+  6154). Not used.
+  (5) The sequencer's ten unused output buffers (EN1-3, TST1-3, MASK1-3, DONE) taken out of the
+  step: no fewer iterations (6212 against 6154), and the margin moved from 0.124 to 1.046 mV (cause
+  not traced; their output nets were left with no device). Not used.
+  (6) The prefix shortened by 0.2 us saved some 15 time points: the supplies' ramp costs about 230
+  points, and the new step 1750-1784 whether the ramp takes 20, 50 or 100 ns; TEST_EN still needs
+  three TCLK cycles to start the test. Kept, as it does no harm. A 10 ns maximum step saved 3% of
+  the iterations: not used.
+  What paid, as committed: TCLK with 10 ns edges, their middles where the 1 ns edges had theirs (9%
+  fewer time points), the run ended 50 ns after MASK0 is written, at 2.51 us instead of 2.8 (6%),
+  and trapezoidal integration in this deck (18%): 1750 points and 6154 iterations at typ; 25-29%
+  fewer iterations at each corner and 28% less stock CPU a step (doc/runtimes.md). The margin stays
+  within 25 uV of the deck before (3 uV at typ, 2 at fast) and MASK0 the same at 63 of the 64 tests
+  that bracket the 32 samples' trips at the four corners (the other: next item); the whole bench at
+  the four corners gives every sample's trip within 0.0011 uA of the deck before, in the same
+  bracket, with the same 143 tests.
+  The search: its first search test sits at the margin's zero and brackets the trip with the next
+  one in 17 of the 32 samples; the others miss by 0.1-0.2 uA, the comparator's offset, which no
+  margin shows, so a fit through more margins cannot place the tests better (the margin at the first
+  search test is within 0.35 mV, 0.02 uA, of zero at every corner). The search now steps by the
+  resolution four times before doubling, which saves a test where a trip lies 0.2-0.3 uA from the
+  zero (none of the 32 does).
+- **The trip carries some 0.03 uA of numerical scatter at slow_cold.** At slow_cold sample 8 the
+  deck before flags 10.054 uA and not 10.044, the new deck flags 10.0765 and not 10.074, and the new
+  deck with a 4.9 ns maximum step instead of 5 flags 10.064 and 10.074: the slow decision (previous
+  item) moves with the time grid by some 0.5 mV of margin. So a trip within about 0.03 uA of a
+  search test can fall on either side of it, and the reported trip can move by the resolution from
+  one deck to another (in the whole bench it did not: the new deck flagged 10.0734 uA there). The
+  trips (9.92-10.22 uA) lie at least 1.78 uA inside the row's 8-12 uA.
 - **The whole circuit with four slices has no DC operating point at full supply** (the slices'
   interlock loops). Fix: every bench powers up from 0 V.
 - **Icarus's $isunknown flagged outputs that showed no x** in the sequencer's smoke bench (since

@@ -60,6 +60,19 @@ layouts took 258 processor-minutes and 36.5 minutes.
   the sense margin's zero and then steps out by the resolution: 145 steps over the 32 samples (4 to
   7 a sample; the search before took 4 to 6, once 9) and 52 min instead of 75.
 - powerup at reltol 1e-4, which it needs at fast (doc/failures.md): 25 min instead of about 10.
+- The threshold step trimmed (review R21, after R2): TCLK with 10 ns edges, the run ended 50 ns
+  after MASK0 is written (2.51 us instead of 2.8), trapezoidal integration, the prefix 0.2 us shorter
+  (doc/failures.md, the threshold step's cost). Stock ngspice (FARM_NGSPICE=0), the deck before and
+  the deck after side by side on two cores of the shared machine on 2026-12-21 (load about 7),
+  ngspice's 'Total analysis time' of the 20 uA test of sample 1 and the first search test of sample
+  5 at each corner: typ 35.0 and 36.7 s before, 29.2 and 26.3 after; slow 31.7 and 37.4, 24.7 and
+  20.9; slow_cold 37.9 and 38.6, 26.4 and 29.2; fast 32.7 and 41.7, 23.0 and 29.1; on average 36.5 s
+  before and 26.1 after (0.72), with 0.71-0.75 of the Newton iterations. The search takes the same
+  143 tests over the 32 samples as before (36, 35, 35 and 37; 4 a sample in 17 samples, 5 in the
+  others), and every trip is within 0.0011 uA of the one before. Scaled by 0.72, thr takes about 36
+  processor-minutes from R1's 50.4 and 48 from R2's 66.7; not yet measured in a whole sign-off run.
+  The machine was busier than in R1 and R2 (the step before took 36.5 s here against 28 s on
+  average in R2 and 21 s in R1), so the ratio carries over, not these seconds.
 - The chip bench's breakpoint every 1 us, with which it ends at every corner (doc/failures.md),
   costs little: 126 min over the four corners against 120 in the run without them, whose run at
   fast stopped at 9.05 us after 20 min.
