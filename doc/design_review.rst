@@ -131,7 +131,13 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - lvok's HOLD also forces every ls_up latch to its 0 state in VDDH, so release starts from 0.
      - powerup bench (a project row): every latch at 1, VDDL lost, then ramped back over 5 us. Result:
        powerup.errors 0 at all four corners (sign-off run; the deck runs at reltol 1e-4, without
-       which ngspice stopped at fast as HOLD clears every latch, doc/failures.md).
+       which ngspice stopped at fast as HOLD clears every latch, doc/failures.md). Since review R23
+       (PWM as bursts at chosen VDDL levels would miss lvok's release band) PWM runs at 10 MHz while
+       VDDL is between 0.5 and 1.0 V at every corner and nowhere else; the deck prints VDDL at lvok's
+       release and at each latch's last fall and counts an error when PWM was not running from the
+       release to the latest of them (tests/test_powerup.py runs its measurements on known edges).
+       Plain runs of that deck (stock ngspice): errors 0 at all four corners, lvok releasing at
+       VDDL 0.857, 0.795, 0.920 and 0.873 V at typ, slow, slow_cold and fast.
    * - S5
      - Aborting a test as TCLK stops leaves the segment under test forced on indefinitely (TST and FEN
        were registered behind the synchroniser).

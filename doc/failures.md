@@ -280,6 +280,24 @@ cmp:
   at the same point (KLU after 9 min of CPU). Fix: reltol 1e-4 in the deck, as in the chip bench:
   errors 0 at all four corners (3.6, 3.7, 8.0 and 6.9 min of CPU at typ, slow, slow_cold, fast,
   plain ngspice on the bench as committed).
+- **The power-up bench's trim (review R23): KLU and a 5 ns maximum step stopped it; a gate check
+  started too early.** PWM now runs only while VDDL is between 0.5 and 1.0 V, and the quiet stretches
+  are shorter (VDDL lost at 0.8 us, the ramp from 1.1 to 6.1 us, the end at 6.3 us). Tried on the way
+  (plain runs, stock ngspice): (1) the ramp from 1.0 us with the gate check from there: 4 errors at
+  slow, every gate at 1.50 V at 1.0 us, since at ss, 125 C HOLD clears the latches only at 1.02 us
+  (0.12 us after VDDL reached 0; 0.90-0.94 us at the other corners); fix: the ramp and the gate check from
+  1.1 us. (2) The KLU solver, which halved chip and modes at the slow corners: stopped at fast at
+  0.102 us, in the supply ramp ('timestep too small', node IBIAS). (3) A 5 ns maximum step: stopped
+  at 4.49 us, inside the PWM window, at the dead-time generator's starved source S1 (node
+  xc.xdt.s1), as modes did at 5 ns; that run was at ff, -40 C, VDDL 1.32 V but VDDH 3.0 V (a slip in
+  the hand-made deck, not rerun at 3.6 V). (4) The worst state held 0.05 us instead of 0.15 us before
+  VDDL is lost: errors 0 but 547 s at slow_cold against 444 s. The deck keeps Sparse, 2 ns and the
+  loss at 0.8 us. Where the time goes at slow_cold (the deck with the ramp from 1.0 us, 444 s; runs
+  of it cut short): 53 s to 0.64 us (the supply ramp), 51 s to 0.79 us (every latch and the force
+  loop switching on), 42 s to 1.0 us (VDDL lost), 11 s for the 2.3 us of quiet ramp up to the PWM
+  window, 287 s in the window and after: about 100 time points a PWM period while HOLD is high and
+  about 320 once lvok has released (the dead-time generator and the slices' drivers switch). Cutting
+  0.8 us of quiet circuit saved only 6 s there (444 s against 450 s).
 - **A 5 ns maximum step stopped the modes bench at fast.** With KLU and 5 ns, modes ran to its end
   with errors 0 at typ, slow and slow_cold but stopped at fast at 20.8 us, in the last PWM burst, at
   the dead-time generator's starved source S1; with KLU and 2 ns it ran to its end at all four

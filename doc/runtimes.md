@@ -60,6 +60,13 @@ layouts took 258 processor-minutes and 36.5 minutes.
   the sense margin's zero and then steps out by the resolution: 145 steps over the 32 samples (4 to
   7 a sample; the search before took 4 to 6, once 9) and 52 min instead of 75.
 - powerup at reltol 1e-4, which it needs at fast (doc/failures.md): 25 min instead of about 10.
+- After R2, powerup with PWM only while VDDL is between 0.5 and 1.0 V (review R23: 24, 21 and 19
+  periods at VDDL 1.08, 1.2 and 1.32 V, where it ran about 55 before) and 0.7 us less of quiet
+  circuit (7 us to 6.3 us, the ramp still 5 us): 2.4, 3.1, 7.2 and 5.2 min at typ, slow, slow_cold
+  and fast (144.9, 186.4, 429.4 and 313.8 s of "Total analysis time", plain runs of the deck as
+  signoff writes it, stock ngspice, two at a time on the shared machine), 17.9 min against 33.1 in
+  R2. At slow_cold a third of it is the first microsecond (supply ramp, every latch switched on,
+  VDDL lost), and most of the rest the PWM window (doc/failures.md); KLU and a 5 ns step stopped it.
 - The chip bench's breakpoint every 1 us, with which it ends at every corner (doc/failures.md),
   costs little: 126 min over the four corners against 120 in the run without them, whose run at
   fast stopped at 9.05 us after 20 min.
