@@ -52,11 +52,12 @@ rten ten_s TEST_EN 500
 *   10.45-10.9 us: the first drive window (10.4-10.6 us, TCLK stopped), the TEST_EN rise at 10.70 us
 *     (PWM falls there: the enables and PWM_H change within a few ns, which the overlap integral reads)
 *     and the first period of the quiet window (10.8-11.2 us, TEST_EN high, TCLK stopped);
-*   11.15-11.6 us: the quiet window's last period, the TEST_EN fall at 11.20 us (as PWM falls) and the
-*     second drive window (11.4-11.6 us). The quiet window's state holds between (TCLK stopped);
+*   11.05-11.6 us: the quiet window's last periods, the TEST_EN fall at 11.20 us (as PWM falls; PWM
+*     runs over 11.1-11.3 us as it did before the trim) and the second drive window (11.4-11.6 us).
+*     The quiet window's state holds between the bursts (TCLK stopped);
 *   20.3-20.6 us: the window after the abort, to the end of the run.
 vpw1 pw_a 0 pulse(0 {vddl} 10.45u 0.3n 0.3n 49.7n 100n 5)
-vpw2 pw_b pw_a pulse(0 {vddl} 11.15u 0.3n 0.3n 49.7n 100n 5)
+vpw2 pw_b pw_a pulse(0 {vddl} 11.05u 0.3n 0.3n 49.7n 100n 6)
 vpw3 pwm_s pw_b pulse(0 {vddl} 20.3u 0.3n 0.3n 49.7n 100n 3)
 rpwm pwm_s PWM 500
 vcode CODE 0 {vddl}
