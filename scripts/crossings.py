@@ -60,6 +60,8 @@ BENCHES = [
     Bench("lvok", "benches/blocks/lvok.sp", LOCKED + CROSSINGS, {
         "hold_low_frac": (0.9, None, 1), "release_v": (0.73, 0.95, 1), "hold_end_v": (None, 0.3, 1)}),
     Bench("lvok_ramp", "benches/blocks/lvok_ramp.sp", LOCKED + CROSSINGS, {"hold_ramp_frac": (0.9, None, 1)}),
+    Bench("lvok_ramp05", "benches/blocks/lvok_ramp05.sp", LOCKED + CROSSINGS,
+          {"hold_at_1v1": (1.0, None, 1), "grip_v": (None, 1.2, 1)}),
     Bench("deadtime", "benches/blocks/deadtime.sp", LOCKED + CROSSINGS, {
         "dead_r_ns": (0.5, 5.0, 1), "dead_f_ns": (0.5, 5.0, 1), "overlap_ns": (None, 0.0, 1)}),
     Bench("slice", "benches/blocks/slice.sp", LOCKED + CROSSINGS, {

@@ -8,7 +8,7 @@ before fa, rsense and cmp were drawn; they have not been rerun on the extracted 
 
 ## How to run
 
-`make crossings` runs `python3 scripts/crossings.py` after `make netlists`: 52 runs, three ngspice
+`make crossings` runs `python3 scripts/crossings.py` after `make netlists`: 59 runs, three ngspice
 processes at once, one thread each. A single run: `python3 scripts/crossings.py --block cmp --at slow`
 (`--list` lists the runs). Each run has its folder, `build/crossings/BLOCK.CORNER/`, holding the deck
 (`run.sp`), the log (`run.log`) and a copy of the kit's `.spiceinit`; `build/crossings/results.txt`
@@ -44,7 +44,7 @@ section): 52 runs, 52 PASS, 0 FAIL, 0 INCOMPLETE, 10.9 min of CPU
 (650 s user, 5 s system; the script's sum over its ngspice runs is 655 s) in 3 min 40 s of wall time
 on the shared 8-core machine. The raw lines are in build/crossings/results.txt after the run. The
 lvok rows were then run again on the landed cell (`--block lvok`, `--block lvok_ramp`): 14 runs,
-13 PASS, 1 FAIL (lvok's release at ff_hot_low). No other block bench contains lvok: they tie HOLD
+13 PASS, 1 FAIL (lvok's release at ff_hot_low); lvok_ramp05, added later, 7 PASS on it. No other block bench contains lvok: they tie HOLD
 low, and ls_up's drives it from its own source.
 
 ## ls_up (benches/blocks/ls_up.sp)
@@ -97,6 +97,40 @@ temperature as the sense device's does) with the sense device at 1u/3.5u and 96 
 1.095 V: the EN and TST latches came up at 1, the force loop forced G0 and it rose to 0.28 V at typ
 (the old cell: 0.03 V), 0.02 V short of the chip bench's 0.3 V limit. A slow VDDH ramp below 2 V is
 not judged by lvok_ramp, which starts judging at 2.0 V. doc/failures.md has both.
+
+lvok_ramp05.sp (added with the attempts below): VDDH ramps over 0.1-0.6 us as in the chip bench,
+VDDL at 0, the same loads; targets: HOLD >= 1.0 V when VDDH reaches 1.1 V (hold_at_1v1) and HOLD
+within 90% of VDDH from VDDH <= 1.2 V on (grip_v). The landed cell: hold_at_1v1 1.048-1.093 V, grip_v
+0.851-1.089 V, PASS at all seven conditions; the withdrawn rhigh cell (netlisted again from its
+schematic for this): hold_at_1v1 0.18-0.32 V at typ, slow_cold, fast, tt_bcs and tt_wcs (0.77 V at
+slow, 1.09 V at ff_hot_low) and grip_v 1.13-1.29 V (1.00 V at ff_hot_low), so this bench catches the
+failure the chip bench showed.
+
+Two more attempts, each a hand-written netlist in place of build/xschem/lvok.spice in a copy of the
+project (the cell itself is unchanged), judged by the lvok, lvok_ramp and lvok_ramp05 rows of
+`scripts/crossings.py` at all seven conditions:
+
+| attempt | release at VDDL V (typ, slow, slow_cold, fast, ff_hot_low, tt_bcs, tt_wcs) | hold_at_1v1 V | grip_v V | lvok_ramp | verdict |
+|---|---|---|---|---|---|
+| A: VDDL against VDDH/4 by matched hv NMOS, MS 0.9u/4u | 0.873, 0.812, 0.853, 0.928, **0.776**, 0.870, 0.877 | 1.088-1.093 | 0.79-1.06 | 0.979-0.987 | all 21 PASS |
+| A with MS 0.5u/4u (= MR) | 0.951, 0.897, 0.896, 1.010, 0.877, 0.948, 0.955 | 1.088-1.093 | 0.79-1.05 | | release too high at typ, fast, tt_wcs |
+| A with MS 1.1u/4u | 0.847, 0.784, 0.837, 0.900, 0.743, 0.844, 0.850 | | | | 7 PASS (lvok only) |
+| B: VDDL against 2/9 of VDDH (nine diodes), MS = MR 0.5u/4u | 0.748, **0.692**, 0.835, 0.753, **0.587**, 0.740, 0.756 | 1.088-1.093 | 0.79-1.05 | 0.978-0.986 | FAIL: release low at slow and ff_hot_low, HOLD not held below 0.6 V at ff_hot_low |
+
+Attempt A (MR, MS, the mirror and the hysteresis as below) meets both targets: release 0.776-0.928 V
+(46 mV above the floor at ff_hot_low, 22 mV below the ceiling at fast) and HOLD during the 0.5 us
+VDDH ramp as good as the landed cell's or better at every condition. It is **not** merged: it changes
+every bench of the IP, which must then be rerun. Its netlist, in place of the three long pull-ups
+and MF: a reference of four equal diode-connected hv PMOS 0.3u/10u in series from VDDH to VSS, each
+body at its own source (R1 = VDDH/4); MR hv NMOS 0.5u/4u, gate R1, sinking from the diode P of a hv
+PMOS mirror 0.5u/4u; the mirror's copy (0.5u/4u) is A's pull-up, with a quarter more (a 0.5u/16u
+copy through a 0.3u/1u hv PMOS switch gated by HB1) while holding, the hysteresis; MS hv NMOS
+0.9u/4u, gate VDDL; CA 60 fF and the three inverters as they are; the rule's wiring capacitance on
+every net. Why it holds: MS and MR are the same device, so the release sits where MS's current,
+1.8 times MR's width, matches MR's at VDDH/4 plus the hysteresis: temperature and process move both
+alike, and what is left is the VDDH ratio (0.2 V of release a volt of VDDH). Static current: the
+reference stack and MR's branch (not measured separately). Not run: mismatch, the chip, powerup or
+any other bench with it.
 
 ## deadtime (benches/blocks/deadtime.sp)
 

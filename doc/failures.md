@@ -30,6 +30,22 @@ extracted netlists).
   TST latches came up at 1 and the force loop lifted G0 to 0.28 V at typ (old cell 0.03 V). On the
   way, an rhigh split in three stopped ngspice at tt with bcs passives (a joint with only wiring
   capacitance). **Open** (signoff/pending): the cell stays as it was, the crossing unmet.
+- **Two more attempts at the release crossing** (doc/crossings.md has the figures and the netlist),
+  judged by the lvok, lvok_ramp and lvok_ramp05 rows (the last: HOLD in the chip bench's 0.5 us
+  VDDH ramp, which catches the rhigh repair's failure: HOLD 0.18-0.32 V at VDDH = 1.1 V). Why the
+  release moves: it sits where MS's current at the gate voltage VDDL equals the pull-up's; near
+  0.8 V an hv NMOS 1u/2u carries 1.5 times more at 125 C than at -40 C (tt) and the ff-ss step is
+  larger still, while the long PMOS pull-ups' current falls with temperature, so both push the
+  release down at ff, hot (0.68 V) and up at ss, cold (0.90 V). (A) VDDL compared with VDDH/4 by
+  matched hv NMOS (MR at VDDH/4 sets the pull-up through a PMOS mirror; MS 0.9u/4u against MR
+  0.5u/4u; a quarter more pull-up while holding): release 0.776-0.928 V at all seven conditions,
+  HOLD 1.088-1.093 V at VDDH = 1.1 V (the landed cell 1.048-1.093 V), lvok_ramp 0.979-0.987: meets
+  both, **not merged** (it changes every bench of the IP; not run in the chip, powerup or any other
+  bench, nor with mismatch). With MS equal to MR the release was 0.88-1.01 V, too high at VDDH 3.3
+  and 3.6 V. (B) The same with MS equal to MR and the reference at 2/9 of VDDH (nine diodes):
+  release 0.587-0.835 V, and at ff_hot_low HOLD let go below 0.6 V: at 0.67-0.80 V of gate the
+  pair runs in deep subthreshold (tens of nA), where the leakage at A and the hysteresis branch's
+  offset are no longer matched. Failed.
 
 ## deadtime
 
