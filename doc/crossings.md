@@ -44,8 +44,8 @@ section): 52 runs, 52 PASS, 0 FAIL, 0 INCOMPLETE, 10.9 min of CPU
 (650 s user, 5 s system; the script's sum over its ngspice runs is 655 s) in 3 min 40 s of wall time
 on the shared 8-core machine. The raw lines are in build/crossings/results.txt after the run. The
 lvok rows were then run again on the landed cell (`--block lvok`, `--block lvok_ramp`): 14 runs,
-13 PASS, 1 FAIL (lvok's release at ff_hot_low); lvok_ramp05, added later, 7 PASS on it. No other block bench contains lvok: they tie HOLD
-low, and ls_up's drives it from its own source.
+13 PASS, 1 FAIL (lvok's release at ff_hot_low); lvok_ramp05, added later, 7 PASS on it. No other
+block bench contains lvok: they tie HOLD low, and ls_up's drives it from its own source.
 
 ## ls_up (benches/blocks/ls_up.sp)
 
@@ -66,13 +66,15 @@ PWM copy loaded by the dead-time generator. Targets: delay <= 2 ns both ways, pu
 The wiring capacitance added 0.15-0.27 ns of delay against the run without it; the largest distortion
 is -0.225 ns at ff_hot_low, 0.075 ns inside the limit.
 
-## lvok (benches/blocks/lvok.sp, benches/blocks/lvok_ramp.sp)
+## lvok (benches/blocks/lvok.sp, lvok_ramp.sp, lvok_ramp05.sp)
 
 lvok.sp: VDDH up, VDDL ramped 0 to vddl over 10 us; HOLD loaded by the twelve level shifters and four
 slices. Targets: HOLD at VDDH while VDDL < 0.6 V (ratio >= 0.9), release between 0.73 and 0.95 V of
 VDDL, HOLD below 0.3 V at the end. lvok_ramp.sp: VDDH ramps to vdd in 50 ns with VDDL at 0, same
 loads; target: HOLD/VDDH >= 0.9 from VDDH at 2.0 V on (below about 2 V the hv inverters that make
-HOLD, and the latches it holds, do not switch yet).
+HOLD, and the latches it holds, do not switch yet). lvok_ramp05.sp (added with the last attempts):
+VDDH ramps over 0.1-0.6 us as in the chip bench, VDDL at 0, the same loads; targets: HOLD >= 1.0 V
+when VDDH reaches 1.1 V (hold_at_1v1) and HOLD within 90% of VDDH from VDDH <= 1.2 V on (grip_v).
 
 | corner | HOLD/VDDH, VDDL low | release at VDDL V | HOLD at end V | HOLD/VDDH, 50 ns VDDH ramp | verdict |
 |---|---|---|---|---|---|
@@ -85,52 +87,41 @@ HOLD, and the latches it holds, do not switch yet).
 | tt_wcs | 1.000 | 0.838 | 0.000 | 0.983 | PASS |
 
 These are the landed cell's figures (three long hv PMOS pull-ups, sense device 1u/2u, 60 fF on A), from
-`python3 scripts/crossings.py --block lvok` and `--block lvok_ramp` after `make netlists`. **Open:** at
-ff, 125 C, low supplies the release is 0.68 V, below the 0.73 V floor; the PWM shifter still flips
-there at 0.68 V (15.7 ns, a hand run of benches/blocks/ls_up.sp, not part of `make crossings`) but
-not at 0.60 V, so no hazard was seen, with under 0.1 V of margin. It stands in signoff/pending.
+`python3 scripts/crossings.py --block lvok` and `--block lvok_ramp` after `make netlists`; lvok_ramp05
+on it: hold_at_1v1 1.048-1.093 V, grip_v 0.851-1.089 V, PASS at all seven conditions. **Open:** at ff,
+125 C, low supplies the release is 0.68 V, below the 0.73 V floor; the PWM shifter still flips there
+at 0.68 V (15.7 ns, a hand run of benches/blocks/ls_up.sp, not part of `make crossings`) but not at
+0.60 V, so no hazard was seen, with under 0.1 V of margin. It stands in signoff/pending. Why the
+release moves: it sits where the sense device's current at the gate voltage VDDL equals the
+pull-ups'; near 0.8 V an hv NMOS 1u/2u carries 1.5 times more at 125 C than at -40 C (tt) and the
+ff-ss step is larger still, while the long PMOS pull-ups' current falls with temperature, so both
+push the release down at ff, hot (0.68 V) and up at ss, cold (0.90 V).
 
-A repair was tried and withdrawn: rhigh pull-ups (3.0 Mohm at typ; their current rises with
-temperature as the sense device's does) with the sense device at 1u/3.5u and 96 fF on A released at
-0.79-0.91 V at all seven conditions and passed lvok_ramp (0.972-0.985), but in the chip bench's
-0.5 us VDDH ramp (VDDL at 0) HOLD reached only 0.49 V at VDDH = 1.1 V, where the old cell gives
-1.095 V: the EN and TST latches came up at 1, the force loop forced G0 and it rose to 0.28 V at typ
-(the old cell: 0.03 V), 0.02 V short of the chip bench's 0.3 V limit. A slow VDDH ramp below 2 V is
-not judged by lvok_ramp, which starts judging at 2.0 V. doc/failures.md has both.
+Repairs tried, each a change of the cell judged by the lvok rows at the seven conditions (the later
+ones as hand netlists in place of build/xschem/lvok.spice in a copy of the project, or in the
+schematic) and by the IP's benches where they passed those:
 
-lvok_ramp05.sp (added with the attempts below): VDDH ramps over 0.1-0.6 us as in the chip bench,
-VDDL at 0, the same loads; targets: HOLD >= 1.0 V when VDDH reaches 1.1 V (hold_at_1v1) and HOLD
-within 90% of VDDH from VDDH <= 1.2 V on (grip_v). The landed cell: hold_at_1v1 1.048-1.093 V, grip_v
-0.851-1.089 V, PASS at all seven conditions; the withdrawn rhigh cell (netlisted again from its
-schematic for this): hold_at_1v1 0.18-0.32 V at typ, slow_cold, fast, tt_bcs and tt_wcs (0.77 V at
-slow, 1.09 V at ff_hot_low) and grip_v 1.13-1.29 V (1.00 V at ff_hot_low), so this bench catches the
-failure the chip bench showed.
+| repair | release at VDDL V (typ, slow, slow_cold, fast, ff_hot_low, tt_bcs, tt_wcs) | in the 0.5 us VDDH ramp | in the IP's benches | verdict |
+|---|---|---|---|---|
+| rhigh pull-ups (3.0 Mohm at typ, their current rising with temperature), sense 1u/3.5u, 96 fF on A | 0.79-0.91 (all seven) | chip bench: HOLD 0.49 V at VDDH = 1.1 V (the landed cell 1.095 V), the EN and TST latches up at 1, G0 lifted to 0.28 V at typ; lvok_ramp05: hold_at_1v1 0.18-0.32 V at five conditions | | withdrawn |
+| A: VDDL against VDDH/4 by matched hv NMOS, MS 0.9u/4u | 0.873, 0.812, 0.853, 0.928, 0.776, 0.870, 0.877 | hold_at_1v1 1.088-1.093 V, grip_v 0.79-1.06 V; lvok_ramp 0.979-0.987 | powerup bench: **errors 4** at typ, slow and slow_cold (every gate above 0.3 V): with VDDL lost and VDDH up, HOLD came back only as the pull-up (a copy of MR's current at VDDH/4, tens of nA at slow_cold) charged A, so the latches at 1 were cleared at 1.14, 1.38 and 3.60 us against VDDL lost at 0.8-0.9 us (the landed cell: 0.90-1.02 us); errors 0 at fast, where it released at VDDL 0.957 V on the 5 us ramp | failed |
+| A with MS 0.5u/4u (= MR) | 0.951, 0.897, 0.896, 1.010, 0.877, 0.948, 0.955 | hold_at_1v1 1.088-1.093 V | | release too high at typ, fast, tt_wcs |
+| A with MS 1.1u/4u | 0.847, 0.784, 0.837, 0.900, 0.743, 0.844, 0.850 | | | 7 PASS (lvok only), 13 mV above the floor |
+| B: VDDL against 2/9 of VDDH (nine diodes), MS = MR 0.5u/4u | 0.748, **0.692**, 0.835, 0.753, **0.587**, 0.740, 0.756 | hold_at_1v1 1.088-1.093 V; lvok_ramp 0.978-0.986 | | release low at slow and ff_hot_low, HOLD not held below 0.6 V at ff_hot_low: at 0.67-0.80 V of gate the pair runs in deep subthreshold, where the leakage at A and the hysteresis branch are no longer matched |
 
-Two more attempts, each a hand-written netlist in place of build/xschem/lvok.spice in a copy of the
-project (the cell itself is unchanged), judged by the lvok, lvok_ramp and lvok_ramp05 rows of
-`scripts/crossings.py` at all seven conditions:
-
-| attempt | release at VDDL V (typ, slow, slow_cold, fast, ff_hot_low, tt_bcs, tt_wcs) | hold_at_1v1 V | grip_v V | lvok_ramp | verdict |
-|---|---|---|---|---|---|
-| A: VDDL against VDDH/4 by matched hv NMOS, MS 0.9u/4u | 0.873, 0.812, 0.853, 0.928, **0.776**, 0.870, 0.877 | 1.088-1.093 | 0.79-1.06 | 0.979-0.987 | all 21 PASS |
-| A with MS 0.5u/4u (= MR) | 0.951, 0.897, 0.896, 1.010, 0.877, 0.948, 0.955 | 1.088-1.093 | 0.79-1.05 | | release too high at typ, fast, tt_wcs |
-| A with MS 1.1u/4u | 0.847, 0.784, 0.837, 0.900, 0.743, 0.844, 0.850 | | | | 7 PASS (lvok only) |
-| B: VDDL against 2/9 of VDDH (nine diodes), MS = MR 0.5u/4u | 0.748, **0.692**, 0.835, 0.753, **0.587**, 0.740, 0.756 | 1.088-1.093 | 0.79-1.05 | 0.978-0.986 | FAIL: release low at slow and ff_hot_low, HOLD not held below 0.6 V at ff_hot_low |
-
-Attempt A (MR, MS, the mirror and the hysteresis as below) meets both targets: release 0.776-0.928 V
-(46 mV above the floor at ff_hot_low, 22 mV below the ceiling at fast) and HOLD during the 0.5 us
-VDDH ramp as good as the landed cell's or better at every condition. It is **not** merged: it changes
-every bench of the IP, which must then be rerun. Its netlist, in place of the three long pull-ups
-and MF: a reference of four equal diode-connected hv PMOS 0.3u/10u in series from VDDH to VSS, each
-body at its own source (R1 = VDDH/4); MR hv NMOS 0.5u/4u, gate R1, sinking from the diode P of a hv
-PMOS mirror 0.5u/4u; the mirror's copy (0.5u/4u) is A's pull-up, with a quarter more (a 0.5u/16u
-copy through a 0.3u/1u hv PMOS switch gated by HB1) while holding, the hysteresis; MS hv NMOS
-0.9u/4u, gate VDDL; CA 60 fF and the three inverters as they are; the rule's wiring capacitance on
-every net. Why it holds: MS and MR are the same device, so the release sits where MS's current,
-1.8 times MR's width, matches MR's at VDDH/4 plus the hysteresis: temperature and process move both
-alike, and what is left is the VDDH ratio (0.2 V of release a volt of VDDH). Static current: the
-reference stack and MR's branch (not measured separately). Not run: mismatch, the chip, powerup or
-any other bench with it.
+A in detail: a reference of four equal diode-connected hv PMOS 0.3u/10u in series from VDDH to VSS,
+each body at its own source (R1 = VDDH/4); MR (hv NMOS 0.5u/4u, gate R1) sinks from the diode of a hv
+PMOS mirror (0.5u/4u), whose 1:1 copy is A's pull-up; while holding, a quarter more (0.5u/16u, in the
+schematic tried as two 0.5u/8u in series) through a 0.3u/1u switch gated by HB1 is the hysteresis; MS
+(hv NMOS 0.9u/4u, gate VDDL) pulls A down; CA and the three inverters as in the landed cell. MS and MR
+are the same device, so the release follows VDDH (about 0.26-0.27 of it) and not process or
+temperature. Drawn as a schematic it gave the figures of its row at all seven conditions; under the
+kit's mismatch (20 seeds at each of ff_hot_low, fast and typ, by hand) the release's sigma was
+6.4-6.7 mV (mean - 3 sigma 0.754 V at ff_hot_low, mean + 3 sigma 0.947 V at fast); its static current
+from VDDH 0.13-1.57 uA. What failed it is the other edge of lvok's job: asserting HOLD again when VDDL
+is lost with VDDH up (design review S4, the powerup bench), which the block benches do not run; a
+pull-up strong enough for that at slow_cold (about 1 uA, some thirty times MR's current there) would
+cost tens of uA at fast. The landed cell stays.
 
 ## deadtime (benches/blocks/deadtime.sp)
 

@@ -29,7 +29,7 @@ extracted netlists).
   0.5 us VDDH ramp HOLD then reached only 0.49 V at VDDH = 1.1 V (the old cell 1.095 V), the EN and
   TST latches came up at 1 and the force loop lifted G0 to 0.28 V at typ (old cell 0.03 V). On the
   way, an rhigh split in three stopped ngspice at tt with bcs passives (a joint with only wiring
-  capacitance). **Open** (signoff/pending): the cell stays as it was, the crossing unmet.
+  capacitance). The cell stays as it was (and after the attempts below): the crossing unmet.
 - **Two more attempts at the release crossing** (doc/crossings.md has the figures and the netlist),
   judged by the lvok, lvok_ramp and lvok_ramp05 rows (the last: HOLD in the chip bench's 0.5 us
   VDDH ramp, which catches the rhigh repair's failure: HOLD 0.18-0.32 V at VDDH = 1.1 V). Why the
@@ -40,12 +40,22 @@ extracted netlists).
   matched hv NMOS (MR at VDDH/4 sets the pull-up through a PMOS mirror; MS 0.9u/4u against MR
   0.5u/4u; a quarter more pull-up while holding): release 0.776-0.928 V at all seven conditions,
   HOLD 1.088-1.093 V at VDDH = 1.1 V (the landed cell 1.048-1.093 V), lvok_ramp 0.979-0.987: meets
-  both, **not merged** (it changes every bench of the IP; not run in the chip, powerup or any other
-  bench, nor with mismatch). With MS equal to MR the release was 0.88-1.01 V, too high at VDDH 3.3
-  and 3.6 V. (B) The same with MS equal to MR and the reference at 2/9 of VDDH (nine diodes):
+  both block targets (but see the next note). With MS equal to MR the release was 0.88-1.01 V, too
+  high at VDDH 3.3 and 3.6 V. (B) The same with MS equal to MR and the reference at 2/9 of VDDH (nine diodes):
   release 0.587-0.835 V, and at ff_hot_low HOLD let go below 0.6 V: at 0.67-0.80 V of gate the
   pair runs in deep subthreshold (tens of nA), where the leakage at A and the hysteresis branch's
   offset are no longer matched. Failed.
+- **Attempt A failed the power-up bench.** Drawn in the schematic (the 0.5u/16u hysteresis copy as two
+  0.5u/8u in series, the same block figures; release sigma under mismatch 6.4-6.7 mV), it was run in
+  the powerup bench at the four corners (`signoff sim`, faster build): errors 4 at typ, slow and
+  slow_cold, every gate above 0.3 V. With VDDL lost and VDDH up, MS turns off and A rises only as
+  fast as its pull-up, a copy of MR's current at VDDH/4 (tens of nA at slow_cold), charges it: the
+  latches left at 1 were cleared at 1.14, 1.38 and 3.60 us (VDDL lost at 0.8-0.9 us; the landed cell
+  clears them by 0.90-1.02 us), and drove their segments until then. At fast, errors 0, but the
+  release came at VDDL 0.957 V on the bench's 5 us ramp. The block benches ramp VDDL only upward, so
+  they could not show it. A pull-up fast enough at slow_cold (about 1 uA, some thirty times MR's
+  current there) would draw tens of uA at fast. **Open** (signoff/pending): the landed cell stays,
+  the crossing unmet at 0.68 V (doc/crossings.md).
 
 ## deadtime
 
