@@ -55,6 +55,9 @@ set num_threads=1
 save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(PWM) v(xc.pwm_h)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
+* KLU: with ngspice's default Sparse solver the stock build took 334 s at slow_cold, with KLU 88 s,
+* every printed figure the same.
+option klu
 tran 0.02n 1.8u 0 2n
 rusage time
 let tend = time[length(time)-1]
