@@ -38,7 +38,7 @@ ritref ITREF 0 100meg
 * VDDL-level inputs, each through 500 ohm with 1 ns (clock, reset, test enable) or 0.3 ns (PWM)
 * edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us to the end, TEST_EN is high
 * 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us (rises at 10.3, 10.4, ... 10.8 us; the run ends at
-* the fall at 10.85 us).
+* 10.82 us, the last rise's gates at full swing, before its fall).
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rrst rst_s RST_N 500
 vtclk tclk_s 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n)
@@ -99,14 +99,14 @@ stop when time = 7.5u
 stop when time = 8.5u
 stop when time = 9.5u
 stop when time = 10.5u
-tran 0.1n 10.85u 0 2n
+tran 0.1n 10.82u 0 2n
 repeat 11
   resume
 end
 rusage time
 * Every figure only from a transient that reached its end (a partial waveform gives none).
 let tend = time[length(time)-1]
-if tend < 10.84u
+if tend < 10.81u
   echo "chip: the transient stopped at $&tend s; no figure"
 else
 
@@ -169,10 +169,11 @@ foreach s 0 1 2 3
   let k = k + 1
 end
 
-* Drive: a window of one PWM period at each code; one from the fall after the change while high.
+* Drive: a window of one PWM period at each code; one from the fall after the change while high to
+* the end (a low phase, then the next rise).
 * Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, then code 1 {0,2}.
 compose wstart values 10.28u 10.38u 10.48u 10.58u 10.75u
-compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.85u
+compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.82u
 compose en_all values 1 0 0 0  1 0 1 0  1 0 1 1  1 0 1 1  1 0 1 0
 let w = 0
 foreach win 0 1 2 3 4
@@ -203,7 +204,7 @@ end
 * Cross-conduction: both output devices of a slice on at any time in the run.
 foreach s 0 1 2 3
   let both = (v(VDDH) - v(xdut.xc.xs{$s}.gp) gt 0.3) * (v(xdut.xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=10.85u
+  meas tran m_both integ both from=0 to=10.82u
   let both_ns = m_both*1e9
   echo "overlap_ns_s$s = $&both_ns"
   if m_both > 0
