@@ -44,6 +44,10 @@ vg3 G3 HALF 0
 .control
 set num_threads=1
 save v(PWM) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn)
+* KLU: with ngspice's default Sparse solver the stock build took 4.1 and 3.1 min of analysis for the
+* model bench's decks at slow_cold and fast in a whole sign-off run; with KLU 1.2 min at each (a run
+* beside it), every printed figure the same.
+option klu
 tran 0.02n 0.35u 0 2n
 rusage time
 let tend = time[length(time)-1]

@@ -42,6 +42,10 @@ xload G0 G1 G2 G3 VDRN 0 bench_load
 .control
 set num_threads=1
 save v(G0) v(G1) v(G2) v(G3) v(PWM)
+* KLU: with ngspice's default Sparse solver the stock build took 4.1 and 3.1 min of analysis for the
+* model bench's decks at slow_cold and fast in a whole sign-off run; with KLU 1.2 min at each (a run
+* beside it), every printed figure the same.
+option klu
 tran 0.02n 0.65u 0 2n
 rusage time
 let tend = time[length(time)-1]
