@@ -6,6 +6,8 @@ who worked concrete cases through it by hand; a second reading of the plan added
 After the first whole circuit stood, a review of it ran the landed decks at the corners (F1-F5), and
 two more rounds reviewed the change to an 8 us self-test (R13-R15) and where the sequencer runs as
 transistors (R16-R18). L1-L3 are findings on the drawn blocks (fa, rsense, cmp) and their extraction.
+A review of the four-corner sign-off ran the landed decks again and found G1-G5 (cost, numerical trust,
+two block benches), and a fourth round reviewed the sign-off's budget (R19-R23).
 Each fault below is in the plan as fixed. The last column names the test or run that covers it and
 what that run gave; "not run yet" means the covering run is written but its result is not in yet.
 
@@ -258,3 +260,106 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - Not changed: the bodies' capacitance is some fF a segment, against pF of decoupling on SNS and
        REF and a 1.35 pF Miller capacitor beside RZ.
      - Read in the extracted netlists (build/extracted/, the Rfloat lines); not simulated otherwise.
+   * - G1
+     - The whole sign-off cost 260-270 processor-minutes of the stock ngspice (41-43 min on 8
+       cores); the chip bench alone 26-31 min a corner, and no setting found makes it cheaper
+       without losing trust. A 2-core CI cannot end inside 120 minutes.
+     - serious
+     - Trims of what no row reads: chip's drive phase to one PWM period a code and the period after
+       the CODE change while PWM is high, TCLK left running; modes' PWM to three bursts (across both
+       TEST_EN edges of phase B and the windows its checks read, R22); powerup's PWM to the span
+       where VDDL is between 0.5 and 1.0 V (R23); thr's step cheaper (R21); edges at two PWM periods
+       a code; edges and the model's drive-path decks with the KLU solver (edges at slow_cold: 334 s
+       of the stock build with Sparse, 88 s with KLU, the same figures). The budget is the
+       architecture's CI row (R19, R20).
+     - The whole of `.ci/run` in a clean clone, run R4 (doc/runtimes.md): 257.5 processor-minutes
+       and 39.9 min on 8 cores, against 230 and 40. The wall time is met; the processor time is 12%
+       over, so ci_budget stays in signoff/pending with these figures and the analysis
+       (doc/runtimes.md). Every row met at every corner in that run (README).
+   * - G2
+     - A run that ends cleanly can still be wrong: the chip bench at the default reltol, with the
+       sequencer's input edges drawn densely, ended at ss 125 C with MASK1 fallen from 1 to 0
+       without a clock edge (errors 8).
+     - serious
+     - Every bench with the transistor sequencer (chip) keeps reltol 1e-4; the trims shorten what
+       the benches simulate, never their tolerances. The case is a failure note (doc/failures.md).
+     - chip bench at reltol 1e-4 (its deck's option line), run R4: chip.errors 0 at all four
+       corners.
+   * - G3
+     - The ngspice command here is a wrapper that runs a build about four times faster when
+       FARM_NGSPICE=1, which interactive shells set; CI runs the stock build, so a timing taken
+       without care is four times too short.
+     - minor
+     - Every run time recorded with FARM_NGSPICE=0.
+     - doc/runtimes.md: run R4 was `bash .ci/run` with FARM_NGSPICE=0; the block-bench timings
+       quoted beside it name their build.
+   * - G4
+     - fa's own bench loaded fa with ideal 20 uA and 10 uA sinks where the bias cell's mirrors stand
+       in the IP: an ideal source standing in for an analog block.
+     - minor
+     - benches/blocks/fa_offset.sp feeds fa from the bias cell (its schematic with estimated wiring
+       capacitance), itself fed by the IBIAS pin's 10 uA; I_B2' sinks from a replica of REF.
+     - fa's own row (signoff/fa.toml, fa extracted), run R4: 0.036, 0.049, 0.049 and 0.025 mV at
+       typ, slow, slow_cold and fast (limit 1 mV; with the ideal sinks in R2: 0.035, 0.046, 0.051
+       and 0.026 mV); the tail 19.2-19.7 uA and I_B2 9.6-10.1 uA from bias (doc/blocks.md).
+   * - G5
+     - cmp's own row (extracted) ran no mismatch; its mismatch offset ran on the schematic only.
+     - minor
+     - cmp's own configuration runs its offset under mismatch on the extracted cmp: a
+       successive-approximation search over nine decisions (benches/blocks/cmp_offset.sp, its post
+       script benches/blocks/cmp_offset.py with tests), 20 samples at typ with fixed seeds, row
+       cmp_offset (mean +/- 3 sigma within 15 mV, the architecture's comparator budget). Its
+       decision benches carry rsense's drawn 3.1 pF on REF and SNS (cmp_decide had 9.6 pF of an
+       earlier rsense).
+     - signoff/cmp.toml, run R4: cmp_offset mean +/- 3 sigma -5.39 to +5.81 mV (mean 0.21, sigma
+       1.87) over 20 samples at typ; cmp_decide 0 wrong decisions at the four corners. Runs of 20-30
+       samples at each corner outside the sign-off: |mean| + 3 sigma 5.7-6.7 mV (doc/blocks.md).
+   * - R19
+     - The CI budget's per-bench figures, with the build, the tests and the planted faults' reruns,
+       came to about 239 processor-minutes, not the 200 planned.
+     - serious
+     - The budget rebuilt from measured floors, faults included: 230 processor-minutes.
+     - doc/runtimes.md from run R4, bench by bench and corner by corner, the planted faults and the
+       drawn blocks included: 257.5 processor-minutes in all.
+   * - R20
+     - 200 processor-minutes does not fit a 2-core CI: at least 4 minutes are serial, runs vary by
+       4%, and a chip corner started last leaves a core idle.
+     - serious
+     - A 2-core CI is recorded as out of reach while the function rows run the sequencer as
+       transistors at every corner (signoff/pending's ci_budget row names it); the budget is 230
+       processor-minutes and 40 minutes on 8 cores.
+     - Run R4: 257.5 processor-minutes and 39.9 min on 8 cores (doc/runtimes.md), that is at least
+       129 minutes of processing on 2 cores, over CI's 120.
+   * - R21
+     - thr's budget was under its floor: a sample needs four probes at least (20 and 5 uA, two 0.1
+       uA apart to bracket the trip).
+     - serious
+     - thr keeps its 20 and 5 uA probes and its 0.1 uA resolution; its step is cheaper (TCLK with 10
+       ns edges, the run ended 50 ns after MASK0 is written, trapezoidal integration, a shorter
+       prefix: 0.72 of the stock CPU a step); the search steps by the resolution four times before
+       doubling. Fewer probes gained nothing: the first search probe already sits within 0.02 uA of
+       the margin's zero, and the trip is off it by the comparator's offset.
+     - Run R4: thr 43.0 processor-minutes for 143 steps over the 32 samples (4 or 5 a sample;
+       doc/runtimes.md); every sample's trip within 0.0011 uA of the deck before in runs of the four
+       corners outside the sign-off (doc/failures.md); threshold 9.92-10.22 uA, 20 uA flagged and 5
+       uA passed in every sample.
+   * - R22
+     - Cutting modes' PWM to its check windows would drop the interlock race at a mode change:
+       TEST_EN rises at 10.70 us just as PWM falls, and only the whole-run overlap integral reads
+       that moment.
+     - serious
+     - modes keeps PWM running across its TEST_EN edges (bursts at 10.45-10.9 us and 11.05-11.6 us,
+       and 20.3-20.6 us after the abort) and cuts only the periods no check or mode change reads.
+     - modes bench, run R4: modes.errors 0 at all four corners (overlap integral 0 in every slice).
+   * - R23
+     - powerup's PWM as bursts at chosen VDDL levels would miss lvok's release band: a latch
+       clearing 50 mV after lvok releases would drive its segment for about two pulses unseen.
+     - serious
+     - powerup runs PWM while VDDL is between 0.5 and 1.0 V at every corner (the times from the
+       corner's VDDL), prints the VDDL at lvok's release and at each latch's last fall, and counts
+       an error when PWM was not running over that span (tests/test_powerup.py).
+     - powerup bench, run R4: powerup.errors 0 at all four corners; lvok released at VDDL 0.857,
+       0.795, 0.920 and 0.873 V at typ, slow, slow_cold and fast, inside PWM's span; the twelve
+       latches left at 1 were cleared by HOLD as VDDL was lost (last falls at 0.90-1.02 us, VDDL
+       near 0 V), and the PWM latch's last fall (VDDL 0.99-1.01 V) closes the span, inside PWM's
+       window.

@@ -53,19 +53,19 @@ with those transistors, and the logic and flow rows come from Icarus and OpenROA
 offset and threshold rows, which the specification puts on extracted transistors, are met with fa,
 rsense and cmp extracted; bias (which sets I_B2 and I_B2') and the slice are schematics in those
 benches too, so signoff's table says "met on the schematic" for every row. Unless a cell says
-otherwise the figures come from one whole sign-off run, R2 (`bash .ci/run` in a clean clone of commit
-3be585c, which runs `make test`, with the stock ngspice), on this project's 8-core machine on
-2026-12-21, at the locked corners (typ: tt 3.3/1.2 V
+otherwise the figures come from one whole sign-off run, R4 (`bash .ci/run` in a clean clone of commit
+167270a, which runs `make test`, with the stock ngspice), on this project's 8-core machine on
+2026-12-22, at the locked corners (typ: tt 3.3/1.2 V
 25 C; slow: ss 3.0/1.08 V 125 C, wcs; slow_cold: ss 3.0/1.08 V -40 C, wcs; fast: ff 3.6/1.32 V -40 C,
 bcs).
 
 | row (limit) | typ | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|
-| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code; the sequencer as 1514 transistors (reltol 1e-4, KLU, a breakpoint every 1 us at the half microseconds) |
-| rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.809-0.817 ns | 0.566-0.570 ns | edges bench |
+| function_typ, function: chip.errors (0) | 0 | 0 | 0 | 0 | chip bench: power-up (VDDH 1 us before VDDL), the 8 us self-test with leaks 0/20/5/0 uA (MASK 0010), drive at one PWM period a code and a CODE change while PWM is high, TCLK running; the sequencer as 1514 transistors (reltol 1e-4, KLU, breakpoints at the half microseconds) |
+| rise 10-90% (<= 3 ns; stretch 2 ns) | 0.759-0.765 ns | 1.101-1.107 ns | 0.809-0.817 ns | 0.566-0.568 ns | edges bench (two PWM periods a code, measured in the second) |
 | fall 90-10% (<= 3 ns) | 0.530-0.545 ns | 0.739-0.749 ns | 0.476-0.491 ns | 0.418-0.427 ns | edges bench |
 | skew (<= 0.3 ns) | 0 ns | 0 ns | 0 ns | 0 ns | edges bench (four identical slices and wires, no mismatch: 0 by symmetry) |
-| dead time (0.5-5 ns) | 1.502-1.803 ns | 1.698-1.726 ns | 1.534-1.854 ns | 1.677-1.892 ns | edges bench |
+| dead time (0.5-5 ns) | 1.500-1.803 ns | 1.698-1.726 ns | 1.534-1.854 ns | 1.677-1.892 ns | edges bench |
 | cross-conduction (0 ns) | 0 | 0 | 0 | 0 | edges bench |
 | offset, abs(mean) + 3 sigma (<= 6 mV; stretch 3 mV) | 1.95 mV (30 samples; mean -0.02, sigma 0.64) | | | | offset bench, mismatch at typ (the row's samples); fa and rsense extracted |
 | threshold (8-12 uA), 8 samples | 9.95-10.22 uA | 9.92-10.17 uA | 9.94-10.19 uA | 9.95-10.22 uA | thr command bench, sequencer in d_cosim, mismatch; fa, rsense and cmp extracted |
@@ -73,8 +73,8 @@ bcs).
 | phase margin (>= 55 deg), leak 0/10/20 uA | 90.9-102.2 deg | 94.5-107.1 deg | 88.0-98.0 deg | 85.3-98.2 deg | loop bench with slice 0 in TEST ("no leak" is 1 nA; at fast the operating point converges by ngspice's transient fallback) |
 | power at 10 MHz, code 3 (<= 4 mW, typ only) | 1.80 mW | | | | power bench |
 | model_rise: model.trise_err_pct (<= 15%), each code | 2.16-2.41% | 2.47-2.58% | 1.86-2.46% | 1.84-2.25% | model command bench: the model's parameters from block runs at the corner, against the drive path's transistors at each code (rise 0.760-0.761 ns at typ, model 0.742-0.744); also printed: falls within 5.1-12.1%, delays within 3.0% |
-| modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim |
-| powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | 0 | powerup bench (reltol 1e-4) |
+| modes.errors (project row, 0) | 0 | 0 | 0 | 0 | modes bench, sequencer in d_cosim; PWM across both TEST_EN edges of its phase B (review R22) |
+| powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | 0 | powerup bench (reltol 1e-4; PWM at 10 MHz while VDDL is between 0.5 and 1.0 V, review R23): lvok releases at VDDL 0.857, 0.795, 0.920 and 0.873 V, inside PWM's window |
 | settle.settle_mv (project row, <= 2 mV) | 0.099 mV | 0.385 mV | 0.097 mV | 0.016 mV | settle bench, FB from 0 V |
 | settle.slew_vus (project row, >= 6 V/us) | 14.6 | 13.1 | 13.1 | 16.3 | settle bench |
 | logic_bench: seq_tb.failures (0) | 0 | | | | seq_tb command bench in Icarus: tb/seq_tb.sv around the model, 4183 checks (every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high), on the RTL and the netlist |
@@ -84,10 +84,12 @@ bcs).
 
 Before the blocks were drawn (the same benches on their schematics with estimated wire loads) the
 offset was 2.83 mV (sigma 0.88 mV), the threshold 9.81-10.25 uA, settle at most 0.321 mV and the
-phase margin 82.2-102.8 deg. The run before R2 (R1, commit 71020e1, with the model, logic and flow
-rows pending) gave every other row the same figures. Also printed, for the design review: the force amplifier's systematic
+phase margin 82.2-102.8 deg. The run before R4 (R3, commit 7ff52f6, every trim of the benches but
+edges' and the model's solver and chip's last 30 ns) gave every row the same figures; R2 (commit
+3be585c, before the benches were trimmed) gave them too but for the edges' fourth digits (rise at fast
+0.566-0.570 ns, dead time from 1.502 ns at typ). Also printed, for the design review: the force amplifier's systematic
 offset (fa's own row below); the gates under test in the chip bench's last SENSE cycle within
-4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold and 2.5 mV at fast. The planted faults, each caught in R2: fa's Miller capacitor at its old size
+4.1 mV of VREF at typ, 8.0 mV at slow, 5.1 mV at slow_cold and 2.5 mV at fast. The planted faults, each caught in R4: fa's Miller capacitor at its old size
 (schematic and layout alike) fails the settle row (4.08 mV at typ); an input-pair dummy of fa left
 floating fails fa's LVS; the gate straps estimated for 3 mm of wire instead of 300 um fail the
 model's row (19.99-23.51%), the transistors' rise slowing by a quarter while the model neglects the
@@ -108,13 +110,15 @@ a short bench at the four corners. Figures from the same sign-off run.
 
 | block | area (BLOCK.area_um2) | matching drawn | own row (limit) | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|---|
-| fa | 7331.8 um2 (about 132 x 56 um) | input pair M1/M2 common-centroid, D ABBA ABBA ABBA D in 10 um fingers; mirror M3/M4 D ABBA D and cascodes A BB A, dummies tied; VREF divider of 12 equal 48 um rppd segments with end dummies; guard rings | fa_offset: systematic offset in closed loop (<= 1 mV) | 0.035 mV | 0.046 mV | 0.051 mV | 0.026 mV |
+| fa | 7331.8 um2 (about 132 x 56 um) | input pair M1/M2 common-centroid, D ABBA ABBA ABBA D in 10 um fingers; mirror M3/M4 D ABBA D and cascodes A BB A, dummies tied; VREF divider of 12 equal 48 um rppd segments with end dummies; guard rings | fa_offset: systematic offset in closed loop, tail and I_B2 from the bias cell (<= 1 mV) | 0.036 mV | 0.049 mV | 0.049 mV | 0.025 mV |
 | rsense | 9597.8 um2 (142.4 x 67.4 um) | RS and RR as 8 straight 19.25 um segments each, D ABBA ABBA ABBA ABBA D (common centroid), end dummies; CS and CR two 32 um squares each, mirror images; MPB and MPBD alike; guard rings | rsense_match: abs(V(SNS) - V(REF)) / RR at 20 uA each, 30 mismatch samples at each corner (<= 0.1 uA) | 0.068 uA (worst of 30; rms 0.029) | 0.069 uA (0.029) | 0.068 uA (0.029) | 0.068 uA (0.029) |
 | cmp | 2308.6 um2 (31.6 x 72 um) | input pair 2 x 2 common-centroid (dummy A B dummy over dummy B A dummy); latch, resets and integration caps mirror-symmetric about the pair's axis; guard rings | decide: wrong decisions of five at +/-3 mV around REF (0) | 0 | 0 | 0 | 0 |
+| | | | cmp_offset: offset under mismatch on the extracted cmp, mean +/- 3 sigma over 20 samples at typ (within +/-15 mV) | -5.39 to +5.81 mV (mean 0.21, sigma 1.87) | | | |
 
 Pictures, generated from the GDS by layout/png.py (`make pngs`): doc/layout_fa.png,
 doc/layout_rsense.png, doc/layout_cmp.png. Not run on the layouts: density and antenna rules, and
-mismatch in fa's and cmp's own rows (the offset and threshold rows run it with the blocks extracted).
+mismatch in fa's own row (its systematic offset; the offset and threshold rows run mismatch with the
+blocks extracted); cmp's own configuration runs its offset under mismatch on the extracted cmp.
 
 ## Set-up and use
 
@@ -125,8 +129,8 @@ the Debian packages the build uses):
     make typ     # builds every netlist, the sequencer and the layouts, runs the whole circuit at typical
                  # (the chip bench, the sequencer as transistors; about 30 min) and prints its figures
     make test    # builds, runs the project's own tests, then `signoff run` on each configuration
-                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; 53 min and
-                 # 319 processor-minutes on 8 cores in R2; doc/runtimes.md)
+                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; 40 min and
+                 # 258 processor-minutes on 8 cores in R4; doc/runtimes.md)
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges (doc/crossings.md); `make seq_tb` runs the sequencer's bench and reset test alone, `make flow`
@@ -138,6 +142,7 @@ build/plots-venv.
 `signoff` is the project's sign-off tool, which the project needs and does not contain (`signoff
 help`). The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed stands in signoff/pending with its reason; CI passes on it,
-but it is not a sign-off. In R2 every configuration ended SIGNOFF PASS, while signoff/pending still
-holds two of the project's own rows that no check of signoff judges: lvok's crossing and the CI
-budget (319 processor-minutes and 53 minutes against 230 and 40).
+but it is not a sign-off. In R4 every configuration ended SIGNOFF PASS, while signoff/pending still
+holds two of the project's own rows that no check of signoff judges: lvok's crossing (three repairs
+tried, doc/crossings.md) and the CI budget (257.5 processor-minutes against 230; its 39.9 minutes
+within the 40).
