@@ -36,9 +36,9 @@
 * with a first version of the search (ten decisions, steps shrinking by 0.6, first clock at 1.25 us), 4
 * of 150 runs under mismatch at 1e-3 (30 samples at typ with 2 ns and with 1 ns steps, 30 at each of
 * slow, slow_cold and fast) stopped with 'timestep too small' as the comparator decided (typ samples 21
-* and 28, fast samples 21 and 23); at 1e-4, typ 21 and fast 21 and 23 ran to their end, and this deck ran 100 of 100
-* (30 samples at typ and slow, 20 at slow_cold and fast). It doubles the run's time (about 10 s of
-* ngspice at typ).
+* and 28, fast samples 21 and 23); at 1e-4, typ 21 and fast 21 and 23 ran to their end, and this
+* deck ran 100 of 100 (30 samples at typ and slow, 20 at slow_cold and fast). It doubles the run's
+* time (about 10 s of ngspice at typ).
 .include ../../build/xschem/cmp.spice
 .include ../../build/xschem/ls_dn.spice
 .include ../../build/xschem/ls_up.spice
