@@ -273,9 +273,10 @@ what that run gave; "not run yet" means the covering run is written but its resu
        of the stock build with Sparse, 88 s with KLU, the same figures). The budget is the
        architecture's CI row (R19, R20).
      - The whole of `.ci/run` in a clean clone, run R4 (doc/runtimes.md): 257.5 processor-minutes
-       and 39.9 min on 8 cores, against 230 and 40. The wall time is met; the processor time is 12%
-       over, so ci_budget stays in signoff/pending with these figures and the analysis
-       (doc/runtimes.md). Every row met at every corner in that run (README).
+       and 39.9 min on 8 cores, against 230 and 40; R5, a repeat on the commit after the records:
+       249.4 and 38.0. The wall time is met; the processor time is 8-12% over, so ci_budget stays in
+       signoff/pending with the best figure and the analysis (doc/runtimes.md). Every row met at every
+       corner in both runs (README).
    * - G2
      - A run that ends cleanly can still be wrong: the chip bench at the default reltol, with the
        sequencer's input edges drawn densely, ended at ss 125 C with MASK1 fallen from 1 to 0
@@ -328,8 +329,8 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - A 2-core CI is recorded as out of reach while the function rows run the sequencer as
        transistors at every corner (signoff/pending's ci_budget row names it); the budget is 230
        processor-minutes and 40 minutes on 8 cores.
-     - Run R4: 257.5 processor-minutes and 39.9 min on 8 cores (doc/runtimes.md), that is at least
-       129 minutes of processing on 2 cores, over CI's 120.
+     - Run R4: 257.5 processor-minutes and 39.9 min on 8 cores (doc/runtimes.md); R5: 249.4 and 38.0,
+       that is at least 125 minutes of processing on 2 cores, over CI's 120.
    * - R21
      - thr's budget was under its floor: a sample needs four probes at least (20 and 5 uA, two 0.1
        uA apart to bracket the trip).

@@ -129,8 +129,8 @@ the Debian packages the build uses):
     make typ     # builds every netlist, the sequencer and the layouts, runs the whole circuit at typical
                  # (the chip bench, the sequencer as transistors; about 30 min) and prints its figures
     make test    # builds, runs the project's own tests, then `signoff run` on each configuration
-                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; 40 min and
-                 # 258 processor-minutes on 8 cores in R4; doc/runtimes.md)
+                 # (cmp, fa, orislicedrive, rsense: the IP and its three drawn blocks; 38-40 min and
+                 # 249-258 processor-minutes on 8 cores in R4 and R5; doc/runtimes.md)
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges (doc/crossings.md); `make seq_tb` runs the sequencer's bench and reset test alone, `make flow`
@@ -144,5 +144,6 @@ help`). The last line of `signoff run` is its verdict: only **SIGNOFF PASS** is 
 OPEN means that everything that failed stands in signoff/pending with its reason; CI passes on it,
 but it is not a sign-off. In R4 every configuration ended SIGNOFF PASS, while signoff/pending still
 holds two of the project's own rows that no check of signoff judges: lvok's crossing (three repairs
-tried, doc/crossings.md) and the CI budget (257.5 processor-minutes against 230; its 39.9 minutes
-within the 40).
+tried, doc/crossings.md) and the CI budget (249.4 processor-minutes at best, in R5, against 230;
+38.0 minutes within the 40). R5, a repeat of the sign-off on the commit after these records, ended
+SIGNOFF PASS everywhere with every figure as in R4.

@@ -255,5 +255,6 @@ file named.
 - Skew is 0 by symmetry: the edges bench has no mismatch, and the slices and straps are not drawn.
 - Only fa, rsense and cmp are drawn; density and antenna rules were not run on them.
 - The sequencer's idle power after a test is not in the power figure.
-- The whole sign-off took 257.5 processor-minutes and 39.9 minutes on 8 cores in R4, against the
+- The whole sign-off took 257.5 processor-minutes and 39.9 minutes on 8 cores in R4 (249.4 and 38.0 in
+  R5, a repeat on a later commit with only documents changed), against the
   architecture's 230 and 40 (doc/runtimes.md; signoff/pending, ci_budget).

@@ -37,6 +37,12 @@ the project's tests and cmp.toml and fa.toml took the first 1.1 min; the IP's be
 four chip corners from the start to 26.0-30.0 min, the other benches on the other four cores, the
 last powerup corner, slow_cold, ending at 35.6 min); its planted faults 2.9 min; rsense.toml 0.2 min.
 
+R5, a repeat on the commit after the records (a320f89: since 167270a only documents, pending, a
+comment in signoff/orislicedrive.toml and one in a block deck, and the curves changed), run the same
+way on 2026-12-22 from 00:55: exit 0, every configuration SIGNOFF PASS, every figure the same as
+R4's; 249.4 processor-minutes (14883 s user, 81 s system) and 38.0 minutes. Its benches: chip 110.4
+min, thr 48.8 (the same 143 steps), modes 35.7, powerup 16.6, edges 5.5, the model's analysis 4.7.
+
 R3, the run before (commit 7ff52f6, 2026-12-21 from 23:23: every trim below but edges' and the
 model's KLU and chip's end at 10.82 us), took 264.6 processor-minutes (15788 s user, 86 s system) and
 45.3 minutes: chip 29.4, 27.6, 29.3 and 32.1 min (118.4); thr 17.4, 14.0, 13.1 and 16.1 (60.6, the same
@@ -91,22 +97,22 @@ and a 5 ns step at fast in the PWM window.
 
 ## Why the processor budget is still missed
 
-The same decks cost different processor time from run to run: thr took 60.6 min in R3 and 43.0 in R4
-for the same 143 steps of nearly the same deck (a step 25.4 s against 18.0 s on average), modes 32.1
-and 42.6 min, chip 118.4 and 112.5 (R1 and R2, the same decks: thr 50.4 and 66.7, chip 113.8 and
-125.2). Eight runs share the machine's memory and caches, and what runs beside a bench changes with
-the schedule; the figures are the runs' own CPU times, so they carry that spread of some 20% a
-bench. At R4's figures the benches that the rows need at their present length add to about 256
-minutes: chip 112.5 (the self-test of the transistor sequencer at reltol 1e-4, which G2 and the
-failure notes show it needs, is most of it: two thirds of a run of the faster build at typ, before
-its last trim), thr 43 (four or five probes a sample at the floor the review names, R21), modes
-42.6, powerup 20.4, the rest 37. No further cut of a case fits the rules: chip's self-test is the
-function rows' case, thr's probes are its rows', modes' and powerup's PWM windows are the review's
-(R22, R23). So ci_budget stays in signoff/pending with R4's figures: 257.5 processor-minutes against
-230, the wall time 39.9 minutes within its 40. On 2 cores (the documented size of every machine
-here) the run would take at least 257.5 / 2 = 129 minutes of processing alone, over CI's 120 (review
-R20): a 2-core CI is out of reach while the function rows run the sequencer as transistors at every
-corner.
+The same decks cost different processor time from run to run: thr took 60.6 min in R3, 43.0 in R4
+and 48.8 in R5 for the same 143 steps of nearly the same deck (a step 25.4 s against 18.0 s on
+average), modes 32.1 and 42.6 min, chip 118.4 and 112.5 (R1 and R2, the same decks: thr 50.4 and
+66.7, chip 113.8 and 125.2). Eight runs share the machine's memory and caches, and what runs beside
+a bench changes with the schedule; the figures are the runs' own CPU times, so they carry that
+spread of some 20% a bench. At R4's figures the benches that the rows need at their present length
+add to about 256 minutes: chip 112.5 (the self-test of the transistor sequencer at reltol 1e-4,
+which G2 and the failure notes show it needs, is most of it: two thirds of a run of the faster build
+at typ, before its last trim), thr 43 (four or five probes a sample at the floor the review names,
+R21), modes 42.6, powerup 20.4, the rest 37. No further cut of a case fits the rules: chip's self-
+test is the function rows' case, thr's probes are its rows', modes' and powerup's PWM windows are
+the review's (R22, R23). So ci_budget stays in signoff/pending with the best figure, R5's 249.4
+processor-minutes against 230 (R4: 257.5), the wall time 38.0 minutes within its 40 (R4: 39.9). On 2
+cores (the documented size of every machine here) the run would take at least 249.4 / 2 = 125
+minutes of processing alone, over CI's 120 (review R20): a 2-core CI is out of reach while the
+function rows run the sequencer as transistors at every corner.
 
 The figures are CPU times of runs that shared eight cores with seven others: single-core runs on an
 idle machine are shorter.
