@@ -10,10 +10,15 @@
 // pull-up and pull-down states of each slice (dut.pu_on, dut.pd_on: both on is an overlap).
 //
 // Cases: power-on and reset; a test for each of the 16 leak patterns (20 uA or 1000 uA against healthy
-// 0 or 5 uA), each followed by the drive at every CODE for its mask; retests; aborts at several
-// phases; TCLK stopped after DONE and mid-test; CODE changed while PWM is high. A test's expected
-// outputs are built cycle by cycle from the architecture (expect_test) and compared with what seq
-// shows just after and just before each TCLK rise. Monitors run throughout (drive only after a
+// 0 or 5 uA), each followed by the drive at every CODE for its mask; retests; aborts (TEST_EN falling
+// with TCLK running) in the synchroniser, the warm-up and every phase of each segment's test (CHARGE,
+// SENSE, COMPARE, WRITE of segments 0-3), each checking that every TST, FEN, BYP and CCLK is low
+// 1 ps after the fall and the bits written so far are kept; TCLK stopped after DONE and mid-test
+// (with an abort in CHARGE of segment 2); CODE changed while PWM is high. (Twelve slips of rtl/seq.sv
+// tried on scratch copies, each keeping one TST high after TEST_EN's fall in CHARGE, SENSE or COMPARE
+// of one segment, all fail checks here: doc/failures.md, "The model and the sequencer's bench".) A
+// test's expected outputs are built cycle by cycle from the architecture (expect_test) and compared
+// with what seq shows just after and just before each TCLK rise. Monitors run throughout (drive only after a
 // finished test and with TEST_EN low; test outputs only with TEST_EN high; no flagged segment forced;
 // no masked gate rising or on; no gate on without its EN or TST; no overlap; no mask bit cleared
 // without RST_N; no unknown output after the first reset).
@@ -186,6 +191,47 @@ module seq_tb;
     exp_tr[k + 1] = exp_tr[k];
     exp_tr[k + 2] = exp_tr[k];
     return k;
+  endfunction
+
+  // The phase under way between TCLK rises k and k+1 of the test in exp_tr, read from exp_tr as
+  // expect_test built it: 0 CHARGE (TST, BYP), 1 SENSE (TST), 2 COMPARE (TST, CCLK), 3 WRITE (the
+  // cycle after COMPARE); -1 in the synchroniser, the warm-up or after DONE. seg_at gives the
+  // segment whose test that phase belongs to (-1 outside a segment's test).
+  function automatic int seg_at(input int k);
+    snap_t s, sp;
+    logic [3:0] t, tp;
+    s = exp_tr[k];
+    sp = exp_tr[k > 1 ? k - 1 : 1];
+    t = s.tst;
+    tp = (k > 1 && sp.cclk) ? sp.tst : 4'b0;
+    seg_at = -1;
+    for (int i = 0; i < 4; i++)
+      if (t[i] || tp[i]) seg_at = i;
+  endfunction
+
+  function automatic int phase_at(input int k);
+    snap_t s;
+    s = exp_tr[k];
+    if (s.tst != 4'b0) return s.byp ? 0 : (s.cclk ? 2 : 1);
+    if (seg_at(k) >= 0) return 3;
+    return -1;
+  endfunction
+
+  function automatic string phase_name(input int ph);
+    case (ph)
+      0: return "CHARGE";
+      1: return "SENSE";
+      2: return "COMPARE";
+      default: return "WRITE";
+    endcase
+  endfunction
+
+  function automatic string phase_text(input int k);
+    snap_t s;
+    if (phase_at(k) >= 0) return $sformatf("in %s of segment %0d", phase_name(phase_at(k)), seg_at(k));
+    s = exp_tr[k];
+    if (s.done) return "after DONE";
+    return s.fen ? "in the warm-up" : "in the synchroniser";
   endfunction
 
   // ---------------- monitors ----------------
@@ -461,31 +507,42 @@ module seq_tb;
     check(en === 4'b0, $sformatf("%s: EN %b", what, en));
   endtask
 
-  // Abort: TEST_EN falls 40 ns after TCLK rise k of a test from mask m0 (leaks: leaky). The bits
-  // written so far stay; from rise 3 on (the sequence has left IDLE) DONE stays low and nothing
-  // drives; before it the request never reached the phase machine and the last result stands.
+  // Abort: TEST_EN falls 40 ns after TCLK rise k of a test from mask m0 (leaks: leaky), TCLK
+  // running. Every TST (the one of the segment under test among them), FEN, BYP and CCLK is low
+  // 1 ps (SETTLE) after the fall, with no TCLK edge; the bits written so far stay; from rise 3 on
+  // (the sequence has left IDLE) DONE stays low and nothing drives; before it the request never
+  // reached the phase machine and the last result stands. Each abort in a phase of a segment's test
+  // is marked in aborted (bit 4 * segment + phase, phases numbered as in phase_at).
+  logic [15:0] aborted = 16'b0;
+
   task automatic abort_at(input int k_abort, input logic [3:0] leaky);
     logic [3:0] m0, m_want;
     logic done0;
-    int K;
+    int K, seg, ph;
+    string where;
     snap_t s;
     m0 = mask;
     done0 = DONE;
     K = expect_test(m0, leaky);
+    ph = phase_at(k_abort);
+    seg = seg_at(k_abort);
+    where = phase_text(k_abort);
     @(posedge TCLK);
     #(20.0) TEST_EN = 1'b1;
     repeat (k_abort) @(posedge TCLK);
     #(40.0);
     check(now_snap() === exp_tr[k_abort],
-          $sformatf("before the abort at rise %0d: %s, want %s", k_abort, show(now_snap()), show(exp_tr[k_abort])));
+          $sformatf("before the abort at rise %0d (%s): %s, want %s", k_abort, where, show(now_snap()),
+                    show(exp_tr[k_abort])));
     s = exp_tr[k_abort];
     m_want = s.mask;
     TEST_EN = 1'b0;
     #(SETTLE);
     check(tst === 4'b0 && fen === 1'b0 && byp === 1'b0 && cclk === 1'b0,
-          $sformatf("abort at rise %0d: TST, FEN, BYP, CCLK low at once", k_abort));
+          $sformatf("abort at rise %0d %s: TST, FEN, BYP, CCLK low at once", k_abort, where));
     check(mask === m_want,
-          $sformatf("abort at rise %0d: MASK %b, want %b (bits written so far)", k_abort, mask, m_want));
+          $sformatf("abort at rise %0d %s: MASK %b, want %b (bits written so far)", k_abort, where, mask, m_want));
+    if (ph >= 0) aborted[4 * seg + ph] = 1'b1;
     if (k_abort >= 3) begin
       check(DONE === 1'b0, $sformatf("abort at rise %0d: DONE stays low", k_abort));
       check(en === 4'b0, $sformatf("abort at rise %0d: nothing drives", k_abort));
@@ -654,14 +711,21 @@ module seq_tb;
     retest("retest 3: short on 0, leak on 2", 1000.0, 0.0, 20.0, 0.0, 4'b0101, 100.0);
     retest("retest 4: every segment flagged", 0.0, 0.0, 0.0, 0.0, 4'b0000, 60.0);
 
-    // ---- aborts: TEST_EN low at several phases, each then followed by a full test ----
-    // From reset (no result yet), every segment leaking, so that each WRITE sets its bit: in the
-    // synchroniser (rises 1, 2), WARM (3, 4), CHARGE after the force has settled (8, 22), SENSE (12,
-    // 16), COMPARE (17, 31, 59), WRITE (18, 32, 46, 60). Then from a finished test (MASK 0100, drive
-    // running at CODE 3; segments 0, 1, 3 tested, DONE at rise 47).
+    // ---- aborts: TEST_EN low in the synchroniser, the warm-up and every phase of each segment's test ----
+    // From reset (no result yet), every segment leaking, so that each WRITE sets its bit (segment i's
+    // CHARGE after rises 5+14i to 8+14i, SENSE 9+14i to 16+14i, COMPARE 17+14i, WRITE 18+14i), each
+    // abort then followed by a full test: in the synchroniser (rises 1, 2), WARM (3, 4), CHARGE after
+    // the force has settled (8, 22), SENSE (12, 16), COMPARE (17, 31, 59), WRITE (18, 32, 46, 60).
+    // Then, from reset and without the full test after it (the cases above show a test running after
+    // an abort), one abort in each phase of a segment's test that has none above: SENSE of segment 1
+    // (26), CHARGE, SENSE, COMPARE of segment 2 (34, 40, 45), CHARGE, SENSE of segment 3 (48, 54).
+    // Then from a finished test (MASK 0100, drive running at CODE 3; segments 0, 1, 3 tested, DONE at
+    // rise 47). The bench stops ($fatal, no figure) if the rises listed leave a phase of a segment's
+    // test without an abort.
     begin : aborts
-      int ks[15], kt[9];
+      int ks[15], kp[6], kt[9];
       ks = '{1, 2, 3, 4, 8, 12, 16, 17, 18, 22, 31, 32, 46, 59, 60};
+      kp = '{26, 34, 40, 45, 48, 54};
       kt = '{1, 2, 3, 8, 17, 18, 31, 45, 46};
       for (int j = 0; j < 15; j++) begin
         scen = $sformatf("abort at rise %0d from reset", ks[j]);
@@ -674,6 +738,15 @@ module seq_tb;
         run_test(4'b0010, 50.0);
         end_test();
       end
+      for (int j = 0; j < 6; j++) begin
+        scen = $sformatf("abort at rise %0d from reset", kp[j]);
+        reset_ip();
+        set_code(3);
+        set_leaks(20.0, 20.0, 20.0, 20.0);
+        abort_at(kp[j], 4'b1111);
+      end
+      if (aborted !== 16'hffff)
+        $fatal(1, "seq_tb: no abort in some phase of a segment's test (bit 4 * segment + phase: %b)", aborted);
       for (int j = 0; j < 9; j++) begin
         test_from_reset($sformatf("abort at rise %0d after a test", kt[j]),
                         0.0, 0.0, 20.0, 0.0, 4'b0100, 40.0);

@@ -77,7 +77,7 @@ bcs).
 | powerup.errors (project row, 0; review S4) | 0 | 0 | 0 | 0 | powerup bench (reltol 1e-4; PWM at 10 MHz while VDDL is between 0.5 and 1.0 V, review R23): lvok releases at VDDL 0.857, 0.795, 0.920 and 0.873 V, inside PWM's window |
 | settle.settle_mv (project row, <= 2 mV) | 0.099 mV | 0.385 mV | 0.097 mV | 0.016 mV | settle bench, FB from 0 V |
 | settle.slew_vus (project row, >= 6 V/us) | 14.6 | 13.1 | 13.1 | 16.3 | settle bench |
-| logic_bench: seq_tb.failures (0) | 0 | | | | seq_tb command bench in Icarus: tb/seq_tb.sv around the model, 4183 checks (every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high), on the RTL and the netlist |
+| logic_bench: seq_tb.failures (0) | 0 | | | | seq_tb command bench in Icarus: tb/seq_tb.sv around the model, 4183 checks in R4 (every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high), on the RTL and the netlist; since R4 it holds an abort in every phase of each segment's test, 4261 checks, 0 failed on both (`make seq_tb`, outside a sign-off run) |
 | logic_reset: seq_tb.unknown_outputs (0) | 0 | | | | same bench: tb/seq_reset.sv, 324 power-on combinations of the inputs, RTL and netlist |
 | flow_route: seq_flow.route_violations (0) | 0 | | | | seq_flow command bench: the kit's stock OpenROAD flow on seq (rtl/seq.sv read by slang), DRC and antenna check of the final layout with fill cells, and the router's own count; 183 cells, 2780 um2 |
 | flow_setup, flow_hold: seq_flow.setup_slack_ns, .hold_slack_ns (>= 0) | 18.03 ns, 0.13 ns | | | | same bench: worst of slow (setup) and fast (hold), OpenSTA one corner at a time on the final layout with the flow's extracted parasitics, TCLK 125 ns and a 5% derate |

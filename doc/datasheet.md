@@ -132,7 +132,7 @@ rise at fast up to 0.570 ns, dead time from 1.502 ns).
 | the model's agreement on rise time (model.trise_err_pct) | every code, abs(model - transistors) / transistors, the worst enabled segment of each code | 1.84 (fast) | 2.16-2.41 | 2.58 (slow) | % | <= 15 | model (model/orislicedrive.sv, its parameters from block runs at the corner) against the transistors' drive path (schematic) | R4 |
 | the model's agreement on fall time (model.tfall_err_pct, no row) | as above | 5.10 (fast) | 6.04-7.51 | 12.1 (slow) | % | | as above; the model's falls are the faster | R4 |
 | the model's agreement on delay, PWM to the gate's 50% (model.delay_err_pct, no row) | as above, rising and falling edges | 0.86 (fast) | 1.07-2.13 | 2.96 (slow) | % | | as above | R4 |
-| the sequencer's self-checking bench (seq_tb.failures) | 4183 checks around the model: every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high | | 0 | | failed checks | 0 | sequencer: RTL and gate-level netlist in Icarus | R4 |
+| the sequencer's self-checking bench (seq_tb.failures) | 4183 checks around the model in R4: every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high (since R4 an abort in every phase of each segment's test, 4261 checks, 0 failed by `make seq_tb`) | | 0 | | failed checks | 0 | sequencer: RTL and gate-level netlist in Icarus | R4 |
 | reset test (seq_tb.unknown_outputs) | 324 power-on combinations of the inputs (unknown, low, high, TCLK running), RST_N low | | 0 | | unknown outputs | 0 | as above | R4 |
 | the sequencer's layout (seq_flow) | the kit's stock OpenROAD flow, TCLK 125 ns, 5% derate, timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | | 0 route violations; setup slack 18.03 ns (slow); hold slack 0.13 ns (fast) | | | 0; >= 0; >= 0 | routed layout with the flow's extracted parasitics: 183 cells, 2780 um2 in a 140 um square die | R4 |
 | whole-circuit function (chip.errors) | power-up, self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code | 0 | 0 | 0 | errors | 0 | extracted fa, rsense, cmp; the rest schematic; the sequencer as 1514 transistors | R4 |

@@ -444,7 +444,21 @@ last, named "model fault".
   to 20 ps (the shortest time constant of the model's default parameters is some 0.66 ns). At 1 ps, with
   the model as it was before M1 and M2 were mended, the same checks failed with the same messages but
   for the depth of one dip; the mended model was not run at 1 ps (doc/runtimes.md).
+- **The bench's aborts left five phases of the segments' tests without one.** Its aborts with TCLK
+  running reached SENSE in segment 0 only, no phase of segment 2 but WRITE (where no TST is high)
+  and neither CHARGE nor SENSE of segment 3; only the abort with TCLK stopped fell in CHARGE of
+  segment 2. A slip of rtl/seq.sv that keeps one TST high after TEST_EN falls, until the next TCLK
+  rise, in one phase of one segment (tried on a scratch copy, not committed; a flop beside tst_q that
+  the test reset sets from the phase it cuts short, ORed into that TST) failed no check in SENSE of
+  segments 1, 2, 3, in COMPARE of segment 2 and in CHARGE of segment 3. Fix: six more aborts from
+  reset, at rises 26, 34, 40, 45, 48 and 54, so that TEST_EN falls in every phase of each segment's
+  test; the bench names the phase of each abort from the sequence it expects and stops without a
+  figure if a phase of a segment's test has none. The same twelve slips (CHARGE, SENSE, COMPARE of
+  each segment; in WRITE no TST is high) now fail 2 to 8 checks and monitors each; segment 2 in SENSE
+  fails 3 (TST not low at once after the abort, the monitor of test outputs with TEST_EN low, G2 left
+  at VFORCE in the microsecond after it), against 0 before. The bench went from 4183 checks to 4261.
 - **Icarus 13 traps met on the way:** it stops with an assertion (elab_expr.cc) on a member of a
   packed struct read straight from an array element (the bench copies the element first); it refuses
   `return` in a function that a fork-join_none block calls (the bench's gate() assigns its name);
-  `before` is a keyword in -g2012.
+  `before` is a keyword in -g2012; it does not support a parameter that is an unpacked array, nor a
+  function with an output argument (the bench's phase_at and seg_at are two functions).

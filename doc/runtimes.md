@@ -130,6 +130,13 @@ as the script prints it:
 | reset_rtl | tb/seq_reset.sv, 324 instances of rtl/seq.sv | 2.8 s | 1.9 s | 2.5 s |
 | reset_gate | the same with build/seq/seq.v (324 x 152 cells; about 6 s of it is the compile) | 12.9 s | 7.8 s | 14.7 s |
 
+Since R4 the bench holds six more aborts from reset, so that TEST_EN falls in every phase of each
+segment's test (SENSE of segment 1; CHARGE, SENSE, COMPARE of segment 2; CHARGE, SENSE of segment 3),
+each without a full test after it: 684 us simulated, 4261 checks. Run alone (`make seq_tb`, not in a
+sign-off run), one after the other on this machine, bench_rtl took 15.2 s and bench_gate 15.7 s,
+against 16.3 s and 16.2 s for the bench before them, run the same way (the difference is within the
+noise of such runs).
+
 The first runs (on 2026-12-21 at 19:46, beside other jobs) had the model's first version, whose
 gates moved by a constant-capacitance equation and which had the faults M1 and M2 (doc/failures.md);
 the present model solves its drive current through the gate resistance at every step of a moving
