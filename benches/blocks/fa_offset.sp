@@ -18,7 +18,9 @@
 * ramp up over 10-60 ns, FEN rises at 0.5 us, FB slews from its idle 0 V, and V(INN) - V(VREF) is
 * averaged over 3.5-4.5 us.
 *   vos_mv  |V(INN) - V(VREF)| in mV, averaged over 3.5-4.5 us
-* Also printed as info: the tail current and I_B2 that bias gives (averages over 3.5-4.5 us).
+* Also printed as info: the tail current and I_B2 that bias gives (averages over 3.5-4.5 us); a
+* measure that failed is printed as such, in place of its number (each of the four outcomes was run
+* once at typ, the failures made by measuring a vector that does not exist on a scratch edit).
 * Printed only when the run reached its end, every measure succeeded, FB had settled (its mean over
 * 3.5-4.5 us within 20 uV of its mean over 2.5-3.5 us) and the loop is in regulation (within 50 mV).
 .include ../../build/xschem/bias.spice
@@ -65,13 +67,27 @@ meas tran m_vfb3 avg v(FB) from=2.5u to=3.5u
 meas tran m_vfb avg v(FB) from=3.5u to=4.5u
 meas tran m_vref avg v(VREF) from=3.5u to=4.5u
 meas tran m_vsns avg v(SNS) from=3.5u to=4.5u
-let m_itail = 0
-let m_ib2 = 0
+* the tail current and I_B2 (about 20 and 10 uA at typ): -100 (A) stands for a failed measure, as
+* on the measures above
+let m_itail = -100
+let m_ib2 = -100
 meas tran m_itail avg i(vmtail) from=3.5u to=4.5u
 meas tran m_ib2 avg i(vmb2) from=3.5u to=4.5u
 let itail_ua = 1e6*m_itail
 let ib2_ua = 1e6*m_ib2
-echo "info: from bias: tail $&itail_ua uA, I_B2 $&ib2_ua uA"
+if m_itail > -100
+  if m_ib2 > -100
+    echo "info: from bias: tail $&itail_ua uA, I_B2 $&ib2_ua uA"
+  else
+    echo "info: from bias: tail $&itail_ua uA; the measure of I_B2 failed"
+  end
+else
+  if m_ib2 > -100
+    echo "info: from bias: I_B2 $&ib2_ua uA; the measure of the tail current failed"
+  else
+    echo "info: from bias: the measures of the tail current and of I_B2 failed"
+  end
+end
 let vos = 1000*abs(m_vfb - m_vref)
 let dvfb = 1e6*abs(m_vfb - m_vfb3)
 echo "info: at $&tlast s: V(INN) = V(FB) $&m_vfb V(VREF) $&m_vref V(SNS) $&m_vsns, FB drift $&dvfb uV"
