@@ -2,8 +2,9 @@
 *
 * VDDH comes up 1 us before VDDL; reset until 2 us; a self-test at TCLK 8 MHz with leaks of
 * 0/20/5/0 uA on G0..G3, FB at 0 V when FEN rises; then PWM at 10 MHz, one period at each CODE 0..3,
-* one CODE change while PWM is high and the period after it, TCLK still running (the drive with the
-* clock left on). Errors counted (each one 1):
+* one period at CODE 3 with SHAPE high (the Miller-plateau shaping, its switch-node sense DSNS on the
+* load's drain), one CODE change while PWM is high and the period after it, TCLK still running (the
+* drive with the clock left on). Errors counted (each one 1):
 *   - DONE not high 64 TCLK cycles (8 us) after TEST_EN rose;
 *   - each MASK bit that differs from 4'b0010 (only G1 flagged);
 *   - before TEST_EN rises (power-up and reset), each gate that exceeds 0.3 V;
@@ -13,7 +14,8 @@
 *     that is not within 50 mV of VREF;
 *   - each (code, segment) whose gate does not swing below 10% and above 90% of VDDH over the PWM
 *     period of its code window when it should, or exceeds 0.3 V when it should not;
-*   - each slice whose pull-up and pull-down are both on (|Vgs| > 0.3 V) at any time in the run.
+*   - each slice whose pull-up (either part, weak or boost) and pull-down are both on (|Vgs| > 0.3 V)
+*     at any time in the run.
 * A measure that fails voids the run (signoff), so every window measure here is a max/min/find.
 
 .include ip.spice
@@ -37,8 +39,9 @@ ritref ITREF 0 100meg
 
 * VDDL-level inputs, each through 500 ohm with 1 ns (clock, reset, test enable) or 0.3 ns (PWM)
 * edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us to the end, TEST_EN is high
-* 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us (rises at 10.3, 10.4, ... 10.8 us; the run ends at
-* 10.82 us, the last rise's gates at full swing, before its fall).
+* 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us (rises at 10.3, 10.4, ... 10.9 us; the run ends at
+* 10.92 us, the last rise's gates at full swing, before its fall). SHAPE is high from 10.675 to 10.775
+* us, around the code-3 period that rises at 10.7 us.
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rrst rst_s RST_N 500
 vtclk tclk_s 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n)
@@ -48,10 +51,12 @@ rten ten_s TEST_EN 500
 vpwm pwm_s 0 pulse(0 {vddl} 10.3u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
 * CODE (changed 25 ns after a PWM fall): 0 until 10.375 us, 1, 2 from 10.475, 3 from 10.575, then 1
-* at 10.725 us while PWM is high (10.7-10.75 us).
+* at 10.825 us while PWM is high (10.8-10.85 us).
 vc0 c0_s 0 pwl(0 0 10.375u 0 10.376u {vddl} 10.475u {vddl} 10.476u 0 10.575u 0 10.576u {vddl})
 rc0 c0_s CODE0 500
-vc1 c1_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.725u {vddl} 10.726u 0)
+vc1 c1_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.825u {vddl} 10.826u 0)
+vsh sh_s 0 pwl(0 0 10.675u 0 10.676u {vddl} 10.775u {vddl} 10.776u 0)
+rsh sh_s SHAPE 500
 rc1 c1_s CODE1 500
 
 * Pins: 20 fF each of pad, ESD and wiring.
@@ -61,10 +66,11 @@ cpin_test_en TEST_EN 0 20f
 cpin_pwm PWM 0 20f
 cpin_code0 CODE0 0 20f
 cpin_code1 CODE1 0 20f
+cpin_shape SHAPE 0 20f
 cpin_ibias IBIAS 0 20f
 cpin_itref ITREF 0 20f
 xdut PWM CODE0 CODE1 TEST_EN TCLK RST_N IBIAS ITREF G0 G1 G2 G3
-+ MASK0 MASK1 MASK2 MASK3 DONE VDDH VDDL 0 orislicedrive
++ MASK0 MASK1 MASK2 MASK3 DONE SHAPE DRN VDDH VDDL 0 orislicedrive
 * Outputs read by an on-die controller: 10 fF each.
 cm0 MASK0 0 10f
 cm1 MASK1 0 10f
@@ -73,7 +79,7 @@ cm3 MASK3 0 10f
 cdn DONE 0 10f
 
 * The bench load: four 1 mm segments, a shared drain through 500 ohm to VDRN; the leaks.
-xload G0 G1 G2 G3 VDRN 0 bench_load
+xload G0 G1 G2 G3 DRN VDRN 0 bench_load
 rleak1 G1 0 {vdd/2/20u}
 rleak2 G2 0 {vdd/2/5u}
 
@@ -83,6 +89,7 @@ save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(VDDL) v(DONE) v(MASK0) v(MASK1) v(MASK2) 
 save v(xdut.xc.tst_h0) v(xdut.xc.tst_h1) v(xdut.xc.tst_h2) v(xdut.xc.tst_h3) v(xdut.xc.cclk_h)
 save v(xdut.xc.xfl.vref)
 save v(xdut.xc.xs0.gp) v(xdut.xc.xs1.gp) v(xdut.xc.xs2.gp) v(xdut.xc.xs3.gp)
+save v(xdut.xc.xs0.gb) v(xdut.xc.xs1.gb) v(xdut.xc.xs2.gb) v(xdut.xc.xs3.gb)
 save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
 * reltol 1e-4 for the transistor sequencer: looser settings stopped at TCLK edges or ended with a
 * flop flipped (doc/failures.md). KLU: Sparse had not finished slow_cold in 90 min.
@@ -99,14 +106,14 @@ stop when time = 7.5u
 stop when time = 8.5u
 stop when time = 9.5u
 stop when time = 10.5u
-tran 0.1n 10.82u 0 2n
+tran 0.1n 10.92u 0 2n
 repeat 11
   resume
 end
 rusage time
 * Every figure only from a transient that reached its end (a partial waveform gives none).
 let tend = time[length(time)-1]
-if tend < 10.81u
+if tend < 10.91u
   echo "chip: the transient stopped at $&tend s; no figure"
 else
 
@@ -169,14 +176,15 @@ foreach s 0 1 2 3
   let k = k + 1
 end
 
-* Drive: a window of one PWM period at each code; one from the fall after the change while high to
-* the end (a low phase, then the next rise).
-* Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, then code 1 {0,2}.
-compose wstart values 10.28u 10.38u 10.48u 10.58u 10.75u
-compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.82u
-compose en_all values 1 0 0 0  1 0 1 0  1 0 1 1  1 0 1 1  1 0 1 0
+* Drive: a window of one PWM period at each code, one at code 3 shaped; one from the fall after the
+* change while high to the end (a low phase, then the next rise).
+* Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, 3 shaped {0,2,3}, then
+* code 1 {0,2}.
+compose wstart values 10.28u 10.38u 10.48u 10.58u 10.68u 10.85u
+compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.78u 10.92u
+compose en_all values 1 0 0 0  1 0 1 0  1 0 1 1  1 0 1 1  1 0 1 1  1 0 1 0
 let w = 0
-foreach win 0 1 2 3 4
+foreach win 0 1 2 3 4 5
   let t0 = wstart[$&w]
   let t1 = wstop[$&w]
   let k = 0
@@ -201,10 +209,12 @@ foreach win 0 1 2 3 4
   let w = w + 1
 end
 
-* Cross-conduction: both output devices of a slice on at any time in the run.
+* Cross-conduction: both output devices of a slice on at any time in the run (the pull-up as either
+* part).
 foreach s 0 1 2 3
-  let both = (v(VDDH) - v(xdut.xc.xs{$s}.gp) gt 0.3) * (v(xdut.xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=10.82u
+  let puon = ((v(VDDH) - v(xdut.xc.xs{$s}.gp) gt 0.3) + (v(VDDH) - v(xdut.xc.xs{$s}.gb) gt 0.3)) gt 0
+  let both = puon * (v(xdut.xc.xs{$s}.gn) gt 0.3)
+  meas tran m_both integ both from=0 to=10.92u
   let both_ns = m_both*1e9
   echo "overlap_ns_s$s = $&both_ns"
   if m_both > 0

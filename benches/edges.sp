@@ -10,8 +10,13 @@
 *   trise_ns, tfall_ns  10-90% of each enabled gate, each code (every value printed)
 *   skew_ns             per edge and code 1..3, latest minus earliest 50% crossing of enabled gates
 *   dead_ns             per enabled slice and edge: on-going device turning on (|Vgs| = 0.3 V)
-*                       minus off-going device turning off (|Vgs| = 0.3 V)
-*   overlap_ns          total time in the run with both output devices of any slice on
+*                       minus off-going device turning off (|Vgs| = 0.3 V); the pull-up is two parts
+*                       (weak on GP, boost on GB) and counts as on while either part is: the rising dead
+*                       time runs to the first part on, the falling one from the last part off
+*   overlap_ns          total time in the run with both output devices of any slice on (the pull-up as
+*                       either part)
+* SHAPE is tied low (a tie cell): the edges are unshaped, as the specification's rows judge them; the
+* switch-node sense input DSNS is on the load's shared drain, as an application would wire it.
 
 .include ip.spice
 
@@ -46,14 +51,15 @@ xtie LO VDDL 0 sg13g2_tielo
 cpin_pwm PWM 0 20f
 cpin_ibias IBIAS 0 20f
 cpin_itref ITREF 0 20f
-xc PWM EN0 EN1 EN2 EN3 LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 VDDH VDDL 0 osd_core
+xc PWM EN0 EN1 EN2 EN3 LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 LO DRN VDDH VDDL 0 osd_core
 ccmp CMPL 0 10f
-xload G0 G1 G2 G3 VDRN 0 bench_load
+xload G0 G1 G2 G3 DRN VDRN 0 bench_load
 
 .control
 set num_threads=1
 save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(PWM) v(xc.pwm_h)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
+save v(xc.xs0.gb) v(xc.xs1.gb) v(xc.xs2.gb) v(xc.xs3.gb)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
 * KLU: with ngspice's default Sparse solver the stock build took 334 s at slow_cold, with KLU 88 s,
 * every printed figure the same.
@@ -95,8 +101,11 @@ foreach code 0 1 2 3
       let tr50min = min(tr50min, m_r50)
       let tf50max = max(tf50max, m_f50)
       let tf50min = min(tf50min, m_f50)
-      * dead time: the PMOS is on when VDDH - V(GP) > 0.3 V, the NMOS when V(GN) > 0.3 V.
-      let vsg = v(VDDH) - v(xc.xs{$seg}.gp)
+      * dead time: the pull-up is on when either part's VDDH - V(GP), VDDH - V(GB) exceeds 0.3 V (the
+      * larger of the two), the NMOS when V(GN) > 0.3 V.
+      let vsw = v(VDDH) - v(xc.xs{$seg}.gp)
+      let vsb = v(VDDH) - v(xc.xs{$seg}.gb)
+      let vsg = vsw*(vsw ge vsb) + vsb*(vsw lt vsb)
       let vgs = v(xc.xs{$seg}.gn)
       meas tran m_pdoff when vgs=0.3 td=$&t0 fall=1
       meas tran m_puon when vsg=0.3 td=$&t0 rise=1
@@ -118,10 +127,11 @@ foreach code 0 1 2 3
   let c = c + 1
 end
 
-* Cross-conduction over the whole run, all slices.
+* Cross-conduction over the whole run, all slices: either pull-up part on with the pull-down on.
 let ovl = 0
 foreach seg 0 1 2 3
-  let both = (v(VDDH) - v(xc.xs{$seg}.gp) gt 0.3) * (v(xc.xs{$seg}.gn) gt 0.3)
+  let puon = ((v(VDDH) - v(xc.xs{$seg}.gp) gt 0.3) + (v(VDDH) - v(xc.xs{$seg}.gb) gt 0.3)) gt 0
+  let both = puon * (v(xc.xs{$seg}.gn) gt 0.3)
   meas tran m_both integ both from=0 to=1.8u
   let ovl = ovl + m_both
 end
@@ -144,7 +154,7 @@ echo "pwm_distortion_ns = $&dist"
 * slice 0, its output devices' gate drives. No figure above reads them.
 set wr_singlescale
 set wr_vecnames
-wrdata edges_wave.txt v(G0) v(G1) v(G2) v(G3) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn)
+wrdata edges_wave.txt v(G0) v(G1) v(G2) v(G3) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn) v(xc.xs0.gb)
 end
 .endc
 .end

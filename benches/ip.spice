@@ -4,6 +4,7 @@
 .include ../build/xschem/lvok.spice
 .include ../build/xschem/deadtime.spice
 .include ../build/xschem/slice.spice
+.include ../build/xschem/mpd.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/fa.spice
 .include ../build/xschem/rsense.spice

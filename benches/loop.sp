@@ -43,10 +43,10 @@ ven EN_H 0 0
 vhold HOLD_H 0 0
 vpuon PUON 0 0
 vpdon PDON 0 {vdd}
-xs0 PUON PDON EN_H TST_H HOLD_H FB GS0 VDDH 0 slice
+xs0 PUON PDON EN_H TST_H HOLD_H FB GS0 VDDH arm0 VDDH 0 slice
 rg0 GS0 G 1.2
 cg0 G 0 80f
-xload G 0 0 0 VDDH 0 bench_load
+xload G 0 0 0 DRN VDDH 0 bench_load
 * the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2. "No leak" is 1 nA
 * (1.8 Gohm at fast): with 1e-15 A (1.8e15 ohm, a conductance far below gmin) the operating point of
 * the extracted fa failed at fast, gmin and source stepping and then the transient fallback.
@@ -57,7 +57,7 @@ rleak G 0 {vdd/2/ileak}
 * with slice 0 in its TEST state (pull-up and pull-down gates off, test switch on), the loop near
 * regulation and the bias diode's two nodes near their values (two hv NMOS diodes at 10 uA); either
 * nodeset alone still failed at fast.
-.nodeset v(xs0.gp)={vdd} v(xs0.gn)=0 v(xs0.gt)={vdd} v(FB)={vdd/2} v(G)={vdd/2}
+.nodeset v(xs0.gp)={vdd} v(xs0.gb)={vdd} v(xs0.gn)=0 v(xs0.gt)={vdd} v(FB)={vdd/2} v(G)={vdd/2}
 .nodeset v(IBIAS)=1.4 v(VBN)=0.75
 
 .control

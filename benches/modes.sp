@@ -15,7 +15,8 @@
 * Errors counted (each one 1): a gate above 0.3 V when nothing may drive it (power-up, phase B with
 * TEST_EN high, after the abort), a gate above 0.3 V for over 10 ns while its test switch is off
 * during a test, an enabled gate that does not swing 10-90%, a disabled one above 0.3 V, a DONE or
-* MASK bit that is wrong at its check time, any time with both output devices of a slice on.
+* MASK bit that is wrong at its check time, any time with both output devices of a slice on (the pull-up
+* as either of its parts, weak or boost).
 
 .include ip.spice
 .include ../build/seq/seq_cosim.spice
@@ -73,14 +74,16 @@ cpin_itref ITREF 0 20f
 xseq TCLK RST_N TEST_EN CODE CODE CMPL EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK
 + MASK0 MASK1 MASK2 MASK3 DONE VDDL 0 seq_cosim
 xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF G0 G1 G2 G3
-+ VDDH VDDL 0 osd_core
++ SLO DRN VDDH VDDL 0 osd_core
+* SHAPE tied low by a tie cell on VDDL (the shaped mode is the shape bench's and chip's).
+xtieshape SLO VDDL 0 sg13g2_tielo
 cm0 MASK0 0 10f
 cm1 MASK1 0 10f
 cm2 MASK2 0 10f
 cm3 MASK3 0 10f
 cdn DONE 0 10f
 
-xload G0 G1 G2 G3 VDRN 0 bench_load
+xload G0 G1 G2 G3 DRN VDRN 0 bench_load
 rleak1 G1 0 {vdd/2/20u}
 rleak2 G2 0 {vdd/2/5u}
 * The gate short on G3 appears at 11.9 us: a bench switch in series with 375 ohm.
@@ -94,6 +97,7 @@ set num_threads=1
 save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(DONE) v(MASK0) v(MASK1) v(MASK2) v(MASK3)
 save v(xc.tst_h0) v(xc.tst_h1) v(xc.tst_h2) v(xc.tst_h3)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
+save v(xc.xs0.gb) v(xc.xs1.gb) v(xc.xs2.gb) v(xc.xs3.gb)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
 * KLU: with the Sparse solver slow_cold and fast took 1.3 to 2.4 times as long (doc/failures.md). A
 * 5 ns maximum step stopped the run at fast in the last PWM burst (doc/failures.md): 2 ns.
@@ -200,7 +204,8 @@ end
 
 * Cross-conduction at any time.
 foreach s 0 1 2 3
-  let both = (v(VDDH) - v(xc.xs{$s}.gp) gt 0.3) * (v(xc.xs{$s}.gn) gt 0.3)
+  let puon = ((v(VDDH) - v(xc.xs{$s}.gp) gt 0.3) + (v(VDDH) - v(xc.xs{$s}.gb) gt 0.3)) gt 0
+  let both = puon * (v(xc.xs{$s}.gn) gt 0.3)
   meas tran m_both integ both from=0 to=20.6u
   if m_both > 0
     let errors = errors + 1

@@ -48,10 +48,10 @@ ven EN_H 0 0
 vhold HOLD_H 0 0
 vpuon PUON 0 0
 vpdon PDON 0 pwl(0 0 10n 0 60n {vdd})
-xs0 PUON PDON EN_H TST_H HOLD_H FB GS0 VDDH 0 slice
+xs0 PUON PDON EN_H TST_H HOLD_H FB GS0 VDDH arm0 VDDH 0 slice
 rg0 GS0 G 1.2
 cg0 G 0 80f
-xload G 0 0 0 VDDH 0 bench_load
+xload G 0 0 0 DRN VDDH 0 bench_load
 * the leak (a fault model, not part of the IP): draws ileak at VDDH/2
 rleak G 0 {vdd/2/ileak}
 

@@ -34,9 +34,9 @@ xtie LO VDDL 0 sg13g2_tielo
 cpin_pwm PWM 0 20f
 cpin_ibias IBIAS 0 20f
 cpin_itref ITREF 0 20f
-xc PWM EN0 EN1 EN2 EN3 LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 VDDH VDDL 0 osd_core
+xc PWM EN0 EN1 EN2 EN3 LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 LO DRN VDDH VDDL 0 osd_core
 ccmp CMPL 0 10f
-xload G0 G1 G2 G3 VDRN 0 bench_load
+xload G0 G1 G2 G3 DRN VDRN 0 bench_load
 
 .control
 set num_threads=1

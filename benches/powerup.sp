@@ -11,7 +11,7 @@
 * and 1.0 V (its shifter must drive nothing either; the window's reasons are beside its source).
 * Errors (each one 1): a latch output EN_H, TST_H, FEN_H, BYP_H, CCLK_H or PWM_H not high at 0.78 us
 * (the worst state was not reached, so the case would not be tested); from the ramp's start (1.1 us
-* on), each gate that exceeds 0.3 V; each slice whose pull-up and pull-down are both on at any time
+* on), each gate that exceeds 0.3 V; each slice whose pull-up (either part) and pull-down are both on at any time
 * from 0.9 us (VDDL at 0); each latch output above VDDH/2 at the end (a latch still stuck at 1); each
 * of those figures not measured; lvok's release (HOLD_H falling through VDDH/2 for the last time) not
 * found; each latch whose last fall through VDDH/2 is not found; PWM not running over the whole span
@@ -97,9 +97,11 @@ cfen FEN 0 5f
 cbyp BYP 0 5f
 ccck CCLK 0 5f
 xc PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF G0 G1 G2 G3
-+ VDDH VDDL 0 osd_core
++ SLO DRN VDDH VDDL 0 osd_core
+* SHAPE tied low by a tie cell on VDDL (the shaped mode is the shape bench's and chip's).
+xtieshape SLO VDDL 0 sg13g2_tielo
 ccmp CMPL 0 10f
-xload G0 G1 G2 G3 VDRN 0 bench_load
+xload G0 G1 G2 G3 DRN VDRN 0 bench_load
 
 .control
 set num_threads=1
@@ -107,6 +109,7 @@ save v(G0) v(G1) v(G2) v(G3) v(VDDH) v(VDDL) v(xc.hold_h)
 save v(xc.en_h0) v(xc.en_h1) v(xc.en_h2) v(xc.en_h3) v(xc.tst_h0) v(xc.tst_h1) v(xc.tst_h2)
 save v(xc.tst_h3) v(xc.fen_h) v(xc.byp_h) v(xc.cclk_h) v(xc.pwm_h)
 save v(xc.xs0.gp) v(xc.xs1.gp) v(xc.xs2.gp) v(xc.xs3.gp)
+save v(xc.xs0.gb) v(xc.xs1.gb) v(xc.xs2.gb) v(xc.xs3.gb)
 save v(xc.xs0.gn) v(xc.xs1.gn) v(xc.xs2.gn) v(xc.xs3.gn)
 * At the default reltol ngspice stopped this deck at fast as HOLD clears every latch with VDDL near
 * 0 V; reltol 1e-4 carried it to its end at all four corners (doc/failures.md). Sparse and a 2 ns
@@ -216,7 +219,8 @@ else
       let errors = errors + 1
       echo "powerup: G$s above 0.3 V"
     end
-    let both = (v(VDDH) - v(xc.xs{$s}.gp) gt 0.3) * (v(xc.xs{$s}.gn) gt 0.3)
+    let puon = ((v(VDDH) - v(xc.xs{$s}.gp) gt 0.3) + (v(VDDH) - v(xc.xs{$s}.gb) gt 0.3)) gt 0
+    let both = puon * (v(xc.xs{$s}.gn) gt 0.3)
     let m_both = -1
     meas tran m_both integ both from=$&tz_c to=$&tstop_c
     if m_both < 0

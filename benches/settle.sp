@@ -79,11 +79,11 @@ ven EN_H 0 0
 vhold HOLD_H 0 0
 vpuon PUON 0 0
 vpdon PDON 0 {vdd}
-xs0 PUON PDON EN_H TST_H HOLD_H FB0 GS0 VDDH 0 slice
+xs0 PUON PDON EN_H TST_H HOLD_H FB0 GS0 VDDH arm0 VDDH 0 slice
 rg0 GS0 G0 1.2
 cg0 G0 0 80f
 * the bench load: segment 0 under test, the other three held off, the shared drain pulled up to VDRN
-xload G0 0 0 0 VDRN 0 bench_load
+xload G0 0 0 0 DRN VDRN 0 bench_load
 * the leak under test (a fault model, not part of the IP): draws ileak at VDDH/2
 rleak G0 0 {vdd/2/ileak}
 

@@ -74,12 +74,12 @@ cfb3 FB3 0 22f
 xsw1 FB1 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
 xsw2 FB2 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
 xsw3 FB3 0 0 0 sg13_hv_nmos w=30u l=0.6u ng=1 m=1
-xs0 PUON0 PDON0 EN_H0 TST_H0 HOLD_H FB0 GS0 VDDH 0 slice
+xs0 PUON0 PDON0 EN_H0 TST_H0 HOLD_H FB0 GS0 VDDH arm0 VDDH 0 slice
 rg0 GS0 G0 1.2
 cg0 G0 0 80f
 xfl FB ITREF IBIAS FEN_H BYP_H CCLK_H CMPL VBN VDDH VDDL 0 floop
 cm0 MASK0 0 10f
-xload G0 0 0 0 VDRN 0 bench_load
+xload G0 0 0 0 DRN VDRN 0 bench_load
 rleak0 G0 0 {vdd/2/ileak}
 
 .csparam vddl_c={vddl}

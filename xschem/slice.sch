@@ -11,9 +11,11 @@ C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=TST}
 C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=HOLD}
 C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=FB}
 C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=G}
+C {devices/ipin.sym} -400 -420 0 0 {name=p10 lab=BST}
+C {devices/opin.sym} -400 -400 0 0 {name=p11 lab=ARM}
 C {devices/iopin.sym} -400 -460 0 0 {name=p8 lab=VDDH}
 C {devices/iopin.sym} -400 -440 0 0 {name=p9 lab=VSS}
-T {slice: one segment's output stage. D = EN and not TST and not HOLD (drive), T = TST and not HOLD (test). GP (PU gate) = NAND3(D, PUON, GNOFF) through two inverters; GN (PD gate) = not(D and not PDON or T or GPB) through two inverters; GT = T and GNOFF and SP2 (GP high) through one inverter. Interlock: GNOFF (skewed inverter plus two buffers, high only once GN is below ~0.7 V) gates the PU chain and GT; GPB (skewed inverter plus two buffers, low only once GP is within ~0.7 V of VDDH) gates the PD chain, so neither output device starts before the other's gate is off. Enables enter the small first gates.} -400 -800 0 0 0.25 0.25 {}
+T {slice: one segment's output stage. The pull-up is two PMOS in parallel: the weak part MPUW (24u) on GP and the boost part MPUB (76u) on GB. D = EN and not TST and not HOLD (drive), T = TST and not HOLD (test). GP = NAND3(D, PUON, GNOFF) through two inverters, the first of which is ARM (high while the weak part is commanded on; to mpd); GB = NAND2(PB1, BST) where PB1 = NAND3(D, PUON, GNOFF) through one inverter, so the boost part follows the weak part while BST is high (SHAPE 0) and waits for mpd's BST otherwise; GN (PD gate) = not(D and not PDON or T or GPB) through two inverters; GT = T and GNOFF and SP2 through one inverter. Interlock: GNOFF (skewed inverter plus two buffers, high only once GN is below ~0.7 V) gates both pull-up chains and GT; GPB (skewed NAND2 of GP and GB plus two buffers, low only once both GP and GB are within ~0.7 V of VDDH) gates the PD chain, and SP2 (high only then) gates GT, so neither output device starts before the other's gates are all off. Enables enter the small first gates.} -400 -800 0 0 0.25 0.25 {}
 T {All hv devices with VDDH gate drive: NMOS l >= 0.6u, PMOS l >= 0.5u (3.3 V gate rating, precaution of the design review).} -400 -740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MHBP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l10 lab=VDDH}
@@ -164,13 +166,13 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l106 lab=VDDH}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l107 lab=SP1}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l108 lab=GP}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l109 lab=VDDH}
-T {GP sense: strong PMOS against a weak long NMOS: SP1 falls only once GP is within ~0.7 V of VDDH (output PMOS nearly off)} 340 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MSPN l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pull-up sense, skewed NAND2 of GP and GB: a strong PMOS for each gate against a weak long NMOS stack, SP1 falls only once both GP and GB are within ~0.7 V of VDDH (both pull-up parts nearly off)} 340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MSPN l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l110 lab=SP1}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l111 lab=SPX}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l112 lab=GP}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l113 lab=VSS}
-T {GP sense NMOS, weak} 340 480 0 0 0.2 0.2 {}
+T {pull-up sense NMOS (GP), weak: two 0.6u/1u in series are as weak as the single 0.3u/1u of the one-part pull-up, so the falling dead time keeps its figure} 340 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 700 0 0 {name=MSP2P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 670 0 0 {name=l114 lab=VDDH}
 C {devices/lab_pin.sym} 2120 730 0 0 {name=l115 lab=SP2}
@@ -231,30 +233,30 @@ C {devices/lab_pin.sym} 620 730 0 0 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l152 lab=D}
 C {devices/lab_pin.sym} 620 700 0 0 {name=l153 lab=VSS}
 T {NAND3 series NMOS} 640 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MP1P l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MP1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l154 lab=VDDH}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l155 lab=PU1}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l155 lab=ARM}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l156 lab=PUB}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l157 lab=VDDH}
-T {PU chain stage 1: ~4x the NAND3, ~4x below the last stage} 1540 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MP1N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 470 0 0 {name=l158 lab=PU1}
+T {weak chain stage 1, ARM: drives GP's inverter and mpd's ARM input (~15 fF); 2u/1u} 1540 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MP1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 470 0 0 {name=l158 lab=ARM}
 C {devices/lab_pin.sym} 1520 530 0 0 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l160 lab=PUB}
 C {devices/lab_pin.sym} 1520 500 0 0 {name=l161 lab=VSS}
-T {PU chain stage 1 NMOS} 1540 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=MP2P l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak chain stage 1 NMOS} 1540 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 300 0 0 {name=MP2P l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l162 lab=VDDH}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l163 lab=GP}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l164 lab=PU1}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l164 lab=ARM}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l165 lab=VDDH}
-T {PU chain last stage: GP carries ~0.4 pF (100u x 0.5u gate plus Miller); 16u/8u give ~3 mA, GP edges ~0.3 ns; its PMOS turns the output PMOS off} 1840 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 500 0 0 {name=MP2N l=0.6u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak chain last stage: GP carries ~0.1 pF (24u x 0.5u gate plus Miller); 4u/2u give GP edges of ~0.3 ns as the one-part pull-up's 16u/8u gave into 0.4 pF; its PMOS turns the weak part off} 1840 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 500 0 0 {name=MP2N l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 470 0 0 {name=l166 lab=GP}
 C {devices/lab_pin.sym} 1820 530 0 0 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=l168 lab=PU1}
+C {devices/lab_pin.sym} 1780 500 0 0 {name=l168 lab=ARM}
 C {devices/lab_pin.sym} 1820 500 0 0 {name=l169 lab=VSS}
-T {PU chain last stage NMOS: turns the output PMOS on} 1840 480 0 0 0.2 0.2 {}
+T {weak chain last stage NMOS: turns the weak part on} 1840 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MA1 l=0.5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l170 lab=VDDH}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l171 lab=A1}
@@ -375,12 +377,12 @@ C {devices/lab_pin.sym} 3020 530 0 0 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 2980 500 0 0 {name=l248 lab=GTB}
 C {devices/lab_pin.sym} 3020 500 0 0 {name=l249 lab=VSS}
 T {GT driver NMOS} 3040 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 300 0 0 {name=MPU l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 300 0 0 {name=MPUW l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 270 0 0 {name=l250 lab=VDDH}
 C {devices/lab_pin.sym} 3420 330 0 0 {name=l251 lab=G}
 C {devices/lab_pin.sym} 3380 300 0 0 {name=l252 lab=GP}
 C {devices/lab_pin.sym} 3420 300 0 0 {name=l253 lab=VDDH}
-T {output pull-up: 100u/0.5u (10 um fingers) ~11 mA saturated at ss 125C 3.0 V: ~150-250 ohm, within the 200 ohm budget; rise ~1 ns typ into ~10 pC} 3440 280 0 0 0.2 0.2 {}
+T {output pull-up, weak part: 24u of the pull-up's 100u/0.5u (6 um fingers), from the sweep of the weak width (doc/shape.md): alone it takes the drain through its fall 2.4-3x slower than the whole pull-up at typ, slow and fast (resistive bench load) and 2.3-2.5x on the clamped inductive load, while reaching the plateau soon enough for the delay row at slow} 3440 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 700 0 0 {name=MPD l=0.6u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 670 0 0 {name=l254 lab=G}
 C {devices/lab_pin.sym} 3420 730 0 0 {name=l255 lab=VSS}
@@ -393,3 +395,93 @@ C {devices/lab_pin.sym} 3820 730 0 0 {name=l259 lab=G}
 C {devices/lab_pin.sym} 3780 700 0 0 {name=l260 lab=GT}
 C {devices/lab_pin.sym} 3820 700 0 0 {name=l261 lab=VSS}
 T {test switch G-FB, gate at VDDH (Vgs 1.35 V at 1.65 V, 3.0 V): R_on measured 10u: 1.83 kohm at ss 125C, 1.34 kohm at ss -40C, 0.59 typ; 30u gives ~0.61 kohm at ss 125C (<= 1 kohm)} 3840 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1500 0 0 {name=MSPPB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l300 lab=VDDH}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l301 lab=SP1}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l302 lab=GB}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l303 lab=VDDH}
+T {pull-up sense PMOS (GB), as MSPP} 640 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1700 0 0 {name=MSPNB l=1u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1670 0 0 {name=l304 lab=SPX}
+C {devices/lab_pin.sym} 620 1730 0 0 {name=l305 lab=VSS}
+C {devices/lab_pin.sym} 580 1700 0 0 {name=l306 lab=GB}
+C {devices/lab_pin.sym} 620 1700 0 0 {name=l307 lab=VSS}
+T {pull-up sense NMOS (GB), in series with MSPN} 640 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 100 0 0 {name=MPUB l=0.5u w=76u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3420 70 0 0 {name=l308 lab=VDDH}
+C {devices/lab_pin.sym} 3420 130 0 0 {name=l309 lab=G}
+C {devices/lab_pin.sym} 3380 100 0 0 {name=l310 lab=GB}
+C {devices/lab_pin.sym} 3420 100 0 0 {name=l311 lab=VDDH}
+T {output pull-up, boost part: the rest of the 100u/0.5u (9.5 um fingers); with the weak part ~11 mA saturated at ss 125C 3.0 V: ~150-250 ohm, within the 200 ohm budget; rise ~0.75 ns typ into ~10 pC} 3440 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MV1 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l312 lab=VDDH}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l313 lab=PBB}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l314 lab=D}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l315 lab=VDDH}
+T {NAND3 PBB = not (D and PUON and GNOFF): the boost chain's first gate, the weak chain's NAND3 again (the interlock enters both chains)} 1240 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1500 0 0 {name=MV2 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1470 0 0 {name=l316 lab=VDDH}
+C {devices/lab_pin.sym} 1520 1530 0 0 {name=l317 lab=PBB}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l318 lab=PUON}
+C {devices/lab_pin.sym} 1520 1500 0 0 {name=l319 lab=VDDH}
+T {NAND3 PBB PMOS} 1540 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1500 0 0 {name=MV3 l=0.5u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 0 0 {name=l320 lab=VDDH}
+C {devices/lab_pin.sym} 1820 1530 0 0 {name=l321 lab=PBB}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l322 lab=GNOFF}
+C {devices/lab_pin.sym} 1820 1500 0 0 {name=l323 lab=VDDH}
+T {NAND3 PBB PMOS} 1840 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1700 0 0 {name=MV5 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1670 0 0 {name=l324 lab=PBB}
+C {devices/lab_pin.sym} 1220 1730 0 0 {name=l325 lab=V1}
+C {devices/lab_pin.sym} 1180 1700 0 0 {name=l326 lab=PUON}
+C {devices/lab_pin.sym} 1220 1700 0 0 {name=l327 lab=VSS}
+T {NAND3 PBB series NMOS, PUON nearest the output} 1240 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MV6 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l328 lab=V1}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l329 lab=V2}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l330 lab=GNOFF}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l331 lab=VSS}
+T {NAND3 PBB series NMOS (interlock)} 1240 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1900 0 0 {name=MV7 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1870 0 0 {name=l332 lab=V2}
+C {devices/lab_pin.sym} 1220 1930 0 0 {name=l333 lab=VSS}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l334 lab=D}
+C {devices/lab_pin.sym} 1220 1900 0 0 {name=l335 lab=VSS}
+T {NAND3 PBB series NMOS} 1240 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MB1P l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1470 0 0 {name=l336 lab=VDDH}
+C {devices/lab_pin.sym} 2120 1530 0 0 {name=l337 lab=PB1}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=l338 lab=PBB}
+C {devices/lab_pin.sym} 2120 1500 0 0 {name=l339 lab=VDDH}
+T {boost chain stage 1: PB1 drives the last stage's 16u PMOS and 16u NMOS (~40 fF)} 2140 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1700 0 0 {name=MB1N l=0.6u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1670 0 0 {name=l340 lab=PB1}
+C {devices/lab_pin.sym} 2120 1730 0 0 {name=l341 lab=VSS}
+C {devices/lab_pin.sym} 2080 1700 0 0 {name=l342 lab=PBB}
+C {devices/lab_pin.sym} 2120 1700 0 0 {name=l343 lab=VSS}
+T {boost chain stage 1 NMOS} 2140 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1500 0 0 {name=MB2P l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1470 0 0 {name=l344 lab=VDDH}
+C {devices/lab_pin.sym} 2420 1530 0 0 {name=l345 lab=GB}
+C {devices/lab_pin.sym} 2380 1500 0 0 {name=l346 lab=PB1}
+C {devices/lab_pin.sym} 2420 1500 0 0 {name=l347 lab=VDDH}
+T {boost last stage, NAND2 GB = not (PB1 and BST): GB carries ~0.3 pF (76u x 0.5u gate plus Miller), this PMOS turns the boost part off with the weak part} 2440 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1500 0 0 {name=MB3P l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1470 0 0 {name=l348 lab=VDDH}
+C {devices/lab_pin.sym} 2720 1530 0 0 {name=l349 lab=GB}
+C {devices/lab_pin.sym} 2680 1500 0 0 {name=l350 lab=BST}
+C {devices/lab_pin.sym} 2720 1500 0 0 {name=l351 lab=VDDH}
+T {NAND2 PMOS (BST): holds the boost part off until mpd's BST; not timed} 2740 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1700 0 0 {name=MB2N l=0.6u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1670 0 0 {name=l352 lab=GB}
+C {devices/lab_pin.sym} 2420 1730 0 0 {name=l353 lab=B2}
+C {devices/lab_pin.sym} 2380 1700 0 0 {name=l354 lab=BST}
+C {devices/lab_pin.sym} 2420 1700 0 0 {name=l355 lab=VSS}
+T {NAND2 series NMOS, BST (the late input when shaped) nearest the output; two 16u in series turn the boost part on as the one-part pull-up's 8u did} 2440 1680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1900 0 0 {name=MB3N l=0.6u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1870 0 0 {name=l356 lab=B2}
+C {devices/lab_pin.sym} 2420 1930 0 0 {name=l357 lab=VSS}
+C {devices/lab_pin.sym} 2380 1900 0 0 {name=l358 lab=PB1}
+C {devices/lab_pin.sym} 2420 1900 0 0 {name=l359 lab=VSS}
+T {NAND2 series NMOS (PB1)} 2440 1880 0 0 0.2 0.2 {}

@@ -48,10 +48,10 @@ rpd2 PDON PDON2 5
 cpd2 PDON2 0 50f
 rpd3 PDON PDON3 5
 cpd3 PDON3 0 50f
-xs0 PUON0 PDON0 0 0 0 0 g0 VDDH 0 slice
-xs1 PUON1 PDON1 0 0 0 0 g1 VDDH 0 slice
-xs2 PUON2 PDON2 0 0 0 0 g2 VDDH 0 slice
-xs3 PUON3 PDON3 0 0 0 0 g3 VDDH 0 slice
+xs0 PUON0 PDON0 0 0 0 0 g0 VDDH arm0 VDDH 0 slice
+xs1 PUON1 PDON1 0 0 0 0 g1 VDDH arm1 VDDH 0 slice
+xs2 PUON2 PDON2 0 0 0 0 g2 VDDH arm2 VDDH 0 slice
+xs3 PUON3 PDON3 0 0 0 0 g3 VDDH arm3 VDDH 0 slice
 cg0 g0 0 80f
 cg1 g1 0 80f
 cg2 g2 0 80f

@@ -34,10 +34,10 @@ xl8  0 o8  ob8  HOLD VDDL VDDH 0 ls_up
 xl9  0 o9  ob9  HOLD VDDL VDDH 0 ls_up
 xl10 0 o10 ob10 HOLD VDDL VDDH 0 ls_up
 xl11 0 o11 ob11 HOLD VDDL VDDH 0 ls_up
-xs0 0 VDDH o1 o5 HOLD 0 g0 VDDH 0 slice
-xs1 0 VDDH o2 o6 HOLD 0 g1 VDDH 0 slice
-xs2 0 VDDH o3 o7 HOLD 0 g2 VDDH 0 slice
-xs3 0 VDDH o4 o8 HOLD 0 g3 VDDH 0 slice
+xs0 0 VDDH o1 o5 HOLD 0 g0 VDDH arm0 VDDH 0 slice
+xs1 0 VDDH o2 o6 HOLD 0 g1 VDDH arm1 VDDH 0 slice
+xs2 0 VDDH o3 o7 HOLD 0 g2 VDDH arm2 VDDH 0 slice
+xs3 0 VDDH o4 o8 HOLD 0 g3 VDDH arm3 VDDH 0 slice
 cg0 g0 0 80f
 cg1 g1 0 80f
 cg2 g2 0 80f

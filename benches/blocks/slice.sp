@@ -72,22 +72,22 @@ rfb0 FBT FB0 2.5
 cfb0 FB0 0 22f
 
 * the slice under test, its strap and segment; the leak draws 20 uA at vdd/2
-xs0 PUON0 PDON0 EN_H TST_H 0 FB0 GS0 VDDH 0 slice
+xs0 PUON0 PDON0 EN_H TST_H 0 FB0 GS0 VDDH arm0 VDDH 0 slice
 rg0 GS0 G0 1.2
 cg0 G0 0 80f
-xload G0 0 0 0 VDRN 0 bench_load
+xload G0 0 0 0 DRN VDRN 0 bench_load
 rleak G0 0 {vdd/2/20u}
 * three slices OFF on the other branches
-xs1 PUON1 PDON1 0 0 0 0 g1 VDDH 0 slice
-xs2 PUON2 PDON2 0 0 0 0 g2 VDDH 0 slice
-xs3 PUON3 PDON3 0 0 0 0 g3 VDDH 0 slice
+xs1 PUON1 PDON1 0 0 0 0 g1 VDDH arm1 VDDH 0 slice
+xs2 PUON2 PDON2 0 0 0 0 g2 VDDH arm2 VDDH 0 slice
+xs3 PUON3 PDON3 0 0 0 0 g3 VDDH arm3 VDDH 0 slice
 cg1 g1 0 80f
 cg2 g2 0 80f
 cg3 g3 0 80f
 
 .control
 set num_threads=1
-save v(G0) v(GS0) v(FB0) v(VDDH) v(xs0.gp) v(xs0.gn) i(vfb)
+save v(G0) v(GS0) v(FB0) v(VDDH) v(xs0.gp) v(xs0.gb) v(xs0.gn) i(vfb)
 tran 0.02n 2.3u 0 2n
 let tstop = 2.3e-6
 let tend = time[length(time)-1]
@@ -107,7 +107,10 @@ if tend > 0.999*tstop
     let tf = m_tf*1e9
     echo "tfall_ns = $&tf"
   end
-  let vsg = v(VDDH) - v(xs0.gp)
+  * the pull-up: the larger of its two parts' VDDH - V(gate) (on while either part is)
+  let vsw = v(VDDH) - v(xs0.gp)
+  let vsb = v(VDDH) - v(xs0.gb)
+  let vsg = vsw*(vsw ge vsb) + vsb*(vsw lt vsb)
   let vgs = v(xs0.gn)
   let m_pdoff = -1
   let m_puon = -1

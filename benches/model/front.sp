@@ -6,7 +6,10 @@
 * fixed output and the times depend on the front end alone; the segments' Miller charge back into the
 * pull-up's gate is thus not in these times. Slice 0 is measured on the second PWM period (the first,
 * 90 ns after the supplies, comes some 1 ns late at typical). A device counts as on when |Vgs| > 0.3 V
-* (the architecture's rule), and its gate drive as full when its gate is within 10% of the rail.
+* (the architecture's rule), and its gate drive as full when its gate is within 10% of the rail. The
+* pull-up is two parts (weak on GP, boost on GB; SHAPE low, so they switch together): it starts when the
+* first part is on and its drive is full when both gates are within 10% of the rail; it is off when the
+* last part is off.
 * Printed (seconds):
 *   td_pdoff_r  PWM rise (VDDL/2) to the pull-down off      td_puon_r   ... to the pull-up starting
 *   tr_pu       pull-up starting to its gate at 10% of VDDH
@@ -33,7 +36,7 @@ xtie LO VDDL 0 sg13g2_tielo
 cpin_pwm PWM 0 20f
 cpin_ibias IBIAS 0 20f
 cpin_itref ITREF 0 20f
-xc PWM EN EN EN EN LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 VDDH VDDL 0 osd_core
+xc PWM EN EN EN EN LO LO LO LO LO LO LO CMPL IBIAS ITREF G0 G1 G2 G3 LO 0 VDDH VDDL 0 osd_core
 ccmp CMPL 0 10f
 bhalf HALF 0 v = v(VDDH)/2
 vg0 G0 HALF 0
@@ -43,7 +46,7 @@ vg3 G3 HALF 0
 
 .control
 set num_threads=1
-save v(PWM) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gn)
+save v(PWM) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gb) v(xc.xs0.gn)
 * KLU: with ngspice's default Sparse solver the stock build took 4.1 and 3.1 min of analysis for the
 * model bench's decks at slow_cold and fast in a whole sign-off run; with KLU 1.2 min at each (a run
 * beside it), every printed figure the same.
@@ -58,7 +61,11 @@ else
   let mid = vddl_c/2
   let gp10 = 0.1*vh
   let gn90 = 0.9*vh
-  let vsg = v(VDDH) - v(xc.xs0.gp)
+  * the pull-up's drive: the larger of the two parts' VDDH - V(gate); its gates' higher voltage
+  let vsw = v(VDDH) - v(xc.xs0.gp)
+  let vsb = v(VDDH) - v(xc.xs0.gb)
+  let vsg = vsw*(vsw ge vsb) + vsb*(vsw lt vsb)
+  let gpb = v(xc.xs0.gp)*(vsw lt vsb) + v(xc.xs0.gb)*(vsw ge vsb)
   let vgs = v(xc.xs0.gn)
   let ok = 1
   let t_pr = -1
@@ -68,7 +75,7 @@ else
   let t_puon = -1
   meas tran t_puon when vsg=0.3 td=0.24u rise=1
   let t_gp10 = -1
-  meas tran t_gp10 when v(xc.xs0.gp)=$&gp10 td=0.24u fall=1
+  meas tran t_gp10 when gpb=$&gp10 td=0.24u fall=1
   let t_pf = -1
   meas tran t_pf when v(PWM)=$&mid td=0.29u fall=1
   let t_puoff = -1

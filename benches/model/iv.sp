@@ -13,7 +13,7 @@ vpuon PUON 0 {vdd}
 vpdon PDON 0 0
 ven EN 0 {vdd}
 vlo LO 0 0
-xs PUON PDON EN LO LO FB G VDDH 0 slice
+xs PUON PDON EN LO LO FB G VDDH arm0 VDDH 0 slice
 rfb FB 0 1meg
 vg G 0 0
 

@@ -26,13 +26,13 @@ ven0 EN0 0 pwl(0 0 0.5n {vdd})
 ven1 EN1 0 pwl(0 0 0.5n {en1})
 ven2 EN2 0 pwl(0 0 0.5n {en2})
 ven3 EN3 0 pwl(0 0 0.5n {en3})
-xs0 LO PDN EN0 LO LO FB G0 VDDH 0 slice
-xs1 LO PDN EN1 LO LO FB G1 VDDH 0 slice
-xs2 LO PDN EN2 LO LO FB G2 VDDH 0 slice
-xs3 LO PDN EN3 LO LO FB G3 VDDH 0 slice
+xs0 LO PDN EN0 LO LO FB G0 VDDH arm0 VDDH 0 slice
+xs1 LO PDN EN1 LO LO FB G1 VDDH arm1 VDDH 0 slice
+xs2 LO PDN EN2 LO LO FB G2 VDDH arm2 VDDH 0 slice
+xs3 LO PDN EN3 LO LO FB G3 VDDH arm3 VDDH 0 slice
 * The force bus idle at 0 V through 1 Mohm: the test switches stay open.
 rfb FB 0 1meg
-xload G0 G1 G2 G3 VDRN 0 bench_load
+xload G0 G1 G2 G3 DRN VDRN 0 bench_load
 vup up 0 pwl(0 0 2.5n 0 2.55n 1 4n 1 4.05n 0)
 vdn dn 0 pwl(0 0 4.2n 0 4.25n 1)
 bq0 0 Q0 i = {i0}*(v(up)*0.5*(1 - tanh((v(G0) - {vdd})/0.01)) - v(dn)*0.5*(1 + tanh(v(G0)/0.01)))

@@ -9,7 +9,7 @@
 vdrn VDRN 0 {vdd}
 vg GB 0 dc {vdd/2} ac 1
 vz GB G0 0
-xload G0 0 0 0 VDRN 0 bench_load
+xload G0 0 0 0 DRN VDRN 0 bench_load
 
 .control
 set num_threads=1
