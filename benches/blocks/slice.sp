@@ -6,14 +6,22 @@
 * OFF, the generator's real load. EN and TST come from VDDL sources (500 ohm, 0.3 ns) through their own
 * level shifters. The slice's G runs over the strap (1.2 ohm, 80 fF) to segment 0 of the bench load
 * (benches/bench_load.spice; segments 1-3 off on the shared drain, so segment 0 pulls the drain alone:
-* code 0, the largest Miller plateau). Two PWM pulses (1.5 and 1.6 us) in DRIVE, then EN low at
-* 1.75 us and TST high at 1.8 us: TEST, the force bus FB held at vdd/2 by a bench source through the
-* force-bus wiring, a leak of 20 uA at vdd/2 from G to VSS. Corner, vdd, vddl from the runner's header.
+* code 0, the largest Miller plateau). Supplies up in 0.2 us, EN high at 0.3 us; two PWM pulses (0.5
+* and 0.6 us) in DRIVE; EN low at 0.66 us and high again at 0.72 us while PWM's third pulse (0.7 us) is
+* high, so that the pull-up is commanded while the pull-down is still on and only the slice's interlock
+* keeps them apart (the CODE change while PWM is high); EN low at 0.775 us and TST high at 0.78 us: TEST, the force bus FB held at vdd/2 by a
+* bench source through the force-bus wiring, a leak of 20 uA at vdd/2 from G to VSS. SHAPE is not in
+* this bench: BST is tied to VDDH, so the boost part follows the weak part as with SHAPE low. Corner,
+* vdd, vddl from the runner's header (or signoff's, where the bench slice of signoff/orislicedrive.toml
+* runs it for its overlap row).
 *   trise_ns, tfall_ns   10-90% of V(G0), second pulse
 *   dead_r_ns, dead_f_ns on-going device on (|Vgs| = 0.3 V) minus off-going device off (0.3 V)
-*   overlap_ns           time from 1.2 us to the end with both output devices on (|Vgs| > 0.3 V)
-*   test_ron_ohm         (V(FB) - V(G)) at the slice's pins over the current from FB, at 2.29 us
-*   test_pu_vsg_v, test_pd_vgs_v  the output devices' gate drive in TEST at 2.29 us (off: < 0.3 V)
+*   overlap_ns           time from 0.3 us to the end with both output devices on (|Vgs| > 0.3 V; the
+*                        pull-up as either of its parts), the EN race at 0.72 us included
+*   test_ron_ohm         (V(FB) - V(G)) at the slice's pins over the current from FB, at 0.849 us
+*   test_pu_vsg_v, test_pd_vgs_v  the output devices' gate drive in TEST at 0.849 us (off: < 0.3 V)
+* (The run was 2.3 us long, with a 1 us supply ramp, until the bench also served the overlap row at
+* every corner: every figure the same within 0.4% at typ.)
 * A figure is printed only when its measure succeeded and the transient reached its end.
 .include ../../build/xschem/ls_up.spice
 .include ../../build/xschem/deadtime.spice
@@ -23,22 +31,24 @@
 .option method=gear
 
 .csparam vdd_c={vdd}
-vdh VDDH 0 pwl(0 0 0.1u 0 1.1u {vdd})
-vdl VDDL 0 pwl(0 0 0.1u 0 1.1u {vddl})
+vdh VDDH 0 pwl(0 0 20n 0 0.2u {vdd})
+vdl VDDL 0 pwl(0 0 20n 0 0.2u {vddl})
 vdrn VDRN 0 {vdd}
-ibias VDDH IBIAS pwl(0 0 0.1u 0 1.1u 10u)
+ibias VDDH IBIAS pwl(0 0 20n 0 0.2u 10u)
 ribias VDDH IBIAS 100meg
 cpin_ibias IBIAS 0 20f
 
-* PWM: two pulses, 50 ns high, rises at 1.5 and 1.6 us; EN from 1.2 to 1.75 us; TST from 1.8 us
-vpwm pwm_s 0 pwl(0 0 1.5u 0 1.5003u {vddl} 1.55u {vddl} 1.5503u 0 1.6u 0 1.6003u {vddl}
-+ 1.65u {vddl} 1.6503u 0)
+* PWM: three pulses, 50 ns high, rises at 0.5, 0.6 and 0.7 us; EN from 0.3 to 0.66 us and from 0.72
+* to 0.775 us; TST from 0.78 us
+vpwm pwm_s 0 pwl(0 0 0.5u 0 0.5003u {vddl} 0.55u {vddl} 0.5503u 0 0.6u 0 0.6003u {vddl}
++ 0.65u {vddl} 0.6503u 0 0.7u 0 0.7003u {vddl} 0.75u {vddl} 0.7503u 0)
 rpwm pwm_s PWM 500
 cpin PWM 0 20f
-ven en_s 0 pwl(0 0 1.2u 0 1.2003u {vddl} 1.75u {vddl} 1.7503u 0)
+ven en_s 0 pwl(0 0 0.3u 0 0.3003u {vddl} 0.66u {vddl} 0.6603u 0 0.72u 0 0.7203u {vddl} 0.775u {vddl}
++ 0.7753u 0)
 ren en_s EN 500
 cen EN 0 20f
-vtst tst_s 0 pwl(0 0 1.8u 0 1.8003u {vddl})
+vtst tst_s 0 pwl(0 0 0.78u 0 0.7803u {vddl})
 rtst tst_s TST 500
 ctst TST 0 20f
 xlp PWM PWM_H PWMB_H 0 VDDL VDDH 0 ls_up
@@ -88,8 +98,11 @@ cg3 g3 0 80f
 .control
 set num_threads=1
 save v(G0) v(GS0) v(FB0) v(VDDH) v(xs0.gp) v(xs0.gb) v(xs0.gn) i(vfb)
-tran 0.02n 2.3u 0 2n
-let tstop = 2.3e-6
+* KLU: the same figures as Sparse, in less time.
+option klu
+tran 0.02n 0.85u 0 2n
+rusage time
+let tstop = 0.85e-6
 let tend = time[length(time)-1]
 let vh = vdd_c
 let lo = 0.1*vh
@@ -97,8 +110,8 @@ let hi = 0.9*vh
 if tend > 0.999*tstop
   let m_tr = -1
   let m_tf = -1
-  meas tran m_tr trig v(G0) val=$&lo td=1.59u rise=1 targ v(G0) val=$&hi td=1.59u rise=1
-  meas tran m_tf trig v(G0) val=$&hi td=1.64u fall=1 targ v(G0) val=$&lo td=1.64u fall=1
+  meas tran m_tr trig v(G0) val=$&lo td=0.59u rise=1 targ v(G0) val=$&hi td=0.59u rise=1
+  meas tran m_tf trig v(G0) val=$&hi td=0.64u fall=1 targ v(G0) val=$&lo td=0.64u fall=1
   if m_tr > 0
     let tr = m_tr*1e9
     echo "trise_ns = $&tr"
@@ -116,10 +129,10 @@ if tend > 0.999*tstop
   let m_puon = -1
   let m_puoff = -1
   let m_pdon = -1
-  meas tran m_pdoff when vgs=0.3 td=1.59u fall=1
-  meas tran m_puon when vsg=0.3 td=1.59u rise=1
-  meas tran m_puoff when vsg=0.3 td=1.64u fall=1
-  meas tran m_pdon when vgs=0.3 td=1.64u rise=1
+  meas tran m_pdoff when vgs=0.3 td=0.59u fall=1
+  meas tran m_puon when vsg=0.3 td=0.59u rise=1
+  meas tran m_puoff when vsg=0.3 td=0.64u fall=1
+  meas tran m_pdon when vgs=0.3 td=0.64u rise=1
   if m_pdoff > 0
     if m_puon > 0
       let dr = (m_puon - m_pdoff)*1e9
@@ -134,7 +147,7 @@ if tend > 0.999*tstop
   end
   let both = (vsg gt 0.3) * (vgs gt 0.3)
   let m_both = -1
-  meas tran m_both integ both from=1.2u to=2.3u
+  meas tran m_both integ both from=0.3u to=0.85u
   if m_both > -1
     let ovl = m_both*1e9
     echo "overlap_ns = $&ovl"
@@ -143,8 +156,8 @@ if tend > 0.999*tstop
   let ifb = -i(vfb)
   let m_drop = -1
   let m_ifb = -1
-  meas tran m_drop find drop at=2.29u
-  meas tran m_ifb find ifb at=2.29u
+  meas tran m_drop find drop at=0.849u
+  meas tran m_ifb find ifb at=0.849u
   if m_ifb > 1e-6
     if m_drop > -1
       let ron = m_drop/m_ifb
@@ -153,8 +166,8 @@ if tend > 0.999*tstop
   end
   let m_vsg = -10
   let m_vgs = -10
-  meas tran m_vsg find vsg at=2.29u
-  meas tran m_vgs find vgs at=2.29u
+  meas tran m_vsg find vsg at=0.849u
+  meas tran m_vgs find vgs at=0.849u
   if m_vsg > -10
     echo "test_pu_vsg_v = $&m_vsg"
   end
