@@ -83,10 +83,10 @@ xs0 PUON0 PDON0 EN_H0 TST_H0 HOLD_H FB0 GS0 BST0 ARM0 VDDH VSS slice
 xs1 PUON1 PDON1 EN_H1 TST_H1 HOLD_H FB1 GS1 BST1 ARM1 VDDH VSS slice
 xs2 PUON2 PDON2 EN_H2 TST_H2 HOLD_H FB2 GS2 BST2 ARM2 VDDH VSS slice
 xs3 PUON3 PDON3 EN_H3 TST_H3 HOLD_H FB3 GS3 BST3 ARM3 VDDH VSS slice
-xm0 ARM0 SHAPE_H DSNS0 VBN BST0 VDDH VSS mpd
-xm1 ARM1 SHAPE_H DSNS1 VBN BST1 VDDH VSS mpd
-xm2 ARM2 SHAPE_H DSNS2 VBN BST2 VDDH VSS mpd
-xm3 ARM3 SHAPE_H DSNS3 VBN BST3 VDDH VSS mpd
+xm0 ARM0 SHAPE_H PDON0 DSNS0 VBN BST0 VDDH VSS mpd
+xm1 ARM1 SHAPE_H PDON1 DSNS1 VBN BST1 VDDH VSS mpd
+xm2 ARM2 SHAPE_H PDON2 DSNS2 VBN BST2 VDDH VSS mpd
+xm3 ARM3 SHAPE_H PDON3 DSNS3 VBN BST3 VDDH VSS mpd
 carm0 ARM0 VSS 4f
 carm1 ARM1 VSS 4f
 carm2 ARM2 VSS 4f

@@ -6,12 +6,13 @@ S {}
 E {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=ARM}
 C {devices/ipin.sym} -400 -580 0 0 {name=p2 lab=SHAPE}
+C {devices/ipin.sym} -400 -460 0 0 {name=p8 lab=PDON}
 C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=DSNS}
 C {devices/ipin.sym} -400 -540 0 0 {name=p4 lab=VBN}
 C {devices/opin.sym} -400 -520 0 0 {name=p5 lab=BST}
 C {devices/iopin.sym} -400 -500 0 0 {name=p6 lab=VDDH}
 C {devices/iopin.sym} -400 -480 0 0 {name=p7 lab=VSS}
-T {mpd: Miller-plateau end for one slice. BST enables the slice's boost pull-up: BST = not SHAPE, or the drain's fall has ended, or the time-out has run out. EN = SHAPE and ARM (ARM high while the slice's weak pull-up is commanded on). Drain's fall: the sense capacitor CS from DSNS (the switch node) into S, S reset to VDDH while EN is low; the drain falling by dVd takes S down by about 0.9 dVd (CS against S's own ~10 fF), and the NAND3 below turns BST on when S passes its low input threshold (~1.2 V at 3.3 V): the drain has then fallen by ~2.3 V of its ~3.3 V, and the ~0.2 ns of BST and the boost pre-driver land the boost after the drain's 20% point. Time-out: a current-starved inverter (starving current mirrored from VBN, like deadtime's) discharging CT, then four inverters to square its slow ramp: TOB falls ~1.75 ns after ARM at slow (1.33 typ, 1.13 fast), so an edge with no plateau (drain already low, or DSNS tied to VSS) still rises 10-90% within 3 ns at slow. No DC current in any state: S and CT are dynamic nodes, every gate is static CMOS.} -400 -900 0 0 0.25 0.25 {}
+T {mpd: Miller-plateau end for one slice. BST enables the slice's boost pull-up: BST = not SHAPE, or the drain's fall has ended, or the time-out has run out. EN = SHAPE and ARM (ARM high while the slice's weak pull-up is commanded on). Drain's fall: the sense capacitor CS from DSNS (the switch node) into S, S reset to VDDH by MR while EN is low and left floating while it is high, so that it follows the drain's fall (about 0.75 of it, CS against S's own ~30 fF); the NAND3 below turns BST on when S passes its low input threshold (~0.6-0.8 V): the drain has then fallen by most of its ~VDDH, and the ~0.2 ns of BST and the boost pre-driver land the boost at the drain's last few per cent. Time-out: a current-starved inverter (starving current mirrored from VBN, like deadtime's) discharging CT, then four inverters to square its slow ramp: BST ~1.2 ns after ARM at fast, 1.5 at typ, 2.0 at slow with no plateau, so that such an edge (drain already low, or DSNS tied to VSS) still rises 10-90% within 3 ns at slow. Clamp: every turn-off's drain rise couples into S; MCL holds S near VDDH while PDON is high, the pull-downs' phase in which that rise comes. No DC current in any state: S and CT are dynamic nodes, every gate is static CMOS.} -400 -900 0 0 0.25 0.25 {}
 T {All hv devices with VDDH gate drive: NMOS l >= 0.6u, PMOS l >= 0.5u (3.3 V gate rating).} -400 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=ME1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDDH}
@@ -42,7 +43,7 @@ C {devices/lab_pin.sym} 620 -230 0 0 {name=l17 lab=VDDH}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l18 lab=EN}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l19 lab=ENB}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l20 lab=VDDH}
-T {EN inverter: drives the starved inverter's switch, its reset PMOS and the reset of S (~8 fF)} 640 -220 0 0 0.2 0.2 {}
+T {EN inverter: drives the starved inverter's switch, its reset PMOS and MR (~8 fF)} 640 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=ME3N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l21 lab=EN}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l22 lab=VSS}
@@ -70,7 +71,7 @@ T {starving NMOS, 4x the 5u/2u VBN diode: ~40 uA from IBIAS's mirror, the time-o
 C {sg13g2_pr/cap_cmim.sym} 1200 100 0 0 {name=CCT model=cap_cmim w=2.7u l=2.7u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l37 lab=CT}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l38 lab=VSS}
-T {CT: 7.3 um2 cap_cmim = 11 fF, with ~10 fF of the nodes' own: T ~1.1-1.75 ns from ARM over the corners (3.3u gave 0.25 ns more)} 1240 80 0 0 0.2 0.2 {}
+T {CT: 7.3 um2 cap_cmim = 11 fF, with ~10 fF of the nodes' own: BST ~1.1-2.0 ns from ARM over the corners with no plateau (3.3u gave 0.25 ns more)} 1240 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=MT1P l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -230 0 0 {name=l39 lab=VDDH}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l40 lab=T1}
@@ -122,13 +123,13 @@ T {TOB driver NMOS} 2440 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 100 0 0 {name=CCS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 70 0 0 {name=l71 lab=DSNS}
 C {devices/lab_pin.sym} 2700 130 0 0 {name=l72 lab=S}
-T {CS: 64 um2 cap_cmim = 96 fF from the switch node into S; large against S's own ~10 fF, so S moves by ~0.9 of the drain's fall} 2740 80 0 0 0.2 0.2 {}
+T {CS: 64 um2 cap_cmim = 96 fF from the switch node into S; against S's own ~30 fF (MCL's junctions mostly) S moves by ~0.75 of the drain's fall} 2740 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -200 0 0 {name=MR l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -230 0 0 {name=l73 lab=VDDH}
 C {devices/lab_pin.sym} 3020 -170 0 0 {name=l74 lab=S}
 C {devices/lab_pin.sym} 2980 -200 0 0 {name=l75 lab=EN}
 C {devices/lab_pin.sym} 3020 -200 0 0 {name=l76 lab=VDDH}
-T {S reset to VDDH while EN is low (no DC path: S only sees CS, this switch and gates); 1u holds S against the drain's unshaped edges when SHAPE is 0} 3040 -220 0 0 0.2 0.2 {}
+T {MR: S reset to VDDH while EN is low (no DC path: S only sees CS, MR, MCL and gates); small, so that its turn-off at arming moves S by little; it also restores S after MCL's turn-off kick (~1.5 ns before any arming)} 3040 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -200 0 0 {name=MB1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -230 0 0 {name=l77 lab=VDDH}
 C {devices/lab_pin.sym} 3320 -170 0 0 {name=l78 lab=BST}
@@ -146,7 +147,7 @@ C {devices/lab_pin.sym} 3920 -230 0 0 {name=l85 lab=VDDH}
 C {devices/lab_pin.sym} 3920 -170 0 0 {name=l86 lab=BST}
 C {devices/lab_pin.sym} 3880 -200 0 0 {name=l87 lab=S}
 C {devices/lab_pin.sym} 3920 -200 0 0 {name=l88 lab=VDDH}
-T {NAND3 PMOS (S), strong against the weak S NMOS: sets S's low input threshold near 1.2 V} 3940 -220 0 0 0.2 0.2 {}
+T {NAND3 PMOS (S), strong against the weak S NMOS: sets S's low input threshold (~0.6-0.8 V at 3.3 V)} 3940 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 0 0 0 {name=MB1N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -30 0 0 {name=l89 lab=BST}
 C {devices/lab_pin.sym} 3320 30 0 0 {name=l90 lab=B1}
@@ -165,3 +166,21 @@ C {devices/lab_pin.sym} 3320 230 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} 3280 200 0 0 {name=l99 lab=SHAPE}
 C {devices/lab_pin.sym} 3320 200 0 0 {name=l100 lab=VSS}
 T {NAND3 series NMOS (SHAPE)} 3340 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=MQP l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l700 lab=VDDH}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l701 lab=PDONB}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l702 lab=PDON}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l703 lab=VDDH}
+T {PDON inverter: PDONB low while the pull-downs are commanded on (the drain may rise); drives MCL's ~70 fF gate} 640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 600 0 0 {name=MQN l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l704 lab=PDONB}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l705 lab=VSS}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l706 lab=PDON}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l707 lab=VSS}
+T {PDON inverter NMOS} 640 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 400 0 0 {name=MCL l=0.5u w=48u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3320 370 0 0 {name=l708 lab=VDDH}
+C {devices/lab_pin.sym} 3320 430 0 0 {name=l709 lab=S}
+C {devices/lab_pin.sym} 3280 400 0 0 {name=l710 lab=PDONB}
+C {devices/lab_pin.sym} 3320 400 0 0 {name=l711 lab=VDDH}
+T {MCL, S's clamp to VDDH while the pull-downs are commanded on, when every turn-off's drain rise comes: the clamped load's 80 mA turn-off (60 V/ns) couples ~6 mA into S through CS; 48u (~50 ohm) keeps S within ~0.35-0.45 V of VDDH (MR alone let it reach 6 V, 24u 0.6-0.75 V); off from PDON's fall, 1.5 ns or more before any pull-up starts, so MR absorbs its turn-off kick before mpd arms} 3340 380 0 0 0.2 0.2 {}

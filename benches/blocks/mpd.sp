@@ -2,7 +2,8 @@
 *
 * One mpd as in osd_core: VBN from the bias cell's diode (IBIAS 10 uA into the pin, ramped with VDDH,
 * 100 Mohm, 20 fF; FEN low), ARM from the slice's weak-chain stage (an hv inverter as in the slice,
-* driven at VDDH level by a bench source through 500 ohm), SHAPE at VDDH level from its level shifter
+* driven at VDDH level by a bench source through 500 ohm), PDON its complement as the dead-time
+* generator gives it (an inverter on the same bench signal), SHAPE at VDDH level from its level shifter
 * (ls_up from a VDDL source), DSNS from a bench source standing for the switch node (held at VDDH, so
 * the drain's fall never comes and BST can only come from the time-out), BST loaded by the slice's
 * NAND2 input (a 16u/0.6u hv NMOS and a 4u/0.5u hv PMOS, ~30 fF). The mpd's VDDH current is read
@@ -38,11 +39,14 @@ carmb ARMB 0 5f
 xap ARM ARMB VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xan ARM ARMB 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 carm ARM 0 4f
+xqp PDON ARM VDDH VDDH sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+xqn PDON ARM 0 0 sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+cpdon PDON 0 50f
 * the switch node, held high (no fall)
 vds DSNS 0 {vdd}
 * the mpd, its VDDH through the ammeter
 vmeas VDDH VDDHM 0
-xdut ARM SHAPE_H DSNS VBN BST VDDHM 0 mpd
+xdut ARM SHAPE_H PDON DSNS VBN BST VDDHM 0 mpd
 * BST's load: the slice's NAND2 input
 xbp bl BST VDDH VDDH sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 xbn bl BST 0 0 sg13_hv_nmos w=16u l=0.6u ng=2 m=1
