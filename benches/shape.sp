@@ -565,10 +565,11 @@ end
 
 echo "errors = $&errors"
 
-* The drain and the windows for the post script (benches/shape.py).
+* The drain and the windows for the post script (benches/shape.py); G0 and the gate drives of slice 0's
+* two pull-up parts beside the drain for the datasheet's plot (doc/plots.py; no figure reads them).
 set wr_singlescale
 set wr_vecnames
-wrdata shape_drain.txt v(DRN)
+wrdata shape_drain.txt v(DRN) v(G0) v(xc.xs0.gp) v(xc.xs0.gb)
 let k = 0
 while k < 15
   let w = pwin[$&k]
