@@ -5,9 +5,9 @@
 
 Each FOLDER is what `signoff run` or `signoff sim` leaves (default build/signoff/orislicedrive):
 FOLDER/spec/values.csv, and each run's folder FOLDER/spec/BENCH/CORNER[_sample_N]/. A plot takes its
-data from the first FOLDER that holds its bench: the waveforms that benches/edges.sp and
-benches/loop.sp write with wrdata, the figures in values.csv (threshold samples, phase margins, the
-offset's mean -/+ 3 sigma) and the offset samples' printed vos_mv (values.csv holds only their
+data from the first FOLDER that holds its bench: the waveforms that benches/edges.sp, benches/shape.sp
+and benches/loop.sp write with wrdata, the figures in values.csv (threshold samples, phase margins,
+the offset's mean -/+ 3 sigma) and the offset samples' printed vos_mv (values.csv holds only their
 statistic), each drawn as printed. Anything missing or garbled stops the script with an error.
 """
 import argparse
@@ -23,6 +23,14 @@ CORNERS = ["typ", "slow", "slow_cold", "fast"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # The PWM periods in which benches/edges.sp measures CODE 0..3: rise at TP, fall at TP + 50 ns.
 EDGES_TP_US = [1.1, 1.3, 1.5, 1.7]
+# The PWM periods of benches/shape.sp's schedule (its header: PWM rises at t_k = 1.0 us + k x 100 ns)
+# that the shape curve draws, all at code 0: per load, the unshaped and the shaped period as
+# (k, t_k in us).
+SHAPE_PERIODS = {"bench": {"unshaped": (0, 1.0), "shaped": (1, 1.1)},
+                 "inductive": {"unshaped": (3, 1.3), "shaped": (2, 1.2)}}
+# Drawn around each rise: the pull-down's turn-off (about 3 ns after it at typ, behind the level
+# shifter), the dead time, and the gate's and the drain's edges (shaped, G0 at 90% by about 7 ns).
+SHAPE_WINDOW_NS = (2.0, 9.0)
 # The leaks of benches/loop.sp, in the order it runs them (its foreach), and the names of its files.
 LOOP_LEAKS = [("1e-9", "no leak (1 nA)"), ("10e-6", "10 uA"), ("20e-6", "20 uA")]
 # The specification's limits (signoff/orislicedrive.limits.toml), drawn as lines.
@@ -152,12 +160,48 @@ def bench_folder(folders, bench):
     raise PlotDataError(f"no folder of {', '.join(map(str, folders))} holds spec/{bench}/")
 
 
-def window(time, values, start, stop):
-    """The points of (time, values) from START to STOP (seconds), time in ns from START."""
-    pairs = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
-    if len(pairs) < 2:
+def window(time, values, start, stop, origin=None, bracket=False):
+    """The points of (time, values) from START to STOP (seconds), time in ns from ORIGIN (default START).
+    With BRACKET also the point just before START and the one just after STOP, so that the line
+    through the points spans the window where the simulator's steps are long (the plot clips it)."""
+    origin = start if origin is None else origin
+    inside = [i for i, t in enumerate(time) if start <= t <= stop]
+    if len(inside) < 2:
         raise PlotDataError(f"fewer than two points between {start} and {stop} s")
-    return [(t - start) * 1e9 for t, _ in pairs], [v for _, v in pairs]
+    first, last = inside[0], inside[-1]
+    if bracket:
+        first, last = max(first - 1, 0), min(last + 1, len(time) - 1)
+    return [(t - origin) * 1e9 for t in time[first:last + 1]], list(values[first:last + 1])
+
+
+def pullup_drive(vddh, gp, gb):
+    """The pull-up's |Vgs| as the edges deck defines it: the larger of its two parts' VDDH - V(GP)
+    (weak) and VDDH - V(GB) (boost); the pull-up is on while either part is."""
+    return [max(h - p, h - b) for h, p, b in zip(vddh, gp, gb)]
+
+
+def shape_windows(path):
+    """G0 and the drain of the shape bench's drain file around each period's rise (SHAPE_PERIODS):
+    {load: {mode: {"gate": (t, v), "drain": (t, v)}}}, t in ns from the period's PWM rise."""
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    waves = {"gate": column(data, "v(G0)", path), "drain": column(data, "v(DRN)", path)}
+    windows = {}
+    for load, periods in SHAPE_PERIODS.items():
+        windows[load] = {}
+        for mode, (k, tp) in periods.items():
+            rise = tp * 1e-6
+            start, stop = (rise + ns * 1e-9 for ns in SHAPE_WINDOW_NS)
+            if not time[0] <= start or not stop <= time[-1]:
+                raise PlotDataError(f"{path}: the run from {time[0] * 1e6:.4f} to {time[-1] * 1e6:.4f} us "
+                                    f"does not hold the {load} load's {mode} period k = {k} "
+                                    f"({start * 1e6:.4f} to {stop * 1e6:.4f} us)")
+            try:
+                windows[load][mode] = {name: window(time, v, start, stop, origin=rise, bracket=True)
+                                       for name, v in waves.items()}
+            except PlotDataError as error:
+                raise PlotDataError(f"{path}: {load} load, {mode} period k = {k}: {error}") from None
+    return windows
 
 
 def plot_edges(plt, folders, out, run):
@@ -210,10 +254,17 @@ def plot_deadtime(plt, folders, out, run):
         data = read_wrdata(path)
         time = column(data, "time", path)
         vddh = column(data, "v(VDDH)", path)
-        vsg = [h - p for h, p in zip(vddh, column(data, "v(xc.xs0.gp)", path))]
+        gp = column(data, "v(xc.xs0.gp)", path)
+        gb = column(data, "v(xc.xs0.gb)", path)
+        vsg = pullup_drive(vddh, gp, gb)
+        vsw = [h - p for h, p in zip(vddh, gp)]
+        vsb = [h - b for h, b in zip(vddh, gb)]
         vgs = column(data, "v(xc.xs0.gn)", path)
         tp = EDGES_TP_US[0] * 1e-6
         for ax, start in ((axes[0], tp), (axes[1], tp + 50e-9)):
+            for part in (vsw, vsb):
+                t, v = window(time, part, start, start + 8e-9)
+                ax.plot(t, v, color=colors[corner], lw=0.5, alpha=0.6)
             t, pu = window(time, vsg, start, start + 8e-9)
             ax.plot(t, pu, color=colors[corner], lw=1.2, label=f"{corner}")
             t, pd = window(time, vgs, start, start + 8e-9)
@@ -223,11 +274,42 @@ def plot_deadtime(plt, folders, out, run):
         ax.axhline(ON_LEVEL_V, color="gray", lw=0.8)
         ax.set_title(title, fontsize=9)
         ax.set_xlabel("ns after the PWM edge (slice 0, code 0)", fontsize=8)
+        ax.set_ylim(-0.2, 4.9)  # the legends above the curves
     axes[0].set_ylabel("|Vgs| of the output device [V]", fontsize=8)
-    axes[1].legend(fontsize=7, loc="center right", title="solid: pull-up VDDH - V(GP)\n"
-                   "dashed: pull-down V(GN)", title_fontsize=6)
+    axes[0].legend(fontsize=7, loc="upper left", ncol=4, columnspacing=1.0, handlelength=1.5)
+    key = [plt.Line2D([], [], color="k", lw=1.2, label="pull-up: the larger of its two parts"),
+           plt.Line2D([], [], color="k", lw=0.5, alpha=0.6,
+                      label="each part: VDDH - V(GP) weak, VDDH - V(GB) boost"),
+           plt.Line2D([], [], color="k", lw=1.2, ls="--", label="pull-down: V(GN)")]
+    axes[1].legend(handles=key, fontsize=6, loc="upper right")
     axes[0].text(0.2, ON_LEVEL_V + 0.05, "on above 0.3 V", fontsize=7, color="gray")
     return finish(plt, fig, axes, "Dead time (edges bench)", run, out / "curve_deadtime.png")
+
+
+def plot_shape(plt, folders, out, run):
+    """G0 and the drain at code 0 (typ), shaped and unshaped, on the bench load and on the clamped
+    inductive load, each from its period's PWM rise."""
+    path = bench_folder(folders, "shape") / "spec" / "shape" / "typ" / "shape_drain.txt"
+    windows = shape_windows(path)
+    fig, axes = plt.subplots(2, 1, figsize=(7.2, 5.6), sharex=True, sharey=True)
+    colors = {"gate": "tab:blue", "drain": "tab:red"}
+    names = {"gate": "G0", "drain": "drain"}
+    titles = {"bench": "bench load (500 ohm to VDRN = 3.3 V), code 0",
+              "inductive": "clamped inductive load (20 mA, freewheel diode to VDRN = 3.3 V), code 0"}
+    for ax, load in zip(axes, SHAPE_PERIODS):
+        for mode, style in (("shaped", "-"), ("unshaped", "--")):
+            k = SHAPE_PERIODS[load][mode][0]
+            for wave in ("gate", "drain"):
+                t, v = windows[load][mode][wave]
+                ax.plot(t, v, color=colors[wave], ls=style, lw=1.2,
+                        label=f"{names[wave]}, {mode} (k = {k})")
+        ax.set_title(titles[load], fontsize=9)
+        ax.set_ylabel("V [V]")
+        ax.legend(fontsize=7, loc="center left")
+    axes[1].set_xlim(*SHAPE_WINDOW_NS)
+    axes[1].set_xlabel("ns after the period's PWM rise (t_k, the PWM source's edge)")
+    return finish(plt, fig, axes, "Miller-plateau shaping (SHAPE) at typ: G0 and the drain (shape bench, "
+                  "schematic drive path)", run, out / "curve_shape.png")
 
 
 def plot_threshold(plt, folders, out, run):
@@ -327,8 +409,8 @@ def save(fig, path, plt):
     return path
 
 
-PLOTS = {"edges": plot_edges, "deadtime": plot_deadtime, "threshold": plot_threshold,
-         "offset": plot_offset, "loop": plot_loop}
+PLOTS = {"edges": plot_edges, "deadtime": plot_deadtime, "shape": plot_shape,
+         "threshold": plot_threshold, "offset": plot_offset, "loop": plot_loop}
 
 
 def main(argv=None):

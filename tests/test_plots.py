@@ -30,6 +30,26 @@ WRDATA = """ time              v(G0)             v(xc.xs0.gp)
  2.0000000000e-09  3.3000000000e+00  0.0000000000e+00
 """
 
+# A shape bench drain file (benches/shape.sp's wrdata, columns as it writes them) of periods k = 0..3,
+# each with points at these ns from its PWM rise t_k = 1.0 us + k x 100 ns: two before the drawn
+# window (2 to 9 ns), three in it, two after. v(DRN) is 10 k + ns, v(G0) 100 + 10 k + ns, so a value
+# tells its period and time.
+SHAPE_NS = [1.0, 1.5, 2.5, 5.0, 8.5, 9.5, 12.0]
+
+
+def shape_text(periods=range(4), columns=("v(DRN)", "v(G0)", "v(xc.xs0.gp)", "v(xc.xs0.gb)"),
+               skip=()):
+    lines = [" time  " + "  ".join(columns)]
+    for k in periods:
+        for ns in SHAPE_NS:
+            if (k, ns) in skip:
+                continue
+            values = {"v(DRN)": 10 * k + ns, "v(G0)": 100 + 10 * k + ns, "v(xc.xs0.gp)": 0.0,
+                      "v(xc.xs0.gb)": 3.3}
+            lines.append(f" {1.0e-6 + k * 100e-9 + ns * 1e-9:.10e}  " +
+                         "  ".join(f"{values[c]:.10e}" for c in columns))
+    return "\n".join(lines) + "\n"
+
 
 class Files(unittest.TestCase):
     def setUp(self):
@@ -103,6 +123,15 @@ class Wrdata(Files):
         with self.assertRaises(plots.PlotDataError):
             plots.window(data["time"], data["v(G0)"], 5e-9, 6e-9)
 
+    def test_window_bracketed_from_its_origin(self):
+        data = plots.read_wrdata(self.write("w.txt", WRDATA))
+        t, v = plots.window(data["time"], data["v(G0)"], 0.5e-9, 2e-9, origin=1e-9, bracket=True)
+        self.assertEqual(v, [0.0, 1.65, 3.3])
+        for got, want in zip(t, [-1.0, 0.0, 1.0]):
+            self.assertAlmostEqual(got, want)
+        with self.assertRaises(plots.PlotDataError):
+            plots.window(data["time"], data["v(G0)"], 0.5e-9, 1.5e-9, bracket=True)
+
     def test_missing_file_or_column_fails(self):
         with self.assertRaises(plots.PlotDataError):
             plots.read_wrdata(self.dir / "none.txt")
@@ -118,6 +147,48 @@ class Wrdata(Files):
                      WRDATA + " 1.5e-09  1.0  1.0\n"]:
             with self.assertRaises(plots.PlotDataError, msg=text[-30:]):
                 plots.read_wrdata(self.write("w.txt", text))
+
+
+class PullUp(unittest.TestCase):
+    def test_larger_of_the_two_parts(self):
+        vddh = [3.3, 3.3, 3.3, 3.3]
+        gp = [3.3, 1.0, 3.0, 3.4]
+        gb = [3.3, 3.0, 0.5, 3.35]
+        for got, want in zip(plots.pullup_drive(vddh, gp, gb), [0.0, 2.3, 2.8, -0.05]):
+            self.assertAlmostEqual(got, want)
+
+
+class Shape(Files):
+    def test_each_load_and_mode_from_its_period(self):
+        windows = plots.shape_windows(self.write("shape_drain.txt", shape_text()))
+        self.assertEqual(sorted(windows), ["bench", "inductive"])
+        for load, mode, k in [("bench", "unshaped", 0), ("bench", "shaped", 1),
+                              ("inductive", "shaped", 2), ("inductive", "unshaped", 3)]:
+            gate, drain = windows[load][mode]["gate"], windows[load][mode]["drain"]
+            # the three points in the window and one either side of it, time in ns from t_k
+            for t, v in (gate, drain):
+                self.assertEqual(len(t), 5, msg=f"{load} {mode}")
+                for got, want in zip(t, [1.5, 2.5, 5.0, 8.5, 9.5]):
+                    self.assertAlmostEqual(got, want, places=6)
+            for got, want in zip(drain[1], [10 * k + ns for ns in [1.5, 2.5, 5.0, 8.5, 9.5]]):
+                self.assertAlmostEqual(got, want, msg=f"{load} {mode}")
+            for got, want in zip(gate[1], [100 + 10 * k + ns for ns in [1.5, 2.5, 5.0, 8.5, 9.5]]):
+                self.assertAlmostEqual(got, want, msg=f"{load} {mode}")
+
+    def test_missing_file_or_column_fails(self):
+        with self.assertRaises(plots.PlotDataError):
+            plots.shape_windows(self.dir / "shape_drain.txt")
+        for columns in [("v(G0)", "v(xc.xs0.gp)", "v(xc.xs0.gb)"), ("v(DRN)", "v(xc.xs0.gp)")]:
+            with self.assertRaises(plots.PlotDataError, msg=columns):
+                plots.shape_windows(self.write("shape_drain.txt", shape_text(columns=columns)))
+
+    def test_missing_period_or_points_fail(self):
+        for text in [shape_text(periods=range(3)),      # the run ends before k = 3
+                     shape_text(periods=range(1, 4)),   # and starts after k = 0
+                     shape_text(skip=[(2, 2.5), (2, 5.0)]),   # one point left in k = 2's window
+                     shape_text() + " 1.0e-06  1.0  1.0  1.0  1.0\n"]:   # the time falls
+            with self.assertRaises(plots.PlotDataError, msg=text[-60:]):
+                plots.shape_windows(self.write("shape_drain.txt", text))
 
 
 class Logs(Files):
