@@ -30,7 +30,8 @@ def vddl_at(t_us):
 def stand_in(release_us, falls, pwm_h):
     """osd_core's stand-in: HOLD_H high 0.85 us until release_us (None: never released); latch NAME
     high 0.65 us until falls[NAME] (default 0.93 us; None: never high); pwm_h a list of (rise, fall)
-    in us after its first fall at 0.93 us; slices off (GP at VDDH, GN at 0), gates at 0."""
+    in us after its first fall at 0.93 us; slices off (both pull-up parts' gates GP and GB at VDDH, GN
+    at 0), gates at 0."""
     lines = [".subckt stand_in PWM EN0 EN1 EN2 EN3 TST0 TST1 TST2 TST3 FEN BYP CCLK CMPL IBIAS ITREF",
              "+ G0 G1 G2 G3 VDDH VDDL VSS"]
     for k, port in enumerate(["PWM", "EN0", "EN1", "EN2", "EN3", "TST0", "TST1", "TST2", "TST3", "FEN",
@@ -53,8 +54,8 @@ def stand_in(release_us, falls, pwm_h):
     lines.append(f"vpwm_h pwm_h VSS pwl({pts})")
     for s in range(4):
         lines.append(f"xs{s} VDDH VSS slice_off")
-    lines += [".ends stand_in", ".subckt slice_off VDDH VSS", "rgp gp VDDH 1", "rgn gn VSS 1",
-              ".ends slice_off"]
+    lines += [".ends stand_in", ".subckt slice_off VDDH VSS", "rgp gp VDDH 1", "rgb gb VDDH 1",
+              "rgn gn VSS 1", ".ends slice_off"]
     return "\n".join(lines)
 
 
@@ -75,7 +76,7 @@ def run_deck(release_us=REL, falls=None, pwm_h=PWM_H):
         if skip and line.startswith("+"):
             continue
         skip = False
-        if line.startswith(".include ip.spice") or line.startswith("xload "):
+        if line.startswith(".include ip.spice") or line.startswith("xload ") or line.startswith("xtieshape "):
             continue
         if line.startswith("xc "):
             skip = True

@@ -9,14 +9,28 @@ Variable Drive and Self-Test Capability Implemented in a Silicon Carbide CMOS Pr
 Arkansas, 2017, chapters 4 and 6).
 
 Inputs: a 1.2 V PWM signal, a 2-bit CODE (CODE+1 segments switch), TEST_EN, the self-test clock TCLK,
-the power-on reset RST_N, a 10 uA bias current (IBIAS) and a 10 uA test reference current (ITREF).
-Outputs: the four segment gates G[3:0], the fault mask MASK[3:0] and DONE.
+the power-on reset RST_N, a 10 uA bias current (IBIAS) and a 10 uA test reference current (ITREF);
+SHAPE (1.2 V level) and DSNS (the switch node, sensed through a capacitor) for the Miller-plateau
+shaping below. Outputs: the four segment gates G[3:0], the fault mask MASK[3:0] and DONE.
+
+SHAPE, Miller-plateau turn-on shaping (beyond the specification, its later work): with SHAPE at 1 each
+enabled gate's pull-up drives weakly (24u of its 100u) until the switch node has fallen, then in full.
+The switch node (the segments' drain) then falls 2.4-3.5 times more slowly on the bench load and
+2.3-2.9 times on a clamped inductive load, while the gate still rises within the specification's
+3 ns. The end of the plateau is found by each slice's plateau detector (mpd): the drain's fall, sensed
+through a capacitor on DSNS; at the latest a time-out (1.1-2.0 ns from the weak part's turn-on) boosts
+an edge with no plateau (a drain already low, or DSNS tied to VSS). With SHAPE at 0 every edge is as
+before the mode (the boost part follows the weak part). SHAPE is static: change it while PWM is low (a
+change while PWM is high gives no overlap and no glitch on the gate). Details and figures:
+doc/shape.md.
 
 ## Block diagram
 
 ```
  VDDL domain (1.2 V, sg13g2_stdcell / sg13_lv)     |  VDDH domain (3.3 V, sg13_hv)
                                                    |
+ SHAPE --------------------------------------> ls_up --SHAPE_H--> mpd[0..3] <--ARM, PDON-- slice
+                                                   |   DSNS (switch node) --> mpd --BST--> slice (boost part)
  PWM ----------------------------------------> ls_up --> deadtime --PUON/PDON--> slice[0..3] --> G[3:0]
  CODE[1:0] --+                                     |                  (balanced tree)  |  ^      (segments)
  TEST_EN ----+--> seq --EN[3:0], TST[3:0]-----> ls_up x11 --EN_H,TST_H--------------+  |
@@ -27,6 +41,8 @@ Outputs: the four segment gates G[3:0], the fault mask MASK[3:0] and DONE.
                                                    |   IBIAS pin --> bias --> deadtime, fa, replica sink
                                           VDDL --> lvok: while VDDL is low, every level shifter at 0, every slice OFF
 ```
+Each slice's pull-up is two parts: the weak part (24u) on its own pre-driver, the boost part (76u) on
+a pre-driver whose last stage waits for mpd's BST; the slice's interlock senses both.
 
 Blocks, ports and conventions: doc/blocks.md. Leaf cells are xschem schematics (xschem/), the levels
 above hand-written SPICE (spice/), the sequencer synthesisable SystemVerilog (rtl/seq.sv), the

@@ -13,7 +13,8 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
   sg13_hv_nmos of l=2u and k times that width, source at VSS and gate at VBN, sinks about k x 10 uA.
 - A device counts as on when |Vgs| > 0.3 V.
 - Benches probe these inner nets by name, so they keep their names: in slice, GP (gate of the
-  output pull-up PMOS), GN (gate of the output pull-down NMOS), GT (gate of the test switch); in fa,
+  output pull-up's weak part), GB (gate of its boost part), GN (gate of the output pull-down NMOS), GT
+  (gate of the test switch); in mpd, S (the sense node) and TOB (the time-out, low once run out); in fa,
   X (the first-stage output, the pass device's gate) and Z (the Miller capacitor's plate at the
   nulling resistor).
 - Estimated wiring capacitance, the one rule: until a cell is drawn and its extracted netlist replaces
@@ -32,7 +33,8 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
 | ls_up | IN OUT OUTB HOLD VDDL VDDH VSS | IN (VDDL level) to OUT = IN, OUTB = not IN (VDDH level). HOLD_H high forces OUT low, OUTB high, whatever IN and VDDL; on HOLD's fall OUT starts from 0 and follows IN |
 | lvok | VDDL HOLD HOLDB VDDH VSS | HOLD = VDDH while VDDL is below about 0.9 V (VDDL not yet good), 0 once it is above; HOLDB its complement |
 | deadtime | IN PUON PDON VBN VDDH VSS | IN = PWM_H. PUON high turns the pull-ups on, PDON high the pull-downs; never both high; each turns on a dead time after the other turns off. Current-starved inverters (starving current mirrored from VBN) loaded with cap_cmim; outputs buffered to drive four slices |
-| slice | PUON PDON EN TST HOLD FB G VDDH VSS | one segment's output stage. HOLD=1 or EN=TST=0: OFF (pull-down on, pull-up off, test switch open). EN=1, TST=0: DRIVE (pull-up on PUON, pull-down on PDON). TST=1: TEST (both off, the test switch joins G to FB once the pull-down is off). Local gate-sensing interlock: neither output device starts before the other's gate is past its off level |
+| slice | PUON PDON EN TST HOLD FB G BST ARM VDDH VSS | one segment's output stage. HOLD=1 or EN=TST=0: OFF (pull-down on, pull-up off, test switch open). EN=1, TST=0: DRIVE (pull-up on PUON, pull-down on PDON). TST=1: TEST (both off, the test switch joins G to FB once the pull-down is off). The pull-up is a weak part (24u, on GP) and a boost part (76u, on GB): the weak part follows PUON; the boost part follows it while BST is high and waits for BST otherwise. ARM (out) is high while the weak part is commanded on. Local gate-sensing interlock: neither output device starts before the other's gate (both pull-up parts' gates) is past its off level. A slice with no mpd beside it (the block benches) has BST at VDDH |
+| mpd | ARM SHAPE PDON DSNS VBN BST VDDH VSS | the Miller-plateau end detector beside each slice. SHAPE (SHAPE_H) low: BST high (the mode off). SHAPE high: BST low from ARM's rise until the switch node (DSNS, through a 96 fF sense capacitor) has fallen by most of VDDH, or until a time-out (starved from VBN) runs out, whichever comes first; BST falls with ARM. PDON (the slice's PDON) clamps the sense node while the pull-downs are on. No DC current in any state |
 | bias | IBIAS FEN VBN ITAIL IB2 IB2R VDDH VSS | IBIAS: 10 uA into the pin, into the hv NMOS diode whose gate is VBN. ITAIL sinks the fa tail current, IB2 sinks 10 uA from FB, IB2R its matched copy from REF (both cascoded); ITAIL, IB2, IB2R only while FEN_H=1 |
 | fa | INN OUT SNS VREF ITAIL FEN VDDH VSS | force amplifier. Non-inverting input VREF = VDDH/2 from an rppd divider inside (a port so that benches can probe it); inverting input INN; second stage is the hv PMOS pass device, source SNS, drain OUT (= FB). Miller Cc with nulling rppd from OUT to the first-stage output. FEN_H=0: tail, divider and pass device off, and OUT (FB) held at 0 V, its idle level |
 | rsense | SNS REF BYP VDDH VSS | RS (SNS to VDDH) and RR (REF to VDDH), equal 20 kohm rppd; equal decoupling caps on SNS and REF; hv PMOS bypass across RS, on while BYP_H=1 |
@@ -107,8 +109,8 @@ The schematic (build/xschem/sch/cmp.spice, estimated wiring capacitance) with th
 | subcircuit | file | ports |
 |---|---|---|
 | floop | spice/floop.spice | FB ITREF IBIAS FEN_H BYP_H CCLK_H CMPL VBN VDDH VDDL VSS: bias, fa, rsense, cmp and ls_dn, with wire loads on FB, SNS and REF; ITREF is the REF node's pin |
-| osd_core | spice/orislicedrive.spice | everything but the sequencer (its 11 VDDL outputs are ports) |
-| orislicedrive | spice/orislicedrive.spice | PWM CODE0 CODE1 TEST_EN TCLK RST_N IBIAS ITREF G0 G1 G2 G3 MASK0 MASK1 MASK2 MASK3 DONE VDDH VDDL VSS |
+| osd_core | spice/orislicedrive.spice | everything but the sequencer (its 11 VDDL outputs are ports; then G0..G3, SHAPE, DSNS, VDDH, VDDL, VSS) |
+| orislicedrive | spice/orislicedrive.spice | PWM CODE0 CODE1 TEST_EN TCLK RST_N IBIAS ITREF G0 G1 G2 G3 MASK0 MASK1 MASK2 MASK3 DONE SHAPE DSNS VDDH VDDL VSS |
 
 The comparator's decision at VDDL (ls_dn's output, the sequencer's input CMP) is the net CMPL in the
 SPICE levels and benches: no net carries the name of a drawn block (fa, rsense, cmp), since signoff
