@@ -2,9 +2,9 @@
 *
 * VDDH comes up 1 us before VDDL; reset until 2 us; a self-test at TCLK 8 MHz with leaks of
 * 0/20/5/0 uA on G0..G3, FB at 0 V when FEN rises; then PWM at 10 MHz, one period at each CODE 0..3,
-* one period at CODE 3 with SHAPE high (the Miller-plateau shaping, its switch-node sense DSNS on the
-* load's drain), one CODE change while PWM is high and the period after it, TCLK still running (the
-* drive with the clock left on). Errors counted (each one 1):
+* then one period that rises at CODE 3 with SHAPE high (the Miller-plateau shaping, its switch-node
+* sense DSNS on the load's drain) and in which CODE changes to 1 while PWM is high, and the period
+* after it, TCLK still running (the drive with the clock left on). Errors counted (each one 1):
 *   - DONE not high 64 TCLK cycles (8 us) after TEST_EN rose;
 *   - each MASK bit that differs from 4'b0010 (only G1 flagged);
 *   - before TEST_EN rises (power-up and reset), each gate that exceeds 0.3 V;
@@ -39,9 +39,10 @@ ritref ITREF 0 100meg
 
 * VDDL-level inputs, each through 500 ohm with 1 ns (clock, reset, test enable) or 0.3 ns (PWM)
 * edges. RST_N rises at 2 us, TCLK runs at 8 MHz from 2.05 us to the end, TEST_EN is high
-* 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us (rises at 10.3, 10.4, ... 10.9 us; the run ends at
-* 10.92 us, the last rise's gates at full swing, before its fall). SHAPE is high from 10.675 to 10.775
-* us, around the code-3 period that rises at 10.7 us.
+* 2.1-10.15 us, PWM runs at 10 MHz from 10.3 us (rises at 10.3, 10.4, ... 10.8 us; the run ends at
+* 10.82 us, the last rise's gates at full swing, before its fall). SHAPE is high from 10.675 to 10.775
+* us, around the period that rises at 10.7 us (at CODE 3, shaped; CODE 1 from 10.725 us): the shaped
+* period shares the CODE change's period, which costs no PWM period of its own.
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddl})
 rrst rst_s RST_N 500
 vtclk tclk_s 0 pulse(0 {vddl} 2.05u 1n 1n 61.5n 125n)
@@ -51,10 +52,10 @@ rten ten_s TEST_EN 500
 vpwm pwm_s 0 pulse(0 {vddl} 10.3u 0.3n 0.3n 49.7n 100n)
 rpwm pwm_s PWM 500
 * CODE (changed 25 ns after a PWM fall): 0 until 10.375 us, 1, 2 from 10.475, 3 from 10.575, then 1
-* at 10.825 us while PWM is high (10.8-10.85 us).
+* at 10.725 us while PWM is high (10.7-10.75 us).
 vc0 c0_s 0 pwl(0 0 10.375u 0 10.376u {vddl} 10.475u {vddl} 10.476u 0 10.575u 0 10.576u {vddl})
 rc0 c0_s CODE0 500
-vc1 c1_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.825u {vddl} 10.826u 0)
+vc1 c1_s 0 pwl(0 0 10.475u 0 10.476u {vddl} 10.725u {vddl} 10.726u 0)
 vsh sh_s 0 pwl(0 0 10.675u 0 10.676u {vddl} 10.775u {vddl} 10.776u 0)
 rsh sh_s SHAPE 500
 rc1 c1_s CODE1 500
@@ -106,14 +107,14 @@ stop when time = 7.5u
 stop when time = 8.5u
 stop when time = 9.5u
 stop when time = 10.5u
-tran 0.1n 10.92u 0 2n
+tran 0.1n 10.82u 0 2n
 repeat 11
   resume
 end
 rusage time
 * Every figure only from a transient that reached its end (a partial waveform gives none).
 let tend = time[length(time)-1]
-if tend < 10.91u
+if tend < 10.81u
   echo "chip: the transient stopped at $&tend s; no figure"
 else
 
@@ -176,12 +177,12 @@ foreach s 0 1 2 3
   let k = k + 1
 end
 
-* Drive: a window of one PWM period at each code, one at code 3 shaped; one from the fall after the
-* change while high to the end (a low phase, then the next rise).
-* Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, 3 shaped {0,2,3}, then
-* code 1 {0,2}.
-compose wstart values 10.28u 10.38u 10.48u 10.58u 10.68u 10.85u
-compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.78u 10.92u
+* Drive: a window of one PWM period at each code; one over the shaped rise at code 3 and the CODE
+* change while high (to the fall); one from that fall to the end (a low phase, then the next rise).
+* Expected enables with MASK 0010: code 0 {0}, 1 {0,2}, 2 {0,2,3}, 3 {0,2,3}, 3 shaped {0,2,3} (G3
+* rises, then falls at the change), then code 1 {0,2}.
+compose wstart values 10.28u 10.38u 10.48u 10.58u 10.68u 10.75u
+compose wstop  values 10.38u 10.48u 10.58u 10.68u 10.75u 10.82u
 compose en_all values 1 0 0 0  1 0 1 0  1 0 1 1  1 0 1 1  1 0 1 1  1 0 1 0
 let w = 0
 foreach win 0 1 2 3 4 5
@@ -214,7 +215,7 @@ end
 foreach s 0 1 2 3
   let puon = ((v(VDDH) - v(xdut.xc.xs{$s}.gp) gt 0.3) + (v(VDDH) - v(xdut.xc.xs{$s}.gb) gt 0.3)) gt 0
   let both = puon * (v(xdut.xc.xs{$s}.gn) gt 0.3)
-  meas tran m_both integ both from=0 to=10.92u
+  meas tran m_both integ both from=0 to=10.82u
   let both_ns = m_both*1e9
   echo "overlap_ns_s$s = $&both_ns"
   if m_both > 0
