@@ -7,6 +7,7 @@
 #   make flow       the sequencer through the kit's stock OpenROAD flow into build/flow/, then timed at
 #                   slow and fast (flow/seq_flow.py; signoff runs the same script as the bench seq_flow)
 #   make plots      the datasheet's curves (doc/curve_*.png) from a sign-off run, outside CI
+#   make shape_sweep  SHAPE's weak pull-up width swept on the edges bench, outside CI (doc/shape.md)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
@@ -100,6 +101,14 @@ $(PLOTS_VENV)/installed:
 .PHONY: crossings
 crossings: netlists
 	python3 scripts/crossings.py --jobs 3
+
+# SHAPE's weak width, outside CI: the edges bench with the weak pull-up part alone at five widths and
+# with the whole pull-up, at typ, slow and fast, on the bench load and a clamped inductive load; four
+# ngspice at once, one thread each. Run folders and results.txt in build/shape_sweep/; the figures and
+# the choice recorded in doc/shape.md.
+.PHONY: shape_sweep
+shape_sweep: netlists
+	python3 scripts/shape_sweep.py --jobs 4
 
 clean:
 	rm -rf build
