@@ -382,7 +382,7 @@ C {devices/lab_pin.sym} 3420 270 0 0 {name=l250 lab=VDDH}
 C {devices/lab_pin.sym} 3420 330 0 0 {name=l251 lab=G}
 C {devices/lab_pin.sym} 3380 300 0 0 {name=l252 lab=GP}
 C {devices/lab_pin.sym} 3420 300 0 0 {name=l253 lab=VDDH}
-T {output pull-up, weak part: 24u of the pull-up's 100u/0.5u (6 um fingers), from the sweep of the weak width (doc/shape.md): alone it takes the drain through its fall 2.4-3x slower than the whole pull-up at typ, slow and fast (resistive bench load) and 2.3-2.5x on the clamped inductive load, while reaching the plateau soon enough for the delay row at slow} 3440 280 0 0 0.2 0.2 {}
+T {output pull-up, weak part: 24u of the pull-up's 100u/0.5u (6 um fingers), from the sweep of the weak width (doc/shape.md): alone it takes the drain through its fall 2.9-3.3x slower than the whole pull-up at typ, slow and fast (bench load) and 2.8-3.5x on the clamped inductive load, while reaching the drain's 5% point before mpd's time-out at slow (the delay row and the no-plateau rise cap that time-out)} 3440 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 700 0 0 {name=MPD l=0.6u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3420 670 0 0 {name=l254 lab=G}
 C {devices/lab_pin.sym} 3420 730 0 0 {name=l255 lab=VSS}

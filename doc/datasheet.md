@@ -55,6 +55,8 @@ circuit on the kit's devices (sg13_hv for VDDH, sg13_lv and sg13g2_stdcell for V
 | G0..G3 | out | 0 / VDDH | the segments' gates. OFF (pull-down on) after power-up, after reset, when masked or not selected; at VREF = VDDH/2 through the test switch while under test |
 | MASK0..MASK3 | out | VDDL | 1: the segment was flagged by a self-test and is held off until RST_N |
 | DONE | out | VDDL | 1: a self-test has finished since reset and none is running (it reads 0 from a TEST_EN rise until that test ends) |
+| SHAPE | in | VDDL | Miller-plateau turn-on shaping. 0: every edge as without the mode. 1: each enabled gate's pull-up drives weakly (24 of its 100 um) until the switch node has fallen, then in full (section SHAPE below). Static: change it while PWM is low (a change while PWM is high gives no overlap and no glitch on a gate, but the boost part waits for the time-out again). TEST, OFF and masked slices ignore it; it enters through a level shifter held at 0 by the VDDL-good hold |
+| DSNS | in (sense) | analog, up to VDDH + 1 V | the switch node (the segments' shared drain), sensed through a 96 fF capacitor in each slice's plateau detector: no DC current. Tie it to VSS where no switch node is at hand: shaped edges then boost at the time-out |
 | VDDH | supply | 3.0-3.6 V | output stages, level shifters' outputs, bias, force loop and comparator |
 | VDDL | supply | 1.08-1.32 V | sequencer and the level shifters' inputs |
 | VSS | ground | 0 V | also the segments' source and the substrate |
@@ -163,9 +165,10 @@ included. Source: edges bench, schematic drive path.
 
 ![gate edges](curve_edges.png)
 
-**Dead time** (doc/curve_deadtime.png). Slice 0's output devices' gate drives (pull-up: VDDH -
-V(GP), solid; pull-down: V(GN), dashed) around both PWM edges at code 0, at each corner; a device
-counts as on above 0.3 V. The dead time is the gap between one curve falling through 0.3 V and the
+**Dead time** (doc/curve_deadtime.png). Slice 0's output devices' gate drives (pull-up: the larger
+of its two parts' VDDH - V(GP) and VDDH - V(GB), solid, the parts thin behind it; pull-down: V(GN),
+dashed) around both PWM edges at code 0, at each corner; a device counts as on above 0.3 V, the
+pull-up while either part is. The dead time is the gap between one curve falling through 0.3 V and the
 other rising through it. Source: edges bench, schematic drive path.
 
 ![dead time](curve_deadtime.png)
@@ -238,7 +241,7 @@ file named.
 | drive goals | peak +4/-8 A, rise and fall < 30 ns with load, switching > 500 kHz (Table 4.1) | rise and fall <= 3 ns into a 1 mm hv NMOS segment (0.76 / 0.54 ns at typ in R4); edges and power characterised at 10 MHz | an on-die switch's gate segment takes about 10 pC (the slice schematic's sizing note), not a discrete device's gate charge, and a core regulator switches at MHz |
 | slice edges at 25 C | PFET slice rise 31.3 ns, fall 23.4 ns; NFET slice 27.5 / 19.0 ns; delays 63.8 / 52.7 ns (Table 4.5) | rise 0.759-0.765 ns, fall 0.530-0.545 ns at typ (R4) | as above |
 | output stage | CMOS: PFET pull-up, NFET pull-down; NPN and NFET pull-ups rejected (Fig. 4.1, Table 4.2) | CMOS: hv PMOS pull-up, hv NMOS pull-down, and an hv NMOS test switch joining G to the force bus (xschem/slice.sch) | unchanged in kind; the test switch is the new self-test's path |
-| device ratio | NFET to PFET strength about 5:1, so PFETs 5 times wider: final stage NFET 780 um / 1.2 um, PFET 3900 um / 1.2 um; stages scaled 3 to 5 times (Table 4.4; chapter 4, logic section) | pull-up to pull-down width 2:1: PMOS 100 um / 0.5 um (10 fingers) against NMOS 50 um / 0.6 um (5 fingers); predrivers 16 / 8 um and 12 / 6 um, logic 1 / 0.5 um, also 2:1 (xschem/slice.sch) | in SG13G2 the hv PMOS carries about half the hv NMOS's current for its width (hole against electron mobility), not a fifth; the widths come from a 200 ohm on-resistance budget at slow (design review R7), where the slice's notes estimate about 11 mA for the PMOS at 100 um and 13 mA for the NMOS at 50 um, so the fall stays faster than the rise |
+| device ratio | NFET to PFET strength about 5:1, so PFETs 5 times wider: final stage NFET 780 um / 1.2 um, PFET 3900 um / 1.2 um; stages scaled 3 to 5 times (Table 4.4; chapter 4, logic section) | pull-up to pull-down width 2:1: PMOS 100 um / 0.5 um, as a weak part of 24 um (4 fingers) and a boost part of 76 um (8 fingers) for the SHAPE mode, against NMOS 50 um / 0.6 um (5 fingers); predrivers 4 / 2 um (weak part), 16 / 8 um with a NAND2 of two 16 um NMOS (boost part) and 12 / 6 um (pull-down), logic 1 / 0.5 um, also 2:1 (xschem/slice.sch) | in SG13G2 the hv PMOS carries about half the hv NMOS's current for its width (hole against electron mobility), not a fifth; the widths come from a 200 ohm on-resistance budget at slow (design review R7), where the slice's notes estimate about 11 mA for the PMOS at 100 um and 13 mA for the NMOS at 50 um, so the fall stays faster than the rise |
 | slices | 16: eight PFET and eight NFET slices, each with a tristate buffer, enable on the input side (chapter 4, Fig. 4.9) | 4 slices, each a pull-up, a pull-down and a test switch, each driving its own gate segment; enable at the slice's input logic (EN_H, xschem/slice.sch) | segmentation selects and masks segments of the power switch (its width) instead of setting one gate's drive strength, so a leaking segment can be held off |
 | logic style | a standard library of static CMOS refactored to NAND gates and inverters to avoid stacked PFETs (body effect, 5:1 ratio); a configuration shift register per slice; SR_OR override pin (chapter 4, logic and "shift register" sections) | synthesised SystemVerilog (rtl/seq.sv) on sg13g2_stdcell at VDDL (Yosys, rtl/synth.ys): a sequencer in place of the shift registers, configuration from the CODE pins and the self-test's MASK; in VDDH, small static CMOS gates in each slice, including a NOR3 with three stacked hv PMOS (3 um each against 0.5 um NMOS) (xschem/slice.sch) | the kit has a standard-cell library; at a 2:1 ratio a PMOS stack costs little; the configuration comes from pins and the test's result, not from a shift-in |
 | dead time | non-overlap logic generating separate pull-up and pull-down enables (Fig. 4.6, 4.7) | deadtime: current-starved inverters (starving current mirrored from IBIAS) loaded with MIM capacitors make PUON and PDON; each slice adds a gate-sensing interlock: neither output device starts before the other's gate is off (xschem/deadtime.sch, xschem/slice.sch) | a dead time set by a bias current and capacitors follows the capacitors, not the transistors (doc/crossings.md): 1.50-1.89 ns over the corners in R4; the interlock guards each slice locally |
