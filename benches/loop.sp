@@ -56,8 +56,13 @@ rleak G 0 {vdd/2/ileak}
 * (gmin and source stepping, then its transient fallback). It converges at every corner when it starts
 * with slice 0 in its TEST state (pull-up and pull-down gates off, test switch on), the loop near
 * regulation and the bias diode's two nodes near their values (two hv NMOS diodes at 10 uA); either
-* nodeset alone still failed at fast.
+* nodeset alone still failed at fast. With the pull-up split in two parts (weak on GP, boost on GB) the
+* boost part's chain joins the TEST state's nodeset (its NAND3 output high, PB1 low, ARM low, the
+* pull-up sense's SP1 low, the internal nodes of the off series stacks): without it the operating
+* point failed again at fast, at one leak of three.
 .nodeset v(xs0.gp)={vdd} v(xs0.gb)={vdd} v(xs0.gn)=0 v(xs0.gt)={vdd} v(FB)={vdd/2} v(G)={vdd/2}
+.nodeset v(xs0.pbb)={vdd} v(xs0.pb1)=0 v(arm0)=0 v(xs0.pub)={vdd} v(xs0.sp1)=0 v(xs0.spx)=0
+.nodeset v(xs0.v1)=0 v(xs0.v2)=0 v(xs0.u1)=0 v(xs0.u2)=0 v(xs0.b2)={vdd-0.8}
 .nodeset v(IBIAS)=1.4 v(VBN)=0.75
 
 .control

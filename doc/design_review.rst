@@ -7,7 +7,9 @@ After the first whole circuit stood, a review of it ran the landed decks at the 
 two more rounds reviewed the change to an 8 us self-test (R13-R15) and where the sequencer runs as
 transistors (R16-R18). L1-L3 are findings on the drawn blocks (fa, rsense, cmp) and their extraction.
 A review of the four-corner sign-off ran the landed decks again and found G1-G5 (cost, numerical trust,
-two block benches), and a fourth round reviewed the sign-off's budget (R19-R23).
+two block benches), and a fourth round reviewed the sign-off's budget (R19-R23). A fifth round
+reviewed the plan of the SHAPE mode and of the blocks still to draw (R24-R28), and a review of the
+model, the sequencer's verification and the cost trims ran them and found M1-M5.
 Each fault below is in the plan as fixed. The last column names the test or run that covers it and
 what that run gave; "not run yet" means the covering run is written but its result is not in yet.
 
@@ -364,3 +366,93 @@ what that run gave; "not run yet" means the covering run is written but its resu
        latches left at 1 were cleared by HOLD as VDDL was lost (last falls at 0.90-1.02 us, VDDL
        near 0 V), and the PWM latch's last fall (VDDL 0.99-1.01 V) closes the span, inside PWM's
        window.
+   * - R24
+     - A quarter-width weak pull-up cannot halve the drain's slope at code 0: the drain's fall is set
+       by the segment's channel emptying the shared drain, and only a third to a half of the
+       pull-up's current goes into Cgd (estimated ratio 0.55-0.75).
+     - serious
+     - The weak width is sized from a sweep at typ, slow and fast, run once outside CI and recorded.
+     - scripts/shape_sweep.py (`make shape_sweep`), its run recorded in doc/shape.md (schematic,
+       2026-12-22): with the weak part alone the ratio is 0.28-0.36 at 24u (1/4), 0.39-0.46 at 33u,
+       0.22-0.27 at 16.5u over both loads, both codes and the three corners; 24u chosen (the smallest
+       margin, the clamped load at slow, 0.36; its drain at 5% before mpd's time-out at slow).
+       shape.dvdt_ratio at every code and corner in the sign-off run: R6_DVDT.
+   * - R25
+     - A level cannot mark the plateau's end (the plateau moves 0.5-1 V with the load current), and a
+       2/3 VDDH fallback breaks the rise limit at slow on the edge with the drain already low.
+     - serious
+     - mpd finds the end by the drain's fall through a capacitor on DSNS (a dynamic node reset to
+       VDDH while the mode is not armed: it follows the drain and trips a NAND3 input once the drain
+       has fallen by most of VDDH), with a time-out from the weak part's command (a starved delay
+       biased from VBN, like deadtime's) sized for a 3 ns rise at slow with no plateau. A first
+       detector on the drain's slope was too slow (doc/failures.md).
+     - shape bench's no-plateau edge (VDRN at 0 V) at every corner in the sign-off run: shape.trise_ns
+       R6_RISE0, shape.delay_ns R6_DELAY0 (limits 3 and 1.5 ns); mpd's own bench: time-out R6_TO.
+   * - R26
+     - Every deck read the pull-up as one node (GP): a boost part overlapping the pull-down would
+       read as no overlap, and the dead time would be judged on the weak part alone.
+     - serious
+     - The pull-up counts as on while either part is, in the slice's interlock and gate sensing
+       (the pull-down and the test switch wait for both gates) and in every deck: edges, chip,
+       modes, powerup, the model's front deck, the slice bench (rising dead time from the first part
+       on, falling from the last part off; overlap on either part). A planted fault (the boost
+       pre-driver ignoring the interlock) is caught by the slice bench's overlap row.
+     - Sign-off run R6: edges.overlap_ns and edges.dead_ns (R6_DEAD) at every corner, slice_overlap 0
+       at every corner, the planted fault tests/faults/boost_no_interlock.patch caught (R6_FAULT).
+   * - R27
+     - "Peak dV/dt" is not a measurable figure: a derivative's maximum on ngspice's adaptive grid moves
+       10-30% with step control, the no-plateau edge gives 0/0, and no deck saved the drain.
+     - serious
+     - The drain's 80% to 20% fall time by interpolated crossings, shaped and unshaped printed apart,
+       their ratio; the no-plateau edge judged on rise, delay and errors only.
+     - benches/shape.py with tests/test_shape.py (linear and bent falls of known 80-20 time on
+       irregular grids, windows in either order, a swapped edge, small swings, missing, garbled,
+       unpaired and duplicate inputs all fail); the sweep's run at a 5 ps maximum step moved the
+       ratios by at most 0.01 (doc/shape.md).
+   * - R28
+     - The cost plan could not hold: with the new benches, the split slice and mpd in every
+       drive-path deck, chip's extra period and the new configurations, the whole run would grow by
+       40-70 processor-minutes.
+     - serious
+     - A budget for each addition (shape <= 8 processor-minutes, chip's period <= 2, split slice and
+       mpd <= 8% on the drive-path decks, the mode's fault <= 3), the whole run <= 300
+       processor-minutes and 45 min on 8 cores, each measured.
+     - doc/runtimes.md from run R6: R6_COST.
+   * - M1
+     - The model's falls are about 10% fast at every corner (5-12%), while its rises are within 3.3%;
+       no row judges the fall.
+     - serious
+     - Find the cause, bring falls and delays within 5%, judge fall and delay agreement as project
+       rows (<= 15%).
+     - Taken by the next step (every leaf block drawn): not done yet; the model bench still prints
+       the falls (5.1-12.1% in R4) without a row.
+   * - M2
+     - Skew is 0 by symmetry: four identical slices and no mismatch.
+     - serious
+     - A project row under mismatch on a short slices-and-tree deck at code 3, SHAPE at 0 and 1, 30
+       fixed samples at typ.
+     - Taken by the next step (every leaf block drawn): not done yet.
+   * - M3
+     - The abort path of each test output was checked thinly: one slip on one segment's test output
+       was caught by one check of 4183.
+     - minor
+     - Each segment's TST output checked low at once when TEST_EN falls, at every phase of its test
+       (CHARGE, SENSE, COMPARE of each segment; six more aborts from reset), the bench stopping
+       without a figure if a phase has none.
+     - tb/seq_tb.sv, 4261 checks, 0 failed on the RTL and the netlist (`make seq_tb`, and the
+       sign-off run R6's seq_tb bench); a slip holding one segment's TST high through TEST_EN's fall
+       in one phase fails 2-8 checks in each of the 12 (segment, phase) cases tried, 5 of which no
+       check caught before.
+   * - M4
+     - fa_offset's information line on bias's tail current and I_B2 started its measures at 0: a
+       failed measure would print 0 uA.
+     - minor
+     - The measures start at the deck's sentinel; the line says which measure failed instead.
+     - benches/blocks/fa_offset.sp; `signoff sim signoff/fa.toml fa_offset --corner typ`: "from bias:
+       tail 19.5506 uA, I_B2 9.96579 uA", and the failing forms checked once on a deck with a
+       missing vector.
+   * - M5
+     - The sign-off's cost stays over the plan's 230 processor-minutes (249.4 at best).
+     - serious
+     - The plan's phase 4 gives each new bench its own budget (R28); the whole run <= 300.
+     - doc/runtimes.md, run R6: R6_TOTAL.

@@ -117,6 +117,13 @@ drain ramps of 2 to 16 V/ns), with the faster ngspice build, at typ, slow and fa
   slow with a fast NAND3 after it; the time-out then lands the boost just past the clamped load's 20%
   point at slow (figures in doc/shape.md).
 
+- **The loop bench's operating point failed again at fast.** With the pull-up split, the loop
+  bench's slice in TEST had new nodes between off series devices (the boost chain's NAND3 and NAND2,
+  the pull-up sense's NAND2) with nothing to define them but leakage; at fast, where the operating
+  point already rested on ngspice's transient fallback, the third leak's (20 uA) fallback stopped with
+  'timestep too small' in a whole sign-off run. Fix: the TEST state's nodeset takes the boost chain's
+  nodes too (benches/loop.sp): phase margin 85.3-98.2 deg at fast, as before the split.
+
 ## fa and the force loop
 
 - **Phase margin 55.5 deg at no leak (typ).** RS degenerates the pass device below about 1 MHz, so

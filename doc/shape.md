@@ -89,3 +89,37 @@ load 0.329 / 0.299 against 0.338 / 0.304) and the times above within 0.03 ns. Wi
 89f5764, the same day) stopped at 1.004 us at fast on the bench load (timestep too small at the
 drain), and its unshaped falls at slow on the clamped load were up to half again as long as with
 gear: the sweep runs its decks with signoff's options.
+
+## The circuit
+
+**slice** (xschem/slice.sch). The pull-up is two hv PMOS in parallel: the weak part MPUW (24u, gate
+GP) on the slice's first pre-driver (NAND3 of D, PUON and GNOFF, then two inverters, the first of
+which is ARM) and the boost part MPUB (76u, gate GB) on a pre-driver of its own: the same NAND3 of
+D, PUON and GNOFF, one inverter (PB1), then a NAND2 of PB1 and BST that drives GB. With BST high
+(SHAPE low) the boost part follows the weak part, and the edges are as before the mode (rise at typ
+0.752-0.753 ns against 0.759-0.765 ns before); with BST low it waits. Both chains take GNOFF (the
+pull-down's gate is off), and the pull-down's chain and the test switch wait for both pull-up gates
+(a skewed NAND2 of GP and GB senses them): neither output device starts before the other's gates are
+all off (design review R26).
+
+**mpd** (xschem/mpd.sch), one beside each slice. EN = SHAPE and ARM. BST = not SHAPE, or the drain's
+fall has ended, or the time-out has run out (a NAND3 of SHAPE, TOB and S):
+- the drain's fall: a 96 fF cap_cmim from DSNS (the switch node) into the node S, which MR holds at
+  VDDH while EN is low and leaves floating while it is high; S then follows about 0.75 of the drain's
+  fall, and the NAND3 turns BST on when S passes its low input threshold, once the drain has fallen by
+  most of VDDH. With BST and the boost pre-driver's ~0.2 ns the boost arrives at the drain's last few
+  per cent. This measures the fall's size, not its slope (a slope detector was too slow in hv logic:
+  doc/failures.md), and so assumes a switch node that swings from about VDDH, as the bench load's and
+  the clamped load's do; a node that swings much less never trips it, and its edges boost at the
+  time-out;
+- the time-out: a current-starved inverter (its current mirrored from VBN, as deadtime's) discharges
+  CT from EN's rise, four inverters square the ramp; BST by the time-out alone comes 1.1-2.0 ns after
+  ARM over the corners, for the edge with no plateau (drain already low, or DSNS tied to VSS);
+- the clamp MCL: every turn-off's drain rise couples into S through the same capacitor (the clamped
+  load's 80 mA turn-off rises at some 60 V/ns), and MCL (48u, on while PDON is high, the pull-downs'
+  phase in which that rise comes) holds S within about 0.35-0.45 V of VDDH; MR alone let S reach 6 V.
+No DC current in any state (S and CT are dynamic, every gate static CMOS; mpd's own bench: under
+0.02 uA in each held state); mpd never touches the gate, so nothing of it loads a gate under test.
+
+**Top level** (spice/orislicedrive.spice). SHAPE enters through a thirteenth ls_up, held at 0 by lvok
+like the others; the sequencer does not touch it. DSNS runs along the row to the four mpds.
