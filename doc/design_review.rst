@@ -376,7 +376,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
        2026-12-22): with the weak part alone the ratio is 0.28-0.36 at 24u (1/4), 0.39-0.46 at 33u,
        0.22-0.27 at 16.5u over both loads, both codes and the three corners; 24u chosen (the smallest
        margin, the clamped load at slow, 0.36; its drain at 5% before mpd's time-out at slow).
-       shape.dvdt_ratio at every code and corner in the sign-off run: R6_DVDT.
+       shape.dvdt_ratio at every code and corner in the sign-off run: 0.28-0.34 at typ, 0.30-0.37 at slow, 0.28-0.34 at slow_cold, 0.30-0.35 at fast (run R7, limit 0.5).
    * - R25
      - A level cannot mark the plateau's end (the plateau moves 0.5-1 V with the load current), and a
        2/3 VDDH fallback breaks the rise limit at slow on the edge with the drain already low.
@@ -387,7 +387,10 @@ what that run gave; "not run yet" means the covering run is written but its resu
        biased from VBN, like deadtime's) sized for a 3 ns rise at slow with no plateau. A first
        detector on the drain's slope was too slow (doc/failures.md).
      - shape bench's no-plateau edge (VDRN at 0 V) at every corner in the sign-off run: shape.trise_ns
-       R6_RISE0, shape.delay_ns R6_DELAY0 (limits 3 and 1.5 ns); mpd's own bench: time-out R6_TO.
+       1.59, 2.23, 1.65 and 1.23 ns at typ, slow, slow_cold and fast, shape.delay_ns 0.97, 1.36, 0.99
+       and 0.77 ns (limits 3 and 1.5 ns; run R7), BST by the time-out 1.41, 1.97, 1.43 and 1.12 ns
+       after ARM; on the bench load BST came from the drain's sense at every corner, on the clamped
+       load from the time-out at slow; mpd's own bench: time-out 1.21-1.99 ns.
    * - R26
      - Every deck read the pull-up as one node (GP): a boost part overlapping the pull-down would
        read as no overlap, and the dead time would be judged on the weak part alone.
@@ -397,8 +400,9 @@ what that run gave; "not run yet" means the covering run is written but its resu
        modes, powerup, the model's front deck, the slice bench (rising dead time from the first part
        on, falling from the last part off; overlap on either part). A planted fault (the boost
        pre-driver ignoring the interlock) is caught by the slice bench's overlap row.
-     - Sign-off run R6: edges.overlap_ns and edges.dead_ns (R6_DEAD) at every corner, slice_overlap 0
-       at every corner, the planted fault tests/faults/boost_no_interlock.patch caught (R6_FAULT).
+     - Sign-off run R7: edges.overlap_ns 0 and edges.dead_ns 1.51-1.99 ns at every corner, slice_overlap 0
+       at every corner, the planted fault tests/faults/boost_no_interlock.patch caught (0.26-0.51 ns of
+       overlap).
    * - R27
      - "Peak dV/dt" is not a measurable figure: a derivative's maximum on ngspice's adaptive grid moves
        10-30% with step control, the no-plateau edge gives 0/0, and no deck saved the drain.
@@ -417,7 +421,9 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - A budget for each addition (shape <= 8 processor-minutes, chip's period <= 2, split slice and
        mpd <= 8% on the drive-path decks, the mode's fault <= 3), the whole run <= 300
        processor-minutes and 45 min on 8 cores, each measured.
-     - doc/runtimes.md from run R6: R6_COST.
+     - doc/runtimes.md from run R7: 227.4 processor-minutes and 40.6 min on 8 cores; shape 8.7 (R6:
+       7.9) against 8, the split slice and mpd +13.3% in chip at typ against 8% (signoff/pending,
+       shape_cost), chip's shaped period 0 (it shares the CODE change's period), the fault about 1.
    * - M1
      - The model's falls are about 10% fast at every corner (5-12%), while its rises are within 3.3%;
        no row judges the fall.
@@ -440,7 +446,7 @@ what that run gave; "not run yet" means the covering run is written but its resu
        (CHARGE, SENSE, COMPARE of each segment; six more aborts from reset), the bench stopping
        without a figure if a phase has none.
      - tb/seq_tb.sv, 4261 checks, 0 failed on the RTL and the netlist (`make seq_tb`, and the
-       sign-off run R6's seq_tb bench); a slip holding one segment's TST high through TEST_EN's fall
+       sign-off run R7's seq_tb bench); a slip holding one segment's TST high through TEST_EN's fall
        in one phase fails 2-8 checks in each of the 12 (segment, phase) cases tried, 5 of which no
        check caught before.
    * - M4
@@ -455,4 +461,4 @@ what that run gave; "not run yet" means the covering run is written but its resu
      - The sign-off's cost stays over the plan's 230 processor-minutes (249.4 at best).
      - serious
      - The plan's phase 4 gives each new bench its own budget (R28); the whole run <= 300.
-     - doc/runtimes.md, run R6: R6_TOTAL.
+     - doc/runtimes.md, run R7: 227.4 processor-minutes and 40.6 min on 8 cores, within 300 and 45.

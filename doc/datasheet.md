@@ -26,6 +26,8 @@ Block diagram (one line a signal path; ls_up and ls_dn are the level shifters):
 ```
   VDDL domain (1.08-1.32 V)                         VDDH domain (3.0-3.6 V)
   ------------------------------------------------  -----------------------------------------------
+  SHAPE --------------------------------------------> ls_up -> SHAPE_H -> mpd 0..3 (one per slice)
+                                                       DSNS (switch node) -> mpd -> BST -> slice's boost part
   PWM ----------------------------------------------> ls_up -> deadtime -> PUON, PDON -> slice 0..3
   CODE1:0, TEST_EN, TCLK, RST_N -> seq                                                   |   |
        seq: EN3:0, TST3:0, FEN, BYP, CCLK ----------> ls_up x 11 -> EN_H, TST_H -> slices    +-> G3:0
@@ -107,39 +109,47 @@ deadtime, slice, bias and ls_dn are schematics; the sequencer runs as the kit's 
 transistor netlists (chip) or in Icarus through d_cosim with its output cells as transistors (thr,
 modes). **model** is the real-number SystemVerilog model.
 
-Run: every figure is from **R4**, the whole sign-off run of commit 167270a (`bash .ci/run` in a
-clean clone, which runs `make test`: the project's tests, then `signoff run` on each configuration),
-with the stock ngspice (FARM_NGSPICE=0), on this project's 8-core machine on 2026-12-22. The circuits
-are those of the runs before it (R1, R2, R3); their benches were shortened to what each row reads
-(doc/runtimes.md), and every figure came out the same to the digits given here but the edges' (R2:
-rise at fast up to 0.570 ns, dead time from 1.502 ns).
+Run: every figure is from **R7**, the whole sign-off run of commit 0c359f9 (`bash .ci/run` in a
+clean clone, which runs `make test`: the project's tests, then `signoff run` on each configuration;
+every configuration SIGNOFF PASS), with the stock ngspice (FARM_NGSPICE=0), on this project's 8-core
+machine on 2026-12-22. It is the first whole run with the SHAPE mode's circuit (the pull-up in two
+parts, mpd beside each slice); R4 (commit 167270a) ran the circuit before it, and where a figure
+moved the README's Results section gives R4's.
 
 | figure (bench.figure) | conditions | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| gate rise 10-90% (edges.trise_ns) | every enabled segment, codes 0-3 | 0.566 (fast) | 0.759-0.765 | 1.107 (slow) | ns | <= 3 (stretch 2) | schematic (drive path: ls_up, deadtime, slice; fa, rsense, cmp extracted and idle) | R4 |
-| gate fall 90-10% (edges.tfall_ns) | as above | 0.418 (fast) | 0.530-0.545 | 0.749 (slow) | ns | <= 3 | as above | R4 |
-| skew between enabled segments (edges.skew_ns) | codes 1-3, both edges | 0 | 0 | 0 | ns | <= 0.3 | as above; four identical slices and straps, no mismatch in this bench: 0 by symmetry | R4 |
-| dead time (edges.dead_ns) | each enabled slice, both edges, at the output devices' gates (abs(Vgs) = 0.3 V) | 1.500 (typ) | 1.500-1.803 | 1.892 (fast) | ns | 0.5-5 | as above | R4 |
-| cross-conduction (edges.overlap_ns) | time with both output devices of any slice on, whole run | 0 | 0 | 0 | ns | 0 | as above | R4 |
-| force-loop offset (offset.vos_mv) | typ only, 30 mismatch samples; statistic abs(mean) + 3 sigma | | 1.95 (mean -0.02, sigma 0.64) | | mV | <= 6 (stretch 3) | extracted fa and rsense; bias and slice schematic | R4 |
-| comparator offset (cmp_offset.vos_mv, signoff/cmp.toml) | typ only, 20 mismatch samples, REF = VDDH - 0.4 V, CCLK through ls_up; statistic mean +/- 3 sigma | -5.39 | 0.21 (sigma 1.87) | 5.81 | mV | within +/-15 (the architecture's comparator budget) | extracted cmp; ls_up and ls_dn schematic; RS, RR and their decoupling as bench elements | R4 |
-| leak threshold (thr.ileak_ua) | 8 mismatch samples at each corner, the sequencer acting | 9.92 (slow) | 9.95-10.22 | 10.22 (typ, fast) | uA | 8-12 | extracted fa, rsense, cmp; bias, slice, level shifters schematic; sequencer in d_cosim | R4 |
-| 20 uA leak flagged (thr.flag20) | as above | 8 of 8 at each corner | | | samples | every sample | as above | R4 |
-| 5 uA leak passed (thr.flag5) | as above | 8 of 8 at each corner | | | samples | every sample | as above | R4 |
-| force-loop phase margin (loop.pm_deg) | leak 0 (1 nA), 10 and 20 uA, slice 0 in TEST and its segment | 85.3 (fast, no leak) | 90.9-102.2 | 107.1 (slow) | deg | >= 55 | extracted fa and rsense; bias and slice schematic | R4 |
-| supply power (power.p_mw) | typ only, PWM 10 MHz, code 3 (four segments), VDDH + VDDL, load drain supply excluded | | 1.80 | | mW | <= 4 | schematic (drive path) | R4 |
-| settling at the end of SENSE (settle.settle_mv) | FB from 0 V through WARM, CHARGE, SENSE at TCLK 8 MHz | 0.016 (fast) | 0.099 | 0.385 (slow) | mV | <= 2 | extracted fa, rsense and cmp (a load); bias and slice schematic | R4 |
-| force amplifier slew (settle.slew_vus) | as above | 13.1 (slow, slow_cold) | 14.6 | 16.3 (fast) | V/us | >= 6 | as above | R4 |
-| self-test duration | TCLK 8 MHz, no segment flagged before | 61 | 61 | 61 | TCLK cycles (7.6 us) | under 8 us | sequencer: seq_tb compares every self-test cycle by cycle with the sequence of rtl/seq.sv's header (RTL and gate-level netlist in Icarus); chip counts an error when DONE is not high 64 cycles (8 us) after TEST_EN rose: none at any corner | R4 |
-| the model's agreement on rise time (model.trise_err_pct) | every code, abs(model - transistors) / transistors, the worst enabled segment of each code | 1.84 (fast) | 2.16-2.41 | 2.58 (slow) | % | <= 15 | model (model/orislicedrive.sv, its parameters from block runs at the corner) against the transistors' drive path (schematic) | R4 |
-| the model's agreement on fall time (model.tfall_err_pct, no row) | as above | 5.10 (fast) | 6.04-7.51 | 12.1 (slow) | % | | as above; the model's falls are the faster | R4 |
-| the model's agreement on delay, PWM to the gate's 50% (model.delay_err_pct, no row) | as above, rising and falling edges | 0.86 (fast) | 1.07-2.13 | 2.96 (slow) | % | | as above | R4 |
-| the sequencer's self-checking bench (seq_tb.failures) | 4183 checks around the model in R4: every leak pattern, retests, aborts, TCLK stopped, CODE changed while PWM is high (since R4 an abort in every phase of each segment's test, 4261 checks, 0 failed by `make seq_tb`) | | 0 | | failed checks | 0 | sequencer: RTL and gate-level netlist in Icarus | R4 |
-| reset test (seq_tb.unknown_outputs) | 324 power-on combinations of the inputs (unknown, low, high, TCLK running), RST_N low | | 0 | | unknown outputs | 0 | as above | R4 |
-| the sequencer's layout (seq_flow) | the kit's stock OpenROAD flow, TCLK 125 ns, 5% derate, timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | | 0 route violations; setup slack 18.03 ns (slow); hold slack 0.13 ns (fast) | | | 0; >= 0; >= 0 | routed layout with the flow's extracted parasitics: 183 cells, 2780 um2 in a 140 um square die | R4 |
-| whole-circuit function (chip.errors) | power-up, self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code | 0 | 0 | 0 | errors | 0 | extracted fa, rsense, cmp; the rest schematic; the sequencer as 1514 transistors | R4 |
-| mode changes (modes.errors) | TCLK stopped, TEST_EN toggled, retests, aborts, VDDL before VDDH, a 375 ohm gate short flagged | 0 | 0 | 0 | errors | 0 | as thr | R4 |
-| power-up with every latch at 1 (powerup.errors) | VDDL lost and ramped back over 5 us | 0 | 0 | 0 | errors | 0 | schematic (lvok, level shifters, slices) | R4 |
+| gate rise 10-90% (edges.trise_ns) | every enabled segment, codes 0-3 | 0.557 (fast) | 0.751-0.754 | 1.098 (slow) | ns | <= 3 (stretch 2) | schematic (drive path: ls_up, deadtime, slice, mpd with SHAPE low; fa, rsense, cmp extracted and idle) | R7 |
+| gate fall 90-10% (edges.tfall_ns) | as above | 0.419 (fast) | 0.532-0.540 | 0.750 (slow) | ns | <= 3 | as above | R7 |
+| skew between enabled segments (edges.skew_ns) | codes 1-3, both edges | 0 | 0 | 0 | ns | <= 0.3 | as above; four identical slices and straps, no mismatch in this bench: 0 by symmetry | R7 |
+| dead time (edges.dead_ns) | each enabled slice, both edges, at the output devices' gates (abs(Vgs) = 0.3 V; the pull-up on while either of its parts is) | 1.507 (typ) | 1.507-1.887 | 1.994 (fast) | ns | 0.5-5 | as above | R7 |
+| cross-conduction (edges.overlap_ns) | time with both output devices of any slice on, whole run | 0 | 0 | 0 | ns | 0 | as above | R7 |
+| force-loop offset (offset.vos_mv) | typ only, 30 mismatch samples; statistic abs(mean) + 3 sigma | | 1.95 (mean -0.02, sigma 0.64) | | mV | <= 6 (stretch 3) | extracted fa and rsense; bias and slice schematic | R7 |
+| comparator offset (cmp_offset.vos_mv, signoff/cmp.toml) | typ only, 20 mismatch samples, REF = VDDH - 0.4 V, CCLK through ls_up; statistic mean +/- 3 sigma | -5.39 | 0.21 (sigma 1.87) | 5.81 | mV | within +/-15 (the architecture's comparator budget) | extracted cmp; ls_up and ls_dn schematic; RS, RR and their decoupling as bench elements | R7 |
+| leak threshold (thr.ileak_ua) | 8 mismatch samples at each corner, the sequencer acting | 9.76 (fast) | 9.76-10.21 | 10.21 (typ) | uA | 8-12 | extracted fa, rsense, cmp; bias, slice, level shifters schematic; sequencer in d_cosim | R7 |
+| 20 uA leak flagged (thr.flag20) | as above | 8 of 8 at each corner | | | samples | every sample | as above | R7 |
+| 5 uA leak passed (thr.flag5) | as above | 8 of 8 at each corner | | | samples | every sample | as above | R7 |
+| force-loop phase margin (loop.pm_deg) | leak 0 (1 nA), 10 and 20 uA, slice 0 in TEST and its segment | 85.3 (fast, no leak) | 90.9-102.2 | 107.1 (slow) | deg | >= 55 | extracted fa and rsense; bias and slice schematic | R7 |
+| supply power (power.p_mw) | typ only, PWM 10 MHz, code 3 (four segments), VDDH + VDDL, load drain supply excluded | | 1.94 | | mW | <= 4 | schematic (drive path) | R7 |
+| settling at the end of SENSE (settle.settle_mv) | FB from 0 V through WARM, CHARGE, SENSE at TCLK 8 MHz | 0.016 (fast) | 0.099 | 0.386 (slow) | mV | <= 2 | extracted fa, rsense and cmp (a load); bias and slice schematic | R7 |
+| force amplifier slew (settle.slew_vus) | as above | 13.1 (slow, slow_cold) | 14.6 | 16.3 (fast) | V/us | >= 6 | as above | R7 |
+| self-test duration | TCLK 8 MHz, no segment flagged before | 61 | 61 | 61 | TCLK cycles (7.6 us) | under 8 us | sequencer: seq_tb compares every self-test cycle by cycle with the sequence of rtl/seq.sv's header (RTL and gate-level netlist in Icarus); chip counts an error when DONE is not high 64 cycles (8 us) after TEST_EN rose: none at any corner | R7 |
+| the model's agreement on rise time (model.trise_err_pct) | every code, abs(model - transistors) / transistors, the worst enabled segment of each code | 0.34 (fast) | 0.72-1.10 | 1.82 (slow_cold) | % | <= 15 | model (model/orislicedrive.sv, its parameters from block runs at the corner) against the transistors' drive path (schematic) | R7 |
+| the model's agreement on fall time (model.tfall_err_pct, no row) | as above | 5.04 (fast) | 5.61-7.52 | 12.4 (slow) | % | | as above; the model's falls are the faster | R7 |
+| the model's agreement on delay, PWM to the gate's 50% (model.delay_err_pct, no row) | as above, rising and falling edges | 0.49 (fast) | 0.49-2.08 | 3.44 (slow) | % | | as above | R7 |
+| the sequencer's self-checking bench (seq_tb.failures) | 4261 checks around the model: every leak pattern, retests, aborts in every phase of each segment's test, TCLK stopped, CODE changed while PWM is high | | 0 | | failed checks | 0 | sequencer: RTL and gate-level netlist in Icarus | R7 |
+| reset test (seq_tb.unknown_outputs) | 324 power-on combinations of the inputs (unknown, low, high, TCLK running), RST_N low | | 0 | | unknown outputs | 0 | as above | R7 |
+| the sequencer's layout (seq_flow) | the kit's stock OpenROAD flow, TCLK 125 ns, 5% derate, timed at slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | | 0 route violations; setup slack 18.03 ns (slow); hold slack 0.13 ns (fast) | | | 0; >= 0; >= 0 | routed layout with the flow's extracted parasitics: 183 cells, 2780 um2 in a 140 um square die | R7 |
+| whole-circuit function (chip.errors) | power-up, self-test with leaks 0/20/5/0 uA (MASK 0010), drive at each code | 0 | 0 | 0 | errors | 0 | extracted fa, rsense, cmp; the rest schematic; the sequencer as 1514 transistors | R7 |
+| mode changes (modes.errors) | TCLK stopped, TEST_EN toggled, retests, aborts, VDDL before VDDH, a 375 ohm gate short flagged | 0 | 0 | 0 | errors | 0 | as thr | R7 |
+| power-up with every latch at 1 (powerup.errors) | VDDL lost and ramped back over 5 us | 0 | 0 | 0 | errors | 0 | schematic (lvok, level shifters, slices) | R7 |
+| SHAPE: the drain's fall slowed (shape.dvdt_ratio) | 80-20% fall unshaped over shaped: bench load at codes 0-3, clamped inductive load (20 mA a segment) at codes 0 and 3 | 0.28 (typ, slow_cold) | 0.28-0.34 | 0.37 (slow) | | <= 0.5 (project row) | schematic (drive path with mpd, DSNS on the load's drain) | R7 |
+| SHAPE: gate rise 10-90% (shape.trise_ns) | every shaped edge, the edge with the drain supply at 0 V (no plateau) included | 0.97 (fast) | 1.35-1.59 | 2.24 (slow) | ns | <= 3 (project row) | as above | R7 |
+| SHAPE: delay added (shape.delay_ns) | PWM to G0's 90%, shaped minus unshaped, each load and code and the no-plateau edge | 0.47 (fast) | 0.69-0.97 | 1.36 (slow, no plateau) | ns | <= 1.5 (project row) | as above | R7 |
+| SHAPE: skew, dead time, cross-conduction (shape.skew_ns, dead_ns, overlap_ns) | shaped periods | 0; 1.52 (typ); 0 | 0; 1.52-1.91; 0 | 0; 2.02 (fast); 0 | ns | <= 0.3; 0.5-5; 0 (project rows) | as above | R7 |
+| SHAPE: off gates during the clamped load's turn-off (shape.off_kick_v) | disabled segments' gates | 0.10 (fast) | 0.14 | 0.19 (slow) | V | errors if above 0.3 | as above | R7 |
+| SHAPE: supply power (shape.p_mw) | typ only, two shaped code-3 periods, 10 MHz | | 2.03 | | mW | <= 4 (project row) | as above | R7 |
+| plateau detector's static current (mpd.idle_on_ua, idle_off_ua) | mpd alone, each held state, SHAPE high; SHAPE low | 0.0005 (slow_cold) | 0.010; 0.0008 | 0.015 (slow); 0.0012 (slow) | uA | <= 10; <= 0.01 (project rows) | schematic (mpd, bias) | R7 |
+| interlock race (slice.overlap_ns) | one slice, EN rising while PWM is high | 0 | 0 | 0 | ns | 0 (project row) | schematic (ls_up, deadtime, bias, slice) | R7 |
 
 The self-test's length is set by its cycle count (rtl/seq.sv: 2 synchroniser cycles, 2 of warm-up,
 then 14 a segment), so it scales with TCLK: 7.6 us at 8 MHz, 61 us at 1 MHz; a flagged segment is
@@ -153,7 +163,7 @@ README's Layout table.
 
 ## Curves
 
-The curves come from R4: `make plots PLOTS_FROM=<the clean clone>/build/signoff/orislicedrive`
+The curves come from R7: `make plots PLOTS_FROM=<the clean clone>/build/signoff/orislicedrive`
 drew them from that run's folders (edges and loop write their waveforms there with `wrdata`; thr and
 offset print their samples), and each names the run. The benches' sources are as in the table above.
 
@@ -174,7 +184,7 @@ other rising through it. Source: edges bench, schematic drive path.
 ![dead time](curve_deadtime.png)
 
 **Leak threshold** (doc/curve_threshold.png). The trip current of every mismatch sample (8 at each
-corner) against the 8-12 uA limits, as signoff's spec/values.csv of R4 lists them. Source:
+corner) against the 8-12 uA limits, as signoff's spec/values.csv of R7 lists them. Source:
 thr command bench, fa, rsense and cmp extracted, the sequencer in d_cosim.
 
 ![leak threshold](curve_threshold.png)
@@ -194,6 +204,25 @@ The dashed line marks the phase of a 55 deg margin. Source: loop bench, fa and r
 
 ![loop gain](curve_loop.png)
 
+## SHAPE: Miller-plateau turn-on shaping
+
+With SHAPE at 1 each enabled gate's pull-up drives with its weak part only (24 of its 100 um) until
+the switch node has fallen, then with the boost part too. The switch node is sensed on the pin DSNS
+through a 96 fF capacitor in each slice's plateau detector (mpd): once it has fallen by most of VDDH,
+the boost part turns on; at the latest a time-out (starved from IBIAS like the dead time) turns it on
+1.1-2.0 ns after the weak part's command, which is what happens when the drain is already low or
+DSNS is tied to VSS. With SHAPE at 0 the boost part follows the weak part and every edge is as before
+the mode. SHAPE is static (change it while PWM is low); TEST, OFF and masked slices ignore it. The
+weak width comes from a sweep (doc/shape.md); the figures are in the table above (shape rows).
+
+**Gate and drain, shaped and unshaped** (doc/curve_shape.png). G0 and the drain at code 0 at typ,
+on the bench load (top) and on the clamped inductive load (bottom), from the shape bench of R7
+(schematic drive path): shaped, the gate stalls at 1.1-1.6 V while the drain falls, then the boost
+takes it up; the drain's 80-20% fall takes 0.256 ns against 0.084 ns unshaped on the bench load and
+0.253 ns against 0.085 ns on the clamped load.
+
+![shape](curve_shape.png)
+
 ## Model
 
 model/orislicedrive.sv is a real-number SystemVerilog model of the IP for logic and system benches
@@ -208,9 +237,9 @@ model: the drive path with its gates held, a slice's output characteristic, a se
 resistance and gate charge, the sense path's trip at DC); in R4 the block runs gave a gate
 resistance of 35.9-37.0 ohm, a threshold of 10.00-10.01 uA and a pull-up current at 0 V of 10.7 mA
 (slow) to 28.5 mA (fast). Against the transistors' drive path at the same corner the model's rise
-time agrees within 2.6% at every code and corner, its delays within 3.0% and its falls within 12.1%
-(table above). The model neglects the 1.2 ohm, 80 fF gate strap of each segment; with a strap ten
-times as long (the planted fault tests/faults/gate_strap_3mm.patch) its rise time is 20-23.5% off
+time agrees within 1.9% at every code and corner in R7 (2.6% in R4), its delays within 3.5% and its
+falls within 12.4% (table above). The model has no SHAPE: it models the unshaped edges. The model neglects the 1.2 ohm, 80 fF gate strap of each segment; with a strap ten
+times as long (the planted fault tests/faults/gate_strap_3mm.patch) its rise time is 18.9-22.4% off
 and the row fails. Without a corner's parameter file it takes simple defaults (a linear 3 pF gate,
 18 mA drivers), enough for the sequencer's bench but not for figures.
 
@@ -238,16 +267,16 @@ file named.
 | process | 1.2 um SiC CMOS (HiTSiC), one metal level, N-type substrate at the highest voltage (chapter 4, "Basic Topology"; section on slice count) | IHP SG13G2 130 nm BiCMOS, substrate at VSS (doc/blocks.md) | the driver sits beside the power switch of an integrated core regulator on a silicon die |
 | supply and output swing | 0 to 15 V (gate oxide rated 15 V, junctions 30 V) (Table 4.1; chapter 4) | G swings 0 to VDDH, 3.0-3.6 V, from sg13_hv devices; logic at VDDL 1.08-1.32 V (sg13g2_stdcell, sg13_lv) (signoff/orislicedrive.limits.toml, doc/blocks.md) | the power switch's segments are sg13_hv NMOS, whose gate takes 3.3 V, and the kit's highest MOS rating is 3.3 V drain-source; the sequencer runs at the core supply |
 | temperature range | 25 to 300 C design range (the models' range); tested to 530 C (Table 4.1; abstract, chapter 7) | -40 to 125 C (the locked corners) | the specification's junction range for an IP on a silicon regulator die; operation far above it was the silicon carbide process's reason and is no goal here |
-| drive goals | peak +4/-8 A, rise and fall < 30 ns with load, switching > 500 kHz (Table 4.1) | rise and fall <= 3 ns into a 1 mm hv NMOS segment (0.76 / 0.54 ns at typ in R4); edges and power characterised at 10 MHz | an on-die switch's gate segment takes about 10 pC (the slice schematic's sizing note), not a discrete device's gate charge, and a core regulator switches at MHz |
-| slice edges at 25 C | PFET slice rise 31.3 ns, fall 23.4 ns; NFET slice 27.5 / 19.0 ns; delays 63.8 / 52.7 ns (Table 4.5) | rise 0.759-0.765 ns, fall 0.530-0.545 ns at typ (R4) | as above |
+| drive goals | peak +4/-8 A, rise and fall < 30 ns with load, switching > 500 kHz (Table 4.1) | rise and fall <= 3 ns into a 1 mm hv NMOS segment (0.75 / 0.54 ns at typ in R7); edges and power characterised at 10 MHz | an on-die switch's gate segment takes about 10 pC (the slice schematic's sizing note), not a discrete device's gate charge, and a core regulator switches at MHz |
+| slice edges at 25 C | PFET slice rise 31.3 ns, fall 23.4 ns; NFET slice 27.5 / 19.0 ns; delays 63.8 / 52.7 ns (Table 4.5) | rise 0.751-0.754 ns, fall 0.532-0.540 ns at typ (R7) | as above |
 | output stage | CMOS: PFET pull-up, NFET pull-down; NPN and NFET pull-ups rejected (Fig. 4.1, Table 4.2) | CMOS: hv PMOS pull-up, hv NMOS pull-down, and an hv NMOS test switch joining G to the force bus (xschem/slice.sch) | unchanged in kind; the test switch is the new self-test's path |
 | device ratio | NFET to PFET strength about 5:1, so PFETs 5 times wider: final stage NFET 780 um / 1.2 um, PFET 3900 um / 1.2 um; stages scaled 3 to 5 times (Table 4.4; chapter 4, logic section) | pull-up to pull-down width 2:1: PMOS 100 um / 0.5 um, as a weak part of 24 um (4 fingers) and a boost part of 76 um (8 fingers) for the SHAPE mode, against NMOS 50 um / 0.6 um (5 fingers); predrivers 4 / 2 um (weak part), 16 / 8 um with a NAND2 of two 16 um NMOS (boost part) and 12 / 6 um (pull-down), logic 1 / 0.5 um, also 2:1 (xschem/slice.sch) | in SG13G2 the hv PMOS carries about half the hv NMOS's current for its width (hole against electron mobility), not a fifth; the widths come from a 200 ohm on-resistance budget at slow (design review R7), where the slice's notes estimate about 11 mA for the PMOS at 100 um and 13 mA for the NMOS at 50 um, so the fall stays faster than the rise |
 | slices | 16: eight PFET and eight NFET slices, each with a tristate buffer, enable on the input side (chapter 4, Fig. 4.9) | 4 slices, each a pull-up, a pull-down and a test switch, each driving its own gate segment; enable at the slice's input logic (EN_H, xschem/slice.sch) | segmentation selects and masks segments of the power switch (its width) instead of setting one gate's drive strength, so a leaking segment can be held off |
 | logic style | a standard library of static CMOS refactored to NAND gates and inverters to avoid stacked PFETs (body effect, 5:1 ratio); a configuration shift register per slice; SR_OR override pin (chapter 4, logic and "shift register" sections) | synthesised SystemVerilog (rtl/seq.sv) on sg13g2_stdcell at VDDL (Yosys, rtl/synth.ys): a sequencer in place of the shift registers, configuration from the CODE pins and the self-test's MASK; in VDDH, small static CMOS gates in each slice, including a NOR3 with three stacked hv PMOS (3 um each against 0.5 um NMOS) (xschem/slice.sch) | the kit has a standard-cell library; at a 2:1 ratio a PMOS stack costs little; the configuration comes from pins and the test's result, not from a shift-in |
-| dead time | non-overlap logic generating separate pull-up and pull-down enables (Fig. 4.6, 4.7) | deadtime: current-starved inverters (starving current mirrored from IBIAS) loaded with MIM capacitors make PUON and PDON; each slice adds a gate-sensing interlock: neither output device starts before the other's gate is off (xschem/deadtime.sch, xschem/slice.sch) | a dead time set by a bias current and capacitors follows the capacitors, not the transistors (doc/crossings.md): 1.50-1.89 ns over the corners in R4; the interlock guards each slice locally |
+| dead time | non-overlap logic generating separate pull-up and pull-down enables (Fig. 4.6, 4.7) | deadtime: current-starved inverters (starving current mirrored from IBIAS) loaded with MIM capacitors make PUON and PDON; each slice adds a gate-sensing interlock: neither output device starts before the other's gate is off (xschem/deadtime.sch, xschem/slice.sch) | a dead time set by a bias current and capacitors follows the capacitors, not the transistors (doc/crossings.md): 1.51-1.99 ns over the corners in R7; the interlock guards each slice locally |
 | self-test | charge-and-float: a gate or drain is charged, left floating, and weighted inverters time its decay; the result is shifted out; a TVDD pad derives the test-mode enable (chapter 6) | force-and-compare: the gate is forced to VDDH/2 by fa through the test switch, and the current it draws is compared with ITREF (RS against RR, clocked comparator); the decision is written into MASK on die; TEST_EN pin, TCLK 1-8 MHz, 61 cycles (xschem/fa.sch, rsense.sch, cmp.sch; rtl/seq.sv) | the decision is a current against a pin's reference current, which the segment's capacitance does not enter; the result masks the segment on die at boot, with no tester to read it |
 | faults covered | gate-source, gate-drain, drain-source; example: a gate-source short of 375 ohm after oxide breakdown at 10.5 V (chapter 6, Fig. 6.2, Figs. 6.10-6.13) | current drawn out of the gate at VDDH/2 above 8-12 uA (leak modelled as a resistor from G to VSS); a 375 ohm gate short on G3 is flagged in the modes bench (design review R8). Gate-drain and drain-source faults are modelled in no bench | the segments' source is VSS, so a gate-oxide breakdown to the source or channel draws current from the forced gate |
-| result | wafer 31: 22 of 23 die evaluated, 348 of 352 gate oxides healthy (98.9%) (Tables 6.7-6.9) | no silicon: ngspice at four corners, with mismatch in the offset and threshold rows (R4) | |
+| result | wafer 31: 22 of 23 die evaluated, 348 of 352 gate oxides healthy (98.9%) (Tables 6.7-6.9) | no silicon: ngspice at four corners, with mismatch in the offset and threshold rows (R7) | |
 
 ## Not characterised, or open
 
@@ -258,6 +287,12 @@ file named.
 - Skew is 0 by symmetry: the edges bench has no mismatch, and the slices and straps are not drawn.
 - Only fa, rsense and cmp are drawn; density and antenna rules were not run on them.
 - The sequencer's idle power after a test is not in the power figure.
-- The whole sign-off took 257.5 processor-minutes and 39.9 minutes on 8 cores in R4 (249.4 and 38.0 in
-  R5, a repeat on a later commit with only documents changed), against the
-  architecture's 230 and 40 (doc/runtimes.md; signoff/pending, ci_budget).
+- The whole sign-off took 227.4 processor-minutes and 40.6 minutes on 8 cores in R7, within the
+  plan's 300 and 45 but not the specification's 30-minute aim (doc/runtimes.md; signoff/pending,
+  ci_budget); two of the SHAPE mode's own cost budgets are missed (shape_cost).
+- SHAPE: the sense node in mpd overshoots VDDH by up to 0.35-0.45 V (up to 3.95 V at fast) for a few
+  hundred ps at the clamped load's 80 mA turn-off (its drain rises at some 60 V/ns); the gates on it
+  then see up to 0.45 V more than VDDH. The mode assumes a switch node that swings from about VDDH;
+  with less swing its edges boost at the time-out. The model has no SHAPE. A change of SHAPE while
+  PWM is high turns the boost part off until the time-out (the gate holds on the weak part).
+- The slice and mpd are schematics; the skew under mismatch (a drawn drive path) is not run.

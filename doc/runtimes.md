@@ -1,5 +1,58 @@
 # Run times of the sign-off
 
+## R7, after the SHAPE mode
+
+Processor time of each bench at each corner from one whole sign-off run, R7: `bash .ci/run` in a
+clean clone of commit 0c359f9 with an empty HOME and FARM_NGSPICE=0 (the stock ngspice that CI
+runs), on this project's 8-core machine on 2026-12-22 from 07:06: exit 0, every configuration (cmp,
+fa, orislicedrive, rsense) SIGNOFF PASS, the four planted faults caught. For the decks each figure is
+ngspice's own "Total analysis time" (`rusage time`; for thr the sum over its steps, for the model the
+sum of its two drive-path decks), read from the run logs in build/signoff/orislicedrive/spec/; the
+benches that print no such total are given as the wall time from each run folder's first file to its
+last ("wall"). The plan's phase-4 budget: the whole of `.ci/run` at most 300 processor-minutes and 45
+minutes on 8 cores, and a budget for each addition (below).
+
+| bench | typ | slow | slow_cold | fast | sum | R4 (before the mode) |
+|---|---|---|---|---|---|---|
+| chip | 21.6 | 20.0 | 22.5 | 23.9 | 88.0 | 112.5 |
+| thr | 8.1 (38 steps) | 6.4 (36) | 7.7 (37) | 8.0 (39) | 30.1 | 43.0 |
+| modes | 8.7 | 8.3 | 8.9 | 9.2 | 35.1 | 42.6 |
+| powerup | 2.3 | 3.3 | 16.7 | 12.2 | 34.6 | 20.4 |
+| shape (new) | 2.3 | 1.9 | 2.4 | 2.1 | 8.7 | |
+| edges | 1.1 | 1.0 | 1.2 | 1.1 | 4.4 | 5.5 |
+| model (analysis of its drive-path decks; 6.0 min wall in all) | 0.9 | 0.8 | 1.1 | 1.3 | 4.1 | 4.7 (R5) |
+| power | 2.0 | | | | 2.0 | 2.35 |
+| slice (new, for slice_overlap) | 0.2 | 0.2 | 0.3 | 0.3 | 1.0 | |
+| mpd (new) | 0.03 | 0.01 | 0.01 | 0.01 | 0.1 | |
+| loop, settle, offset, seq_tb, seq_flow | | | | | 1.1, 0.3, 0.9, 0.7, 1.3 wall | 1.4, 0.5, 1.5, 1.6, 2.3 wall |
+| planted faults (four) | | | | | 2.5 min wall | 2.9 min wall |
+
+All times in minutes. The whole of `.ci/run` took **227.4 processor-minutes** (13569 s user, 78 s
+system, from /usr/bin/time) and **40.6 minutes** on the eight cores: within the phase-4 budget of 300
+and 45. The run's course: the build, the project's 160 tests and cmp.toml and fa.toml in the first
+minute; orislicedrive's benches 37.3 min (its spec check: 2235 s), the faults 2.5 min; rsense.toml
+0.3 min. R6, the same run on commit 223f97f before the loop bench's nodeset (its phase margin at fast
+gave no value, so orislicedrive ended SIGNOFF FAIL and rsense.toml did not run), took 200.0
+processor-minutes and 37.0 minutes; every other figure was the same as R7's.
+
+The same decks cost less CPU than in R4 (chip 88.0 against 112.5, modes 35.1 against 42.6): the run
+shares the machine differently (the same decks vary by some 20% from run to run: "Why the processor
+budget is still missed" below), so the additions are measured side by side instead:
+
+| addition | budget (phase 4) | measured | how |
+|---|---|---|---|
+| the split slice and mpd in the drive-path decks | <= 8% | **+13.3%** in chip at typ (1012.5 s to 1147.0 s of analysis); +28% in edges at typ (38.3 s to 48.5 s) | chip at typ before (commit 0064801's circuit) and after (the split slice and mpd, chip's schedule unchanged), the two run side by side with FARM_NGSPICE=0; edges likewise. The boost part's own pre-driver (a NAND3 and an inverter before its NAND2) costs about 7% of edges' time (45.6 s with it against 38.7 s with the NAND2 fed from the weak chain's first stage, mpd removed in both) and mpd with its sense capacitor on the drain about 12% |
+| chip's shaped period | <= 2 processor-minutes over four corners | **0**: the shaped period is the period of the CODE change while PWM is high | as a period of its own it cost 69 s of analysis at typ (1147 s to 1216 s, about 4.6 min over four corners), so it now shares that period |
+| the shape bench | <= 8 processor-minutes | **8.7** in R7 (7.9 in R6) | 15 PWM periods in one 2.47 us transient; two runs of the same deck differ by 10% |
+| the mode's planted fault (the slice bench at four corners) | <= 3 | about 1.0 | the fault reruns slice_overlap's bench |
+| the whole run | <= 300 and 45 min | 227.4 and 40.6 min | above |
+
+The specification's aim of 30 minutes is not met (40.6 on 8 cores), and on 2 cores the run would take
+at least 227.4 / 2 = 114 minutes of processing, plus its serial parts, against CI's 120 (design review
+R20): the ci_budget row of signoff/pending stays, with these figures.
+
+## R4 and before
+
 Processor time of each bench at each corner, from one whole sign-off run, R4: `bash .ci/run` in a
 clean clone of commit 167270a with an empty HOME and FARM_NGSPICE=0 (the stock ngspice that CI runs),
 on this project's 8-core machine on 2026-12-22 from 00:10 (it runs `make test`: the build, the

@@ -123,3 +123,43 @@ No DC current in any state (S and CT are dynamic, every gate static CMOS; mpd's 
 
 **Top level** (spice/orislicedrive.spice). SHAPE enters through a thirteenth ls_up, held at 0 by lvok
 like the others; the sequencer does not touch it. DSNS runs along the row to the four mpds.
+
+## The bench and its figures
+
+benches/shape.sp (the bench shape of signoff/orislicedrive.toml, every corner) runs the drive path as
+the edges bench does, one continuous 2.47 us transient of 15 PWM periods: the bench load at codes 0-3,
+shaped and unshaped; the clamped inductive load (20 mA a segment into the shared drain, a Schottky
+freewheel diode to VDRN, switched in by a bench relay in series with the bench load's rppd) at codes 0
+and 3; SHAPE changed while PWM is high, both ways; two edges with the drain supply at 0 V (no
+plateau), shaped and unshaped. Its header gives the schedule. benches/shape.py, its post script (tests:
+tests/test_shape.py), measures the drain's 80-20% fall of each window by interpolated crossings and
+prints dvdt_ratio = t_unshaped / t_shaped.
+
+Figures of the sign-off run R7 (commit 0c359f9, 2026-12-22, stock ngspice; schematic drive path,
+DSNS on the load's drain). The drain's 80-20% fall, unshaped / shaped (ns), and their ratio:
+
+| load, code | typ | slow | slow_cold | fast |
+|---|---|---|---|---|
+| bench load, 0 | 0.084 / 0.256, 0.329 | 0.137 / 0.408, 0.337 | 0.090 / 0.286, 0.315 | 0.058 / 0.171, 0.339 |
+| bench load, 1 | 0.070 / 0.220, 0.317 | 0.112 / 0.354, 0.317 | 0.075 / 0.253, 0.297 | 0.048 / 0.147, 0.325 |
+| bench load, 2 | 0.063 / 0.206, 0.308 | 0.102 / 0.328, 0.311 | 0.067 / 0.238, 0.283 | 0.044 / 0.139, 0.314 |
+| bench load, 3 | 0.060 / 0.199, 0.302 | 0.096 / 0.313, 0.307 | 0.065 / 0.231, 0.281 | 0.041 / 0.134, 0.306 |
+| clamped load, 0 | 0.085 / 0.253, 0.338 | 0.137 / 0.372, 0.369 | 0.097 / 0.287, 0.336 | 0.060 / 0.173, 0.346 |
+| clamped load, 3 | 0.064 / 0.226, 0.282 | 0.102 / 0.336, 0.303 | 0.074 / 0.263, 0.282 | 0.045 / 0.153, 0.295 |
+
+Rows (limits are the project's): shape.dvdt_ratio 0.28-0.37 (<= 0.5); shape.trise_ns 1.35-1.59 ns at
+typ, 2.04-2.24 at slow, 1.51-1.65 at slow_cold, 0.97-1.23 at fast (<= 3); shape.delay_ns 0.69-0.97,
+1.09-1.36, 0.80-0.99 and 0.47-0.77 ns (<= 1.5; the largest each time the no-plateau edge); skew 0,
+overlap 0, dead time 1.52-2.02 ns, errors 0 at every corner; the shaped power 2.03 mW at typ (<= 4).
+On the bench load BST came from the drain's sense at every corner, 0.96-1.13 ns after ARM at typ; on
+the clamped load at slow from the time-out (1.8-1.9 ns after ARM, the drain at 0.3 V, past its 20%
+point); with no plateau from the time-out, 1.41, 1.97, 1.43 and 1.12 ns after ARM at typ, slow,
+slow_cold and fast. The off gates reached at most 0.14, 0.19, 0.13 and 0.10 V during the clamped
+load's turn-off. mpd's own bench (the bench mpd): its static current at most 0.015 uA with SHAPE high
+and 0.0012 uA with SHAPE low (rows: 10 uA and 0.01 uA).
+
+Open: the sense node S overshoots VDDH by up to 0.35-0.45 V (3.64, 3.44, 3.45 and 3.95 V at typ,
+slow, slow_cold and fast) for a few hundred ps at the clamped load's 80 mA turn-off; a change of SHAPE
+while PWM is high turns the boost part off until the time-out (the gate holds on the weak part,
+above 90% of VDDH: shape.errors counts a drop below); the mode assumes a switch node that swings from about VDDH. Not run: the mode
+under mismatch, and on drawn slices (the next step); the model has no SHAPE.
