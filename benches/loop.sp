@@ -1,7 +1,10 @@
 * loop: force-loop phase margin by Tian's method at fa's inverting input
 * The loop is broken between FB (fa OUT, the driving side) and fa INN. Run 1 injects a voltage in series
 * (vbrk), run 2 a current into FB (iinj); T = -1/(1-1/(2(i1 v2 - v1 i2) + v1 + i2)), v = V(FB),
-* i = current in vbrk. PM = 180 + phase(T) where |T| = 1. Leaks 0, 10 and 20 uA; FEN_H = 1, BYP_H = 0.
+* i = current in vbrk. PM = 180 + phase(T) where |T| = 1. FEN_H = 1. The loop is closed in two phases of each
+* segment's test, and the row binds in both: SENSE (BYP_H low, RS in the pass device's source) and CHARGE
+* (BYP_H high, rsense's bypass across RS); each at leaks 0, 10 and 20 uA, SENSE first. pm_deg is printed
+* once a phase and leak: SENSE's three, then CHARGE's three.
 * Load: slice 0 in TEST (its test switch and off output devices), then the segment under test, whose drain
 * (shared with three other, off, segments) is pulled up to VDDH through 500 ohm.
 .include ../build/xschem/bias.spice
@@ -15,10 +18,12 @@
 vddh VDDH 0 {vdd}
 ibias VDDH IBIAS 10u
 itref ITREF 0 10u
-* FEN_H high and BYP_H low through a 1 kohm source impedance, as a VDDH-level driver would give
+* FEN_H high, and BYP_H at byp x VDDH (0: SENSE, 1: CHARGE), through a 1 kohm source impedance, as a
+* VDDH-level driver would give
+.param byp=0
 vfen FENS 0 {vdd}
 rfen FENS FEN_H 1k
-vbyp BYPS 0 0
+vbyp BYPS 0 {byp*vdd}
 rbyp BYPS BYP_H 1k
 
 * the blocks (as floop wires them, with the loop opened at INN)
@@ -67,7 +72,14 @@ rleak G 0 {vdd/2/ileak}
 
 .control
 set num_threads=1
-foreach il 1e-9 10e-6 20e-6
+foreach ph 0 1
+ if $ph = 0
+  set phase = SENSE
+ else
+  set phase = CHARGE
+ end
+ alterparam byp=$ph
+ foreach il 1e-9 10e-6 20e-6
   alterparam ileak=$il
   alterparam vinj=1
   alterparam iinj=0
@@ -76,7 +88,7 @@ foreach il 1e-9 10e-6 20e-6
   let vfb = v(FB)
   let vref = v(VREF)
   let vsns = v(SNS)
-  echo "info: leak $il A: V(FB) $&vfb V(VREF) $&vref V(SNS) $&vsns"
+  echo "info: $phase, leak $il A: V(FB) $&vfb V(VREF) $&vref V(SNS) $&vsns"
   ac dec 40 100 1g
   set p1 = $curplot
   alterparam vinj=0
@@ -93,7 +105,7 @@ foreach il 1e-9 10e-6 20e-6
   * The loop gain's curve for the datasheet's plot (doc/plots.py), into the run folder; no figure reads it.
   set wr_singlescale
   set wr_vecnames
-  wrdata loop_ileak_{$il}.txt tdb tph
+  wrdata loop_{$phase}_ileak_{$il}.txt tdb tph
   let ugf = 0
   let phu = 1000
   meas ac ugf when tdb=0 fall=1
@@ -105,7 +117,7 @@ foreach il 1e-9 10e-6 20e-6
   if f180 > 0
     meas ac gmarg find tdb at=f180
     let gmd = -gmarg
-    echo "info: leak $il A: gain margin $&gmd dB at $&f180 Hz"
+    echo "info: $phase, leak $il A: gain margin $&gmd dB at $&f180 Hz"
   end
   if ugf > 0
     if phu < 999
@@ -113,9 +125,10 @@ foreach il 1e-9 10e-6 20e-6
       let fu = ugf/1e6
       echo "pm_deg = $&pm"
       echo "ugf_mhz = $&fu"
-      echo "info: leak $il A: T(100 Hz) $&t0 dB"
+      echo "info: $phase, leak $il A: phase margin $&pm deg at $&fu MHz, T(100 Hz) $&t0 dB"
     end
   end
+ end
 end
 .endc
 .end

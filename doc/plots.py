@@ -31,7 +31,9 @@ SHAPE_PERIODS = {"bench": {"unshaped": (0, 1.0), "shaped": (1, 1.1)},
 # Drawn around each rise: the pull-down's turn-off (about 3 ns after it at typ, behind the level
 # shifter), the dead time, and the gate's and the drain's edges (shaped, G0 at 90% by about 7 ns).
 SHAPE_WINDOW_NS = (2.0, 9.0)
-# The leaks of benches/loop.sp, in the order it runs them (its foreach), and the names of its files.
+# The phases and leaks of benches/loop.sp, in the order it runs them (its two foreach loops, SENSE
+# first), the names of its files (loop_PHASE_ileak_LEAK.txt) and the line style of each phase.
+LOOP_PHASES = [("sense", "SENSE", "-"), ("charge", "CHARGE", "--")]
 LOOP_LEAKS = [("1e-9", "no leak (1 nA)"), ("10e-6", "10 uA"), ("20e-6", "20 uA")]
 # The specification's limits (signoff/orislicedrive.limits.toml), drawn as lines.
 THRESHOLD_LIMITS_UA = (8.0, 12.0)
@@ -353,34 +355,37 @@ def plot_offset(plt, folders, out, run):
 
 
 def plot_loop(plt, folders, out, run):
-    """The force loop's loop gain and phase at each corner and leak, with the printed phase margins."""
+    """The force loop's loop gain and phase at each corner, phase and leak, with the printed phase
+    margins (SENSE solid, CHARGE dashed)."""
     folder = bench_folder(folders, "loop")
     rows = read_values(folder / "spec" / "values.csv")
-    fig, axes = plt.subplots(2, 4, figsize=(9.6, 4.6), sharex=True, sharey="row")
+    fig, axes = plt.subplots(2, 4, figsize=(9.6, 5.2), sharex=True, sharey="row")
     colors = ["tab:blue", "tab:orange", "tab:green"]
+    cases = [(phase, name, style, leak, label, color) for phase, name, style in LOOP_PHASES
+             for (leak, label), color in zip(LOOP_LEAKS, colors)]
     for c, corner in enumerate(CORNERS):
         margins = values_at(rows, "phase_margin", corner)
-        if len(margins) != len(LOOP_LEAKS):
+        if len(margins) != len(cases):
             raise PlotDataError(f"values.csv: {len(margins)} phase margins at {corner}, expected "
-                                f"{len(LOOP_LEAKS)} (one a leak)")
-        for (leak, label), color, margin in zip(LOOP_LEAKS, colors, margins):
-            path = folder / "spec" / "loop" / corner / f"loop_ileak_{leak}.txt"
+                                f"{len(cases)} (one a phase and leak)")
+        for (phase, name, style, leak, label, color), margin in zip(cases, margins):
+            path = folder / "spec" / "loop" / corner / f"loop_{phase}_ileak_{leak}.txt"
             data = read_wrdata(path)
             f = column(data, "frequency", path)
-            axes[0][c].semilogx(f, column(data, "tdb", path), color=color, lw=1.1,
-                                label=f"{label}: PM {margin:.1f} deg")
-            axes[1][c].semilogx(f, column(data, "tph", path), color=color, lw=1.1)
+            axes[0][c].semilogx(f, column(data, "tdb", path), color=color, lw=1.1, ls=style,
+                                label=f"{name}, {label}: {margin:.1f} deg")
+            axes[1][c].semilogx(f, column(data, "tph", path), color=color, lw=1.1, ls=style)
         axes[0][c].axhline(0, color="gray", lw=0.8)
-        axes[1][c].axhline(PHASE_MARGIN_MIN_DEG - 180, color="tab:red", lw=0.8, ls="--")
+        axes[1][c].axhline(PHASE_MARGIN_MIN_DEG - 180, color="tab:red", lw=0.8, ls=":")
         axes[0][c].set_title(corner, fontsize=9)
-        axes[0][c].legend(fontsize=6, loc="lower left")
+        axes[0][c].legend(fontsize=5, loc="lower left")
         axes[1][c].set_xlabel("Hz")
     axes[0][0].set_ylabel("|T| [dB]")
     axes[1][0].set_ylabel("phase of T [deg]")
     axes[1][0].text(2e2, PHASE_MARGIN_MIN_DEG - 180 + 8, "PM 55 deg", fontsize=7, color="tab:red")
     return finish(plt, fig, [*axes[0], *axes[1]],
-                  "Force-loop gain (loop bench, Tian's probe at fa's input; PM from values.csv)", run,
-                  out / "curve_loop.png", labelsize=7)
+                  "Force-loop gain, SENSE solid, CHARGE dashed (loop bench, Tian's probe at fa's input; "
+                  "PM from values.csv)", run, out / "curve_loop.png", labelsize=7)
 
 
 def finish(plt, fig, axes, title, run, path, labelsize=8):

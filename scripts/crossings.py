@@ -73,7 +73,8 @@ BENCHES = [
         "out_p1mv": (None, 0.1, 4), "out_m1mv": (0.9, None, 2), "out_sns0": (0.9, None, 2),
         "dec_ns": (0, 80, 2), "dec0_ns": (0, 80, 2)}),
     # The force loop (fa, bias, rsense): its benches at the crossings, with signoff's [spice] options.
-    Bench("loop", "benches/loop.sp", CROSSINGS, {"pm_deg": (55, None, 3)},
+    # loop prints six margins: SENSE and CHARGE (bypass on), each at leaks 0, 10 and 20 uA.
+    Bench("loop", "benches/loop.sp", CROSSINGS, {"pm_deg": (55, None, 6)},
           options="method=gear abstol=1e-10"),
     Bench("offset", "benches/offset.sp", CROSSINGS,
           {"vos_mv": (-1.0, 1.0, 1), "ib2_diff_ua": (-0.1, 0.1, 1)},
