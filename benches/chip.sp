@@ -95,12 +95,15 @@ save v(xdut.xc.xs0.gn) v(xdut.xc.xs1.gn) v(xdut.xc.xs2.gn) v(xdut.xc.xs3.gn)
 * reltol 1e-4 for the transistor sequencer: looser settings stopped at TCLK edges or ended with a
 * flop flipped (doc/failures.md). KLU: Sparse had not finished slow_cold in 90 min.
 option reltol=1e-4 klu
-* Breakpoints at the half microseconds, with which the run ends at every corner (doc/failures.md).
+* Breakpoints at the half microseconds and at 5 us, with which the run ends at every corner: where a
+* first Newton failure falls (fatal in ngspice 45 with the PSP model) moves with the time grid
+* (doc/failures.md).
 stop when time = 0.5u
 stop when time = 1.5u
 stop when time = 2.5u
 stop when time = 3.5u
 stop when time = 4.5u
+stop when time = 5.0u
 stop when time = 5.5u
 stop when time = 6.5u
 stop when time = 7.5u
@@ -108,7 +111,7 @@ stop when time = 8.5u
 stop when time = 9.5u
 stop when time = 10.5u
 tran 0.1n 10.82u 0 2n
-repeat 11
+repeat 12
   resume
 end
 rusage time

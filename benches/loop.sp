@@ -69,6 +69,12 @@ rleak G 0 {vdd/2/ileak}
 .nodeset v(xs0.pbb)={vdd} v(xs0.pb1)=0 v(arm0)=0 v(xs0.pub)={vdd} v(xs0.sp1)=0 v(xs0.spx)=0
 .nodeset v(xs0.v1)=0 v(xs0.v2)=0 v(xs0.u1)=0 v(xs0.u2)=0 v(xs0.b2)={vdd-0.8}
 .nodeset v(IBIAS)=1.4 v(VBN)=0.75
+* With the bypass's resistor RB the operating point at fast failed again (gmin and source stepping), and
+* ngspice's transient fallback then stopped in CHARGE with no leak, or landed where the margin came out up
+* to 5 deg apart from a converged point. 1 Tohm from every node to ground (rshunt) lets the operating
+* point converge directly at every corner, phase and leak: at most 3.6 pA a node, against the 1 nA of the
+* no-leak case; the margins at typ did not move.
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@
 #   right:            the VREF divider: 14 straight rppd segments of 1u x 48u side by side, the
 #                     end ones dummies on VSS, the 12 others joined in series by metal1 at their
 #                     ends: R1 = 4 units, R2 = 2, R3 = 6 (VREF = VDDH/2 from the ratio); RZ as
-#                     three straight 1u x 50u segments in series; the Miller cap CC (30u x 30u).
+#                     four straight 1u x 47.5u segments in series; the Miller cap CC (30u x 30u).
 # NMOS rings and resistor rings are p+ substrate rings on VSS (metal1 rail below row 1, plates
 # between rows 1 and 2). Routing: the devices' metal2 strips, metal3 buses across them through
 # via2, metal4 between rows through via3, metal3 tracks in the channels; CC's bottom plate (X) on
@@ -138,9 +138,9 @@ place MM  sg13_hv_pmos 0 33 w 10 l 6 nf 6 guard 1
 place MP  sg13_hv_pmos 43 33 w 10 l 0.5 nf 4 guard 1
 place MPO sg13_hv_pmos 50.5 42.0 w 1 l 0.5 nf 1 guard 1
 place MFP sg13_hv_pmos 55 42.0 w 1 l 0.5 nf 1 guard 1
-# divider: 14 segments of 1u x 48u (0 and 13 dummies); RZ: 3 segments of 1u x 50u
+# divider: 14 segments of 1u x 48u (0 and 13 dummies); RZ: 4 segments of 1u x 47.5u
 place RD rppd 66 0 w 1 l 48 nx 14 bar 0 guard 1
-place RZ rppd 90 0 w 1 l 50 nx 3 bar 0 guard 1
+place RZ rppd 90 0 w 1 l 47.5 nx 4 bar 0 guard 1
 place CC cap_cmim 98 0 w 30 l 30
 
 # ---------------------------------------------------------------- row 1: input pair
@@ -347,22 +347,24 @@ H m3 $yvdd 61.0 $xvd
 v3 61.0 $yvdd ; v2 61.0 $yvdd ; v1 61.0 $yvdd
 
 # ---------------------------------------------------------------- RZ and CC
-# RZ: OUT at segment 0's top, 0-1 bottom, 1-2 top, Z at segment 2's bottom
+# RZ: OUT at segment 0's top, 0-1 bottom, 1-2 top, 2-3 bottom, Z at segment 3's top
 set zb [PY RZ R2_0]
 set zt [PY RZ R1_0]
 R m1 [expr {[PX RZ R2_0]-0.3}] [expr {$zb-0.14}] [expr {[PX RZ R2_1]+0.3}] [expr {$zb+0.14}]
 R m1 [expr {[PX RZ R1_1]-0.3}] [expr {$zt-0.14}] [expr {[PX RZ R1_2]+0.3}] [expr {$zt+0.14}]
+R m1 [expr {[PX RZ R2_2]-0.3}] [expr {$zb-0.14}] [expr {[PX RZ R2_3]+0.3}] [expr {$zb+0.14}]
 set xro [PX RZ R1_0]
 v2h $xro $zt 0.6
 H m3 $yout 47.3 [expr {$xro+0.3}]
 V m3 $xro $yout $zt 0.6
 lab OUT m3 75.0 $yout 2
-# Z: RZ's segment 2 bottom down and over to a stack up to TopMetal1 beside CC, which reaches
-# CC's top plate (TopMetal1 over the MIM)
-set xrz [PX RZ R2_2]
-v2h $xrz $zb 0.6
+# Z: RZ's segment 3 top down in metal4 (over the segment, under X's metal3 track at y 30.7) and
+# over in metal3 to a stack up to TopMetal1 beside CC, which reaches CC's top plate (TopMetal1 over
+# the MIM)
+set xrz [PX RZ R1_3]
+v2h $xrz $zt 0.6
 set yz -2.4
-V m3 $xrz $yz $zb 0.6
+v3 $xrz $zt ; V m4 $xrz $yz $zt 0.6 ; v3 $xrz $yz
 H m3 $yz $xrz 96.6
 v3 96.6 $yz ; v4 96.6 $yz ; v5 96.6 $yz
 R m6 95.7 -3.3 101.0 2.0

@@ -1,6 +1,6 @@
 # rsense: the sense resistor RS (SNS to VDDH), its replica RR (REF to VDDH), their decoupling caps CS
-# and CR, the bypass switch MPB across RS with its matched dummy MPBD on REF, and BYP's inverter (MPI,
-# MNI). Schematic: xschem/rsense.sch. Run by `make build/gds/rsense.gds` (Magic, the kit's magicrc, in
+# and CR, the bypass switch MPB with its resistor RB across RS, their matched dummies MPBD and RBD on
+# REF, and BYP's inverter (MPI, MNI). Schematic: xschem/rsense.sch. Run by `make build/gds/rsense.gds` (Magic, the kit's magicrc, in
 # build/layout/rsense/); layout/extblock.py then adds rppd's EXTBlock. Units are um.
 # Sizes are the schematic's, each with its reason beside the device there; this script only splits
 # them into segments and places them, and LVS holds the two views to the same sizes.
@@ -8,8 +8,9 @@
 # Floorplan (x to the right, y up; the block is mirror-symmetric about x = 26.5 but for BYP/BYPB):
 #   left column   CR: two cap_cmim 32 x 32 stacked, metal5 bottom plate (VDDH), TopMetal1 top (REF)
 #   left spines   VDDH and REF on metal3, between CR and the p+ ring
-#   centre        inside one p+ ring (VSS): the resistor array at the bottom, MNI above it, and the
-#                 n-well with its n+ ring (VDDH) holding MPBD (left), MPI (centre), MPB (right)
+#   centre        inside one p+ ring (VSS): the resistor array at the bottom, MNI above it, the
+#                 n-well with its n+ ring (VDDH) holding MPBD (left), MPI (centre), MPB (right), and
+#                 above the n-well a row of RBD (left) and RB (right)
 #   right spines  SNS and VDDH on metal3; right column CS, the mirror image of CR.
 # Resistor array: RS and RR are each 8 straight rppd segments of w 2 x l 19.25 (8 x 19.25 = 154 um)
 # joined in series by metal (never bent), in one row of 16 at 3 um pitch with one dummy at each end:
@@ -22,8 +23,12 @@
 # metal1 at the heads; RR top (2,3)(6,7)(10,11)(14,15) metal1 at the heads, RR bottom (3,6)(7,10)(11,14)
 # on a metal2 track below the row.
 # MPB and MPBD: one gencell each with the same parameters (hv pmos, 2 fingers of 10 x 0.5), the same
-# orientation and mirror positions in one n-well; the middle strip is the drain (SNS, REF), the outer
+# orientation and mirror positions in one n-well; the middle strip is the drain (SNB, REFB), the outer
 # strips the source (VDDH).
+# RB and RBD: each 12 straight rppd segments of w 1 x l 10 (12 x 10 = 120 um) in series, joined by
+# metal1 at the heads, at 2 um pitch in a row above the n-well: RBD at x 0..22 and RB at 31..53, the
+# mirror images about x = 26.5. Each starts at the segment nearest its device (22, 31), where a metal3
+# strap from the device's drain arrives, and ends at the segment nearest its spine (0 to REF, 53 to SNS).
 
 snap internal
 load rsense
@@ -105,7 +110,7 @@ foreach {i j} {2 3 6 7 10 11 14 15} { hstrap $i $j $ytop }
 foreach {i j} {3 6 7 10 11 14} { track $i $j $ybot $ytrk_b }
 
 # --- p+ ring (VSS) around the centre ----------------------------------------------------------
-set pr_x1 -4.0 ; set pr_x2 57.0 ; set pr_y1 -9.0 ; set pr_y2 46.5 ; set rw 0.6
+set pr_x1 -4.0 ; set pr_x2 57.0 ; set pr_y1 -9.0 ; set pr_y2 59.5 ; set rw 0.6
 ring $pr_x1 $pr_y1 $pr_x2 $pr_y2 $rw psd psc
 # dummies: both heads to the ring (VSS)
 foreach y [list $ytop $ybot] {
@@ -161,18 +166,16 @@ foreach dev {MPBD MPB} {
     # drain: via2 on the middle strip, for a metal3 strap to the REF or SNS spine
     rect via2 [expr {$xm($dev) - 0.1}] 39.0 [expr {$xm($dev) + 0.1}] 39.4
 }
-# left (MPBD): VDDH strap to the ring's left rail, metal2 on to the left VDDH spine; drain to REF
+# left (MPBD): VDDH strap to the ring's left rail, metal2 on to the left VDDH spine
 rect metal3 $nr_x1 33.0 [expr {$xm(MPBD) + $xo + 0.2}] 33.4
 stack $nr_x1 33.0 [expr {$nr_x1 + $rw}] 33.4 1 3
 rect metal2 $vl1 33.0 $nr_x1 33.4
 stack $vl1 33.0 $vl2 33.4 2 3
-rect metal3 $fl1 39.0 [expr {$xm(MPBD) + 0.2}] 39.4
-# right (MPB): the mirror image; drain to SNS
+# right (MPB): the mirror image
 rect metal3 [expr {$xm(MPB) - $xo - 0.2}] 33.0 $nr_x2 33.4
 stack [expr {$nr_x2 - $rw}] 33.0 $nr_x2 33.4 1 3
 rect metal2 $nr_x2 33.0 $vr2 33.4
 stack $vr1 33.0 $vr2 33.4 2 3
-rect metal3 [expr {$xm(MPB) - 0.2}] 39.0 $sr2 39.4
 # MPBD's gates to VDDH: metal1 up from the top gate strap into the ring's top rail
 rect metal1 [expr {$xm(MPBD) - 0.15}] $ygs [expr {$xm(MPBD) + 0.15}] [expr {$nr_y2 - $rw + 0.1}]
 # MPB's gates to BYPB: metal1 up, across to x = 24, where BYPB goes down on metal3
@@ -206,12 +209,59 @@ rect metal1 [expr {$xg - 0.2}] [expr {$yg2 - 0.8}] [expr {$xg + 0.2}] [expr {$yg
 stack [expr {$xg - 0.2}] [expr {$yg2 - 0.8}] [expr {$xg + 0.2}] [expr {$yg2 - 0.4}] 1 2
 rect metal2 [expr {$xg - 0.2}] [expr {$yg1 + 0.4}] [expr {$xg + 0.2}] [expr {$yg2 - 0.4}]
 
+# --- RB and RBD: the row above the n-well ---------------------------------------------------------
+set yr 47.0           ;# bottom of the row
+set LB 10.0           ;# segment length: 12 in series make RB (or RBD) = w 1 x l 120
+proc bx {k side} {
+    # centre x of segment k of RB (side 1) or RBD (side -1), k = 0 at the device's end
+    if {$side > 0} { return [expr {31.0 + 2.0 * $k}] }
+    return [expr {22.0 - 2.0 * $k}]
+}
+foreach {name side} {RB 1 RBD -1} {
+    for {set k 0} {$k < 12} {incr k} {
+        place [expr {[bx $k $side] - 0.5}] $yr
+        magic::gencell sg13g2::rppd $name$k w 1 l $LB bar 0 guard 0
+    }
+}
+set bt [lindex [term RB0 R1] 1]
+set bb [lindex [term RB0 R2] 1]
+foreach side {1 -1} {
+    # tops (0,1)(2,3)...(10,11), bottoms (1,2)(3,4)...(9,10): both ends at the bottom
+    foreach {i j} {0 1 2 3 4 5 6 7 8 9 10 11} {
+        rect metal1 [expr {min([bx $i $side], [bx $j $side])}] [expr {$bt - $hw}] \
+                    [expr {max([bx $i $side], [bx $j $side])}] [expr {$bt + $hw}]
+    }
+    foreach {i j} {1 2 3 4 5 6 7 8 9 10} {
+        rect metal1 [expr {min([bx $i $side], [bx $j $side])}] [expr {$bb - $hw}] \
+                    [expr {max([bx $i $side], [bx $j $side])}] [expr {$bb + $hw}]
+    }
+    # both ends' heads up to metal3 (the generated head already carries via1 and metal2)
+    foreach k {0 11} {
+        set x [bx $k $side]
+        stack [expr {$x - 0.13}] [expr {$bb - 0.13}] [expr {$x + 0.13}] [expr {$bb + 0.13}] 2 3
+    }
+}
+set yh1 45.6 ; set yh2 46.0          ;# the metal3 straps' track between the n-well and the row
+# the drains (middle strips, via2 at y 39) up on metal3, along the track, up to each resistor's start
+foreach {dev side} {MPB 1 MPBD -1} {
+    set x0 [bx 0 $side]
+    rect metal3 [expr {$xm($dev) - 0.2}] 39.0 [expr {$xm($dev) + 0.2}] $yh2
+    rect metal3 [expr {min($xm($dev), $x0) - 0.2}] $yh1 [expr {max($xm($dev), $x0) + 0.2}] $yh2
+    rect metal3 [expr {$x0 - 0.2}] $yh1 [expr {$x0 + 0.2}] [expr {$bb + 0.2}]
+}
+# the ends along the track to the spines: RB to SNS, RBD to REF
+foreach {side xa xb} [list 1 [expr {[bx 11 1] - 0.2}] $sr2 -1 $fl1 [expr {[bx 11 -1] + 0.2}]] {
+    set x [bx 11 $side]
+    rect metal3 [expr {$x - 0.2}] $yh1 [expr {$x + 0.2}] [expr {$bb + 0.2}]
+    rect metal3 $xa $yh1 $xb $yh2
+}
+
 # --- spines --------------------------------------------------------------------------------------
 # (1.2 um wide: as wide as the via stacks' metal on them, so no notches)
 rect metal3 [expr {$vl1 - 0.1}] -8.45 [expr {$vl2 + 0.1}] 33.5
 rect metal3 [expr {$vr1 - 0.1}] -8.45 [expr {$vr2 + 0.1}] 33.5
-rect metal3 [expr {$fl1 - 0.1}] -6.4 [expr {$fl2 + 0.1}] 44.95
-rect metal3 [expr {$sr1 - 0.1}] -6.4 [expr {$sr2 + 0.1}] 44.95
+rect metal3 [expr {$fl1 - 0.1}] -6.4 [expr {$fl2 + 0.1}] [expr {$yh2 + 0.1}]
+rect metal3 [expr {$sr1 - 0.1}] -6.4 [expr {$sr2 + 0.1}] [expr {$yh2 + 0.1}]
 
 # --- decoupling caps: CR (two) on the left, CS (two) on the right, mirror images --------------------
 # cap_cmim 32 x 32 as the schematic has it: the kit's rules allow up to 5625 um2 a MIM (MIM.g), Magic's

@@ -36,6 +36,8 @@ CORNERS = {
     "fast": ("ff", 3.6, 1.32, -40, "bcs"),
     # Crossings (outside CI). ss, -40 C, 3.0 / 1.08 V, wcs is slow_cold itself, so it is not repeated.
     "ff_hot_low": ("ff", 3.0, 1.08, 125, "bcs"),
+    # The force loop's lowest margins lie at ff and 125 C: at the high supplies too (its benches only).
+    "ff_hot_high": ("ff", 3.6, 1.32, 125, "bcs"),
     "tt_bcs": ("tt", 3.3, 1.2, 25, "bcs"),
     "tt_wcs": ("tt", 3.3, 1.2, 25, "wcs"),
     # ls_up's headroom crossing (design review S1): strong latch PMOS against weak pull-downs.
@@ -43,6 +45,7 @@ CORNERS = {
 }
 LOCKED = ["typ", "slow", "slow_cold", "fast"]
 CROSSINGS = ["ff_hot_low", "tt_bcs", "tt_wcs"]
+LOOP_CROSSINGS = CROSSINGS + ["ff_hot_high"]
 
 
 class Bench:
@@ -74,12 +77,12 @@ BENCHES = [
         "dec_ns": (0, 80, 2), "dec0_ns": (0, 80, 2)}),
     # The force loop (fa, bias, rsense): its benches at the crossings, with signoff's [spice] options.
     # loop prints six margins: SENSE and CHARGE (bypass on), each at leaks 0, 10 and 20 uA.
-    Bench("loop", "benches/loop.sp", CROSSINGS, {"pm_deg": (55, None, 6)},
+    Bench("loop", "benches/loop.sp", LOOP_CROSSINGS, {"pm_deg": (55, None, 6)},
           options="method=gear abstol=1e-10"),
-    Bench("offset", "benches/offset.sp", CROSSINGS,
+    Bench("offset", "benches/offset.sp", LOOP_CROSSINGS,
           {"vos_mv": (-1.0, 1.0, 1), "ib2_diff_ua": (-0.1, 0.1, 1)},
           options="method=gear abstol=1e-10", label="no mismatch: systematic offset"),
-    Bench("settle", "benches/settle.sp", CROSSINGS, {"settle_mv": (None, 2.0, 1), "slew_vus": (6, None, 1)},
+    Bench("settle", "benches/settle.sp", LOOP_CROSSINGS, {"settle_mv": (None, 2.0, 1), "slew_vus": (6, None, 1)},
           options="method=gear abstol=1e-10"),
 ]
 

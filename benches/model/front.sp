@@ -51,7 +51,10 @@ save v(PWM) v(VDDH) v(xc.xs0.gp) v(xc.xs0.gb) v(xc.xs0.gn)
 * model bench's decks at slow_cold and fast in a whole sign-off run; with KLU 1.2 min at each (a run
 * beside it), every printed figure the same.
 option klu
-tran 0.02n 0.35u 0 2n
+* Maximum step 1.5 ns: with 2 ns the run stopped at fast 5 ns after the first PWM rise, on a first
+* Newton failure, which ngspice 45 cannot recover from with the PSP model (doc/failures.md); at typ,
+* slow and slow_cold both steps give every figure within 2 ps.
+tran 0.02n 0.35u 0 1.5n
 rusage time
 let tend = time[length(time)-1]
 if tend < 0.349u

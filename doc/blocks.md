@@ -37,7 +37,7 @@ build/xschem/NAME.spice); the levels above are hand-written SPICE (spice/).
 | mpd | ARM SHAPE PDON DSNS VBN BST VDDH VSS | the Miller-plateau end detector beside each slice. SHAPE (SHAPE_H) low: BST high (the mode off). SHAPE high: BST low from ARM's rise until the switch node (DSNS, through a 96 fF sense capacitor) has fallen by most of VDDH, or until a time-out (starved from VBN) runs out, whichever comes first; BST falls with ARM. PDON (the slice's PDON) clamps the sense node while the pull-downs are on. No DC current in any state |
 | bias | IBIAS FEN VBN ITAIL IB2 IB2R VDDH VSS | IBIAS: 10 uA into the pin, into the hv NMOS diode whose gate is VBN. ITAIL sinks the fa tail current, IB2 sinks 10 uA from FB, IB2R its matched copy from REF (both cascoded); ITAIL, IB2, IB2R only while FEN_H=1 |
 | fa | INN OUT SNS VREF ITAIL FEN VDDH VSS | force amplifier. Non-inverting input VREF = VDDH/2 from an rppd divider inside (a port so that benches can probe it); inverting input INN; second stage is the hv PMOS pass device, source SNS, drain OUT (= FB). Miller Cc with nulling rppd from OUT to the first-stage output. FEN_H=0: tail, divider and pass device off, and OUT (FB) held at 0 V, its idle level |
-| rsense | SNS REF BYP VDDH VSS | RS (SNS to VDDH) and RR (REF to VDDH), equal 20 kohm rppd; equal decoupling caps on SNS and REF; hv PMOS bypass across RS, on while BYP_H=1 |
+| rsense | SNS REF BYP VDDH VSS | RS (SNS to VDDH) and RR (REF to VDDH), equal 20 kohm rppd; equal decoupling caps on SNS and REF; across RS the hv PMOS bypass switch in series with RB (31 kohm rppd), on while BYP_H=1, so that RS is lowered to about 12 kohm in CHARGE, not shorted; the same switch and resistor as dummies on REF (always off) |
 | cmp | INP INN CLK OUT VDDH VSS | StrongARM comparator, hv NMOS inputs, with SR latch: at CLK's rise OUT = (V(INP) > V(INN)), held until the next rise. In the chip INP=REF, INN=SNS: OUT=1 flags a leak |
 | ls_dn | IN OUT VDDL VSS | VDDH-level IN to VDDL-level OUT of the same polarity |
 

@@ -8,7 +8,7 @@ before fa, rsense and cmp were drawn; they have not been rerun on the extracted 
 
 ## How to run
 
-`make crossings` runs `python3 scripts/crossings.py` after `make netlists`: 59 runs, three ngspice
+`make crossings` runs `python3 scripts/crossings.py` after `make netlists`: 62 runs, three ngspice
 processes at once, one thread each. A single run: `python3 scripts/crossings.py --block cmp --at slow`
 (`--list` lists the runs). Each run has its folder, `build/crossings/BLOCK.CORNER/`, holding the deck
 (`run.sp`), the log (`run.log`) and a copy of the kit's `.spiceinit`; `build/crossings/results.txt`
@@ -27,6 +27,7 @@ tests/test_crossings.py.
 | slow_cold | ss | 3.0 / 1.08 V | -40 C | wcs | locked; also the crossing "ss, cold, low supplies, wcs", so not repeated |
 | fast | ff | 3.6 / 1.32 V | -40 C | bcs | locked |
 | ff_hot_low | ff | 3.0 / 1.08 V | 125 C | bcs | crossing |
+| ff_hot_high | ff | 3.6 / 1.32 V | 125 C | bcs | crossing, the force loop's benches only (its lowest margins lie at ff and 125 C) |
 | tt_bcs | tt | 3.3 / 1.2 V | 25 C | bcs | crossing |
 | tt_wcs | tt | 3.3 / 1.2 V | 25 C | wcs | crossing |
 | ss_cold_hvddh | ss | 3.6 / 1.08 V | -40 C | wcs | crossing, ls_up only (review S1) |
@@ -208,19 +209,29 @@ set the seed with `set rndseed` in .spiceinit was discarded: the same seed gave 
 ## fa, bias, rsense: loop, offset and settle
 
 `make crossings` runs benches/loop.sp, benches/offset.sp and benches/settle.sp at ff_hot_low,
-tt_bcs and tt_wcs, as they are, under the header above with signoff's [spice] options (gear, abstol
-1e-10), on the redesigned cells. Targets: phase margin >= 55 deg at each leak (0, 10, 20 uA); offset,
-without mismatch here, on the architecture's systematic budget (|V_os| <= 1 mV) and the I_B2' - I_B2
-budget (<= 0.1 uA); settle_mv <= 2 mV and slew_vus >= 6 V/us.
+ff_hot_high, tt_bcs and tt_wcs, as they are, under the header above with signoff's [spice] options
+(gear, abstol 1e-10). Targets: phase margin >= 55 deg in each phase the loop is closed in (SENSE,
+BYP_H low; CHARGE, BYP_H high, RB across RS) at each leak (0, 10, 20 uA); offset, without mismatch
+here, on the architecture's systematic budget (|V_os| <= 1 mV) and the I_B2' - I_B2 budget
+(<= 0.1 uA); settle_mv <= 2 mV and slew_vus >= 6 V/us. These 12 runs were made again after the
+force loop's CHARGE margin was mended (rsense's RB, fa's Rz 49 kohm), on the schematics of those
+cells (`python3 scripts/crossings.py --jobs 3 --block loop --block offset --block settle`: 12 PASS,
+66.8 s of ngspice CPU, the faster build):
 
-| corner | PM at 0 / 10 / 20 uA deg | V_os mV (systematic) | I_B2' - I_B2 uA | settle mV | slew V/us | verdict |
-|---|---|---|---|---|---|---|
-| ff_hot_low | 68.2 / 87.3 / 95.7 | -0.017 | 0.001 | 0.054 | 16.4 | PASS |
-| tt_bcs | 83.8 / 96.1 / 100.2 | -0.023 | 0.002 | 0.023 | 16.5 | PASS |
-| tt_wcs | 85.7 / 89.6 / 92.9 | -0.048 | 0.001 | 0.116 | 13.3 | PASS |
+| corner | PM SENSE at 0 / 10 / 20 uA deg | PM CHARGE at 0 / 10 / 20 uA deg | V_os mV (systematic) | I_B2' - I_B2 uA | settle mV | slew V/us | verdict |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low | 86.3 / 95.0 / 98.7 | 73.9 / 85.3 / 90.3 | -0.017 | 0.001 | 0.010 | 15.7 | PASS |
+| ff_hot_high | 85.9 / 93.6 / 97.0 | 73.5 / 84.2 / 88.8 | -0.015 | 0.007 | 0.010 | 15.5 | PASS |
+| tt_bcs | 84.6 / 89.0 / 92.2 | 76.8 / 83.4 / 87.2 | -0.023 | 0.002 | 0.003 | 16.2 | PASS |
+| tt_wcs | 71.1 / 74.4 / 77.1 | 69.9 / 73.7 / 76.8 | -0.048 | 0.001 | 0.106 | 12.9 | PASS |
 
-The lowest phase margin is again at ff_hot_low with no leak, 68.2 deg (70.6 on the cells before the
-redesign). The locked corners of these three benches are signoff's rows and were not rerun here.
+The lowest margin is at tt_wcs with no leak, 69.9 deg in CHARGE. Before the mend (RS shorted in
+CHARGE, Rz 39 kohm) CHARGE was not run here; SENSE's lowest was 68.2 deg at ff_hot_low. The loop
+bench on the extracted fa and rsense (`signoff sim signoff/orislicedrive.toml loop --corner fast --at
+temp=125`, and with `--at vdd=3.0`) gives at ff and 125 C at least 70.2 deg (3.6 V) and 70.4 deg
+(3.0 V), both in CHARGE with no leak; with RB but Rz still 39 kohm it gave 55.5 deg in CHARGE and
+63.4-63.8 in SENSE there. The locked corners of these benches are signoff's rows and were not rerun
+here.
 
 ## Failures met while writing the benches
 

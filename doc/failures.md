@@ -139,6 +139,24 @@ drain ramps of 2 to 16 V/ns), with the faster ngspice build, at typ, slow and fa
 - **Phase margin 47 deg at no leak (typ) with the smaller SNS decoupling (3 pF) and Rz 26 kohm.** RS
   degenerates the pass device below about 2.5 MHz. Fix: Rz 39 kohm, whose zero with Cc cancels the
   pass stage's pole: 82-103 deg over the corners and leaks.
+- **Phase margin 39-52 deg in CHARGE** (BYP_H high), against 55 at every corner, while the loop
+  bench tied BYP_H low and showed SENSE alone (85-107 deg). Cause: the bypass switch shorted RS, so
+  the pass device lost its degeneration, the loop's crossover doubled (6.4 to 12.4 MHz at typ) and
+  met the pole at FB; Cc and Rz had been sized against the degenerated stage. Tried on the
+  schematics (loop bench in both phases): a source resistor inside fa between the pass device and
+  SNS (2-6 kohm) left CHARGE at 30-43 deg, since SNS's decoupling still grounds its other end; a
+  larger Rz (49-59 kohm, Cc up to 1.63 pF) with the full bypass made CHARGE worse (16-44 deg); a
+  resistor RB in series with the bypass switch (5-34 kohm) gave 58-88 deg with no leak at the four
+  corners, but with RB 31 kohm alone the extracted loop kept 55.5 deg at ff, 125 C (both supplies)
+  in CHARGE and 63.4-63.8 in SENSE. Fix: RB 31 kohm (rsense, with its dummy RBD behind MPBD) and Rz
+  49 kohm (fa): 73.6-98.7 deg over the four corners, both phases and every leak, and 70.2-70.4 deg
+  at ff, 125 C (both supplies), extracted; the gate under test overshoots less when CHARGE starts
+  (at most 1.73 V against 2.13 V at typ in the settle bench, schematic).
+- **The loop bench's operating point at fast, again.** With RB the operating point at fast failed
+  (gmin and source stepping), and ngspice's transient fallback then stopped in CHARGE with no leak, or
+  landed on a point whose margin came out up to 5 deg off a converged one. Fix: rshunt 1 Tohm in the
+  loop bench (at most 3.6 pA a node against its 1 nA no-leak case): the operating point converges
+  directly at every corner, phase and leak, and the margins at typ did not move.
 - **FB floated while FEN was low.** Fix: a pull-down holds FB at 0 V while FEN_H = 0 (its defined idle
   level); every test starts from FB at 0 V, the case the settle bench runs.
 - **The offset bench's operating point failed at fast** and at 8 of 30 mismatch samples there (2 of 30
@@ -338,8 +356,29 @@ cmp:
   with node tclk'); breakpoints every 0.5 us: reached its end, errors 0; breakpoints moved to the half
   microseconds (0.5, 1.5 ... 10.5 us): reached its end, errors 0 (29 min of CPU), and then at typ,
   slow and slow_cold too. Every stop falls about 0.55 ns into a TCLK rise, with the step at 2.5e-21 s.
-  The deck keeps the half-microsecond breakpoints; the cause inside the sequencer's transistors is
-  still not found, and another change of the circuit's netlist may move the stop again.
+  The deck keeps the half-microsecond breakpoints; the cause was found later (next item).
+- **The chip bench stopped at fast again with the bypass resistor RB and Rz 49 kohm** (5.30 us, 0.55
+  ns into a TCLK rise, 'trouble with node rst_n', the stock and the faster ngspice alike; typ, slow
+  and slow_cold ended with errors 0). Cause, found with a logging wrapper around the kit's PSP model
+  (a scratch copy outside the project, not committed): at a TCLK edge one Newton solve of a
+  sequencer flop (a node between two series devices) ran away over its 100 iterations to about
+  1e7 V, where the PSP model (no voltage limiting) returned NaN; ngspice 45 evaluates OSDI devices
+  at the last iterate and does not restore it after a rejected step, so every retry, however small
+  the step, started from NaN ('trouble with node rst_n' is a stale label: ngspice's convergence test
+  returns on NaN without naming the node). With the wrapper restoring the last accepted solution
+  after a failed solve, the unchanged deck ended at fast with errors 0 after 13 recovered failures,
+  each about 0.7 ns into a TCLK rise. So any first Newton failure is fatal, and where one falls is
+  set by the time grid, not by the circuit: of six grids tried at fast, four stopped (the half
+  microseconds, breakpoints at 0.75 us plus whole microseconds, every 0.5 us, a 1.9 ns maximum step)
+  and two ended (breakpoints at 0.25 us plus whole microseconds; the half microseconds and 5.0 us),
+  each with errors 0 at all four corners and the same figures to the microvolt; 3 ns and 5 ns TCLK edges stopped too, and cshunt did
+  not move the stop. A 0.1 ns maximum step had no failure up to 2.75 us but costs about ten times
+  the time. Fix: one more breakpoint, at 5.0 us: the run ends with errors 0 at all four corners,
+  the forced voltages as before. The real fix (restoring the last accepted solution in ngspice's
+  transient loop) is in the simulator, which the project does not build; a later change of the
+  netlist may again put a first failure on the grid. The model bench's front deck stopped the same
+  way at fast, 5 ns after its first PWM rise: with a 1.5 ns maximum step (2 ns before) it ends at
+  every corner, its figures within 2 ps of the 2 ns runs at typ, slow and slow_cold.
 - **A finished run can still be wrong: the sequencer stuck in WARM at fast.** A chip run at fast with
   loose tolerances (reltol 5e-3, vntol 5e-5, abstol 1e-11, rshunt 1e11) reached its end with FEN
   high from 10.5 us but TST0 and CCLK never rising and DONE low (13 errors), while the same deck at
